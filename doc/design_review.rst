@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand.
+Every finding below was shown with a failing case, and the plan was changed. The last column names the
+run or test that now covers the case. A row whose run is not built yet names the pending key that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1.62 V every reading sits at 0.81 V and below the buffer's planned input range, so the gain
+       error differs between V0 and V1 and the carry moves by 63 LSB per unit of relative gain error.
+     - blocker
+     - Reset stays at mid-rail. The buffer's input range reaches VDD/2 - 50 mV to VDD/2 + 150 mV at
+       every corner with at least 60 dB of open-loop gain.
+     - buffer_ac at every corner, at both ends of the range; linearity and settle at ss_cold and ss_hot
+   * - R2
+     - SUB was reset through 200 kohm of poly, whose far end floats with SUB in test mode and adds about
+       4.5 fF, but drops out at 915 MHz. The test-pin carry differed from the transmit carry by 0.38 LSB.
+     - blocker
+     - SUB is reset by a minimum switch (W 0.42 um, L 0.5 um) placed at the array with no resistor.
+       Cp counts that switch, and the trim is set for transmit.
+     - linearity (test pin); array_dnl and array_rf stand in signoff/pending until the array is drawn
+   * - R3
+     - With the network attached at sort, its coils return the top plates to ground and LSB 0 shrinks to
+       0.1 mV, below the settling band.
+     - major
+     - The network is off-core and is not attached at sort. Each top plate sees about 1.7 pF.
+     - linearity and settle run without the network; whole attaches it only for transmit
+   * - R4
+     - The whole circuit was run at the typical corner only.
+     - major
+     - whole runs at every corner, and rows function_typical and function_corners both read it.
+     - whole at the five corners
+   * - R5
+     - At a 10 kHz tester clock the leakage droop between V0 and V1 moved the carry by 0.34 LSB.
+     - major
+     - TCK is 50 to 100 kHz, linearity runs at 50 kHz, and leakage into a top plate is budgeted.
+     - linearity at ss_hot and ff_hot
+   * - R6
+     - Rerunning 32 test sequences for every configuration and fault overran the CI time.
+     - major
+     - One sequence is budgeted at 1 CPU-min, linearity runs 6 seeds a corner, and each planted fault
+       aims at a short bench.
+     - CI wall time recorded in the README
+   * - R7
+     - The worst-corner power left out 1 dB of balun and L-match loss and 0.2 dB of detuning.
+     - minor
+     - The load was lowered to 140 ohm differential with an 11.4 fF unit, and the coils carry the loss
+       of Q 15. Once the 0.2 pF of each TOP pin was counted, it was lowered again to 100 ohm.
+     - tx at every corner, with the network's losses in the deck
+   * - S1
+     - Leakage of the pad protection on TOP_P and TOP_N was not in the sort budget. Each pA droops
+       1.7 pF by 12 uV in a 20 us phase, and the carry keeps five such droops, so 13 pA used the whole
+       DNL limit.
+     - major
+     - Each side of the sequence ends with a null step (no enable raised), whose V1 - V0 is subtracted
+       from every weight. The datasheet allows 100 pA of pad leakage on each top-plate pin.
+     - linearity and settle with 100 pA drawn from each top plate; the sequencer's null step stands in
+       signoff/pending until the logic exists

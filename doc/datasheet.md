@@ -1,0 +1,71 @@
+# Split-array SCPA datasheet
+
+The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. The amplitude code sets how many unit capacitors of each half switch with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm.
+
+Every figure on this page comes from `signoff run signoff/scpa.toml` on the schematic netlists, with estimated wire loads and no extracted layout. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CKIN_P, CKIN_N | in | carrier, 915 MHz, AC-coupled, 0.4 V peak on each pin from a 50 ohm differential source |
+| MSB0 to MSB14 | in | thermometer code of the 15 unary segments, from the baseband |
+| LSB0 to LSB5 | in | binary code of the sub-array |
+| TEST | in | test mode: holds the carrier clocks high and enables the test buffer |
+| RST | in | resets the top plates (through 200 kohm) and the sub-array nodes to mid-rail; keep it high in transmit |
+| SEL_P, SEL_N | in | connect the buffer to the P or N top plate; keep both low in transmit |
+| IBIAS | in | 10 uA into the pin for the test buffer |
+| TESTOUT | out | analog test pin, drives 50 pF |
+| TOP_P, TOP_N | inout | top plates to the off-core network |
+
+## Transmit
+
+The code is c = 64 m + l, where m segments of the thermometer code are on and l is the binary LSB code. Both halves take the same code, the N half on the opposite carrier phase.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power at code 1023 | 10.12 | 8.18 | 8.23 | 10.49 | 10.43 | dBm |
+| System efficiency at code 1023 | 29.8 | 26.0 | 28.5 | 27.4 | 23.6 | % |
+| DC power at code 1023 | 34.5 | 25.4 | 23.4 | 40.9 | 46.7 | mW |
+| Second harmonic at code 1023 | -54.9 | -47.6 | -43.1 | -64.5 | -50.7 | dBc |
+| Output power at code 512 | 4.18 | 2.22 | 2.31 | 4.54 | 4.46 | dBm |
+| System efficiency at code 512 | 18.0 | 14.6 | 16.0 | 16.7 | 14.1 | % |
+| Power step from code 1023 to 64, error against 24.07 dB | 0.09 | 0.01 | 0.07 | 0.07 | 0.05 | dB |
+| Receiver and clock distribution, slices idle | 1.07 | 0.90 | 0.82 | 1.32 | 2.11 | mW |
+| Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 67 | 52 | ns |
+
+The DC power counts the receiver, the driver slices and the switches, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The driver slices take about 8.5 mW a half at tt and 12.6 mW at ff_hot, which is what keeps the efficiency at 6 dB back-off below 15 % at the slow and hot corners.
+
+### Network
+
+| Element | Value |
+| --- | --- |
+| Series coil at each top plate | 20.2 nH, Q 15 |
+| Lattice balun, 100 ohm differential to 100 ohm | 17.4 nH (Q 15) and 1.74 pF arms |
+| L-match, 100 ohm to 50 ohm | 1.74 pF shunt, 8.70 nH series (Q 15) |
+| Load at the top plates after resonance | 100 ohm differential |
+
+### Top-plate swing
+
+The top plates swing beyond both rails. At code 1023 the swing is 4.74 V peak-to-peak at tt and 5.23 V at ff_cold (about -2.63 to +2.60 V around the network's DC level of 0 V). The pad ring must protect TOP_P and TOP_N without clamping within this range. No junction of the core touches a top plate; the test taps reach it through 200 kohm of poly.
+
+## Test mode
+
+At wafer sort the network is not attached. Each top plate then sees its array, its two test taps and its pin, about 1.7 pF. With TEST high, the tester steps through three phases for each weight, one phase a period of its clock TCK (50 to 100 kHz):
+
+1. Reset: RST high, every enable low. The top plates go to mid-rail through 200 kohm and the sub-array nodes through their own switches.
+2. Code zero: RST low. Read V0 at TESTOUT.
+3. Weight: the one enable of the weight under test high. Read V1. The weight is V1 - V0.
+
+Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 and then a null step, in which no enable rises. Subtract the null step's V1 - V0 from every weight of that side, because it holds the droop that leakage into the top plate adds to every phase. The major-carry DNL of segment k is then (W_k - (W_lsb0 + ... + W_lsb5)) / LSB - 1, with the LSB taken as the sum of all 21 weights over 1023.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Segment step at TESTOUT | 93.2 | 86.2 | 86.1 | 99.0 | 99.2 | mV |
+| LSB 0 step at TESTOUT | 1.45 | 1.35 | 1.34 | 1.55 | 1.55 | mV |
+| Major-carry DNL, worst of six mismatch samples | 0.20 | 0.20 | 0.19 | 0.20 | 0.21 | LSB |
+| Settling error 10 us after a step, 50 pF | 3.8 | 0.25 | 0.22 | 1.3 | 1.7 | uV |
+| Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
+
+The DNL and settling figures were taken with 100 pA drawn from each top plate, the most that the pad ring may leak into TOP_P or TOP_N at 125 C. The null step removes its droop, about 1.1 mV a phase. The test buffer draws about 145 uA while TEST is high, and nothing from VDD while TEST is low, when its IBIAS pin is held at VSS (the bench's 10 uA then flows to VSS).
