@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists tests signoff test tx clean
+.PHONY: all netlists tests signoff test tx plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ test: tests signoff
 # main job: transmit at the typical corner
 tx: netlists
 	signoff sim signoff/scpa.toml tx --corner tt
+
+# datasheet plots from the last signoff run
+plots:
+	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf build

@@ -37,6 +37,8 @@ The code is c = 64 m + l, where m segments of the thermometer code are on and l 
 
 The DC power counts the receiver, the driver slices and the switches, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The driver slices take about 8.5 mW a half at tt and 12.6 mW at ff_hot, which is what keeps the efficiency at 6 dB back-off below 15 % at the slow and hot corners.
 
+![Output at code 1023, then 512](plots/transmit.png)
+
 ### Network
 
 | Element | Value |
@@ -68,4 +70,10 @@ Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 
 | Settling error 10 us after a step, 50 pF | 3.8 | 0.25 | 0.22 | 1.3 | 1.7 | uV |
 | Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
 
+![Test sequence at the test pin](plots/test_sequence.png)
+
 The DNL and settling figures were taken with 100 pA drawn from each top plate, the most that the pad ring may leak into TOP_P or TOP_N at 125 C. The null step removes its droop, about 1.1 mV a phase. The test buffer draws about 145 uA while TEST is high, and nothing from VDD while TEST is low, when its IBIAS pin is held at VSS (the bench's 10 uA then flows to VSS).
+
+## Plots
+
+The plots are made by doc/plots/make_plots.py (`make plots`) from the waveforms of the last `signoff run signoff/scpa.toml`, at tt on the schematic netlists, and are committed as generated files.
