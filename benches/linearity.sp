@@ -79,9 +79,12 @@ ILEAKN top_n 0 100p
 CTESTOUT testout 0 52p
 
 .save v(testout)
+* Gear integration, because the trapezoidal rule rings point to point on the slow test-pin tail.
+.option method=gear
+
 .control
 set num_threads=1
-tran 50n 2650u 0 1u
+tran 50n 2650u 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata testout.dat v(testout)

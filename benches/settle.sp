@@ -53,6 +53,9 @@ ILEAKN top_n 0 100p
 CTESTOUT testout 0 52p
 
 .save v(testout) v(xdut.bufin)
+* Gear integration, because the trapezoidal rule rings point to point on the slow test-pin tail.
+.option method=gear
+
 .control
 set num_threads=1
 tran 20n 250u 0 0.5u

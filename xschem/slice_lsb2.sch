@@ -5,19 +5,15 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.97 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=0.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M7 W=3.4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M8 W=1.7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 W=5.78 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M10 W=2.89 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M11 W=9.84 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=M12 W=4.92 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=M13 W=18.88 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=M14 W=9 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.76 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=0.47 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 W=0.94 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M5 W=0.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M6 W=0.75 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M7 W=1.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M8 W=0.76 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 W=11.56 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M10 W=5.5 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=stage1}
@@ -52,28 +48,12 @@ C {devices/lab_pin.sym} 1320 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 1920 -230 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l34 lab=stage3}
-C {devices/lab_pin.sym} 1920 -170 0 0 {name=l35 lab=stage4}
+C {devices/lab_pin.sym} 1920 -170 0 0 {name=l35 lab=BP}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l37 lab=stage4}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l37 lab=BP}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l38 lab=stage3}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l40 lab=VSS}
-C {devices/lab_pin.sym} 2520 -230 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 2480 -200 0 0 {name=l42 lab=stage4}
-C {devices/lab_pin.sym} 2520 -170 0 0 {name=l43 lab=stage5}
-C {devices/lab_pin.sym} 2520 -200 0 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l45 lab=stage5}
-C {devices/lab_pin.sym} 2480 0 0 0 {name=l46 lab=stage4}
-C {devices/lab_pin.sym} 2520 30 0 0 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 2520 0 0 0 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 3120 -230 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 3080 -200 0 0 {name=l50 lab=stage5}
-C {devices/lab_pin.sym} 3120 -170 0 0 {name=l51 lab=BP}
-C {devices/lab_pin.sym} 3120 -200 0 0 {name=l52 lab=VDD}
-C {devices/lab_pin.sym} 3120 -30 0 0 {name=l53 lab=BP}
-C {devices/lab_pin.sym} 3080 0 0 0 {name=l54 lab=stage5}
-C {devices/lab_pin.sym} 3120 30 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 3120 0 0 0 {name=l56 lab=VSS}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 -550 0 0 {name=p2 lab=EN}
 C {devices/opin.sym} -400 -500 0 0 {name=p3 lab=BP}
@@ -83,9 +63,9 @@ T {EN is static: minimum pull-up} 60 -410 0 0 0.2 0.2 {}
 T {same NAND as slice_msb, same CK load} 60 -210 0 0 0.2 0.2 {}
 T {CK device on top of the stack} 60 -10 0 0 0.2 0.2 {}
 T {EN device twice as wide to cut stack resistance} 60 190 0 0 0.2 0.2 {}
-T {light stage, p/n ratio trims rise against fall} 760 -210 0 0 0.2 0.2 {}
-T {light stage, adds delay to match slice_msb} 1360 -210 0 0 0.2 0.2 {}
-T {light stage, adds delay to match slice_msb} 1960 -210 0 0 0.2 0.2 {}
-T {drives the switch} 2560 -210 0 0 0.2 0.2 {}
-T {0.45 of slice_msb switch, 4 u in series with SUB} 3160 -210 0 0 0.2 0.2 {}
-T {pull-down at the same ratio} 3160 -10 0 0 0.2 0.2 {}
+T {p/n ratio trims rise against fall} 760 -210 0 0 0.2 0.2 {}
+T {light stage} 760 -10 0 0 0.2 0.2 {}
+T {fan-out 7.5 into the switch sets the delay} 1360 -210 0 0 0.2 0.2 {}
+T {half the pull-up width} 1360 -10 0 0 0.2 0.2 {}
+T {pull-up 340 ohm: RC with 4 units near slice_msb} 1960 -210 0 0 0.2 0.2 {}
+T {pull-down at the slice_msb ratio} 1960 -10 0 0 0.2 0.2 {}

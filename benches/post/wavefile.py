@@ -60,9 +60,12 @@ def read(path, columns):
     for name in columns:
         if name.lower() not in table:
             raise WaveError(f"{path} has no column {name} (has {', '.join(names)})")
-    if np.any(np.diff(table[names[0]]) <= 0):
-        raise WaveError(f"{path}: the first column is not increasing")
-    return table
+    steps = np.diff(table[names[0]])
+    if np.any(steps < 0):
+        raise WaveError(f"{path}: the first column goes back in time")
+    # Keep the last of points that print at the same time; ngspice lands twice on some breakpoints.
+    keep = np.append(steps > 0, True)
+    return {name: values[keep] for name, values in table.items()}
 
 
 def sample(time, values, at):

@@ -1,6 +1,6 @@
 # Split-array SCPA for 915 MHz on SKY130
 
-This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers about 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through a lumped balun and L-match outside the core. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin.
+This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through a lumped balun and L-match outside the core. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin.
 
 ## Block diagram
 
@@ -27,21 +27,21 @@ Every figure below comes from `signoff run signoff/scpa.toml` on the schematic n
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
-| Peak output power into 50 ohm | at least 7 dBm | 8.18 dBm | ss_hot |
-| System efficiency at peak code | at least 20 % | 23.6 % | ff_hot |
-| DC power at peak code (typical) | at most 40 mW | 34.5 mW | tt |
-| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.21 LSB | ff_hot, sample 6 |
-| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 3.8 uV | tt |
+| Peak output power into 50 ohm | at least 7 dBm | 8.04 dBm | ss_hot |
+| System efficiency at peak code | at least 20 % | 27.2 % | ff_hot |
+| DC power at peak code (typical) | at most 40 mW | 29.8 mW | tt |
+| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.19 LSB | ff_cold, sample 3 |
+| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 0.62 uV | ff_hot |
 | Test buffer phase margin | at least 55 deg | 70.5 deg | ff_hot |
-| Whole circuit, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.09 dB | tt |
+| Whole circuit, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.13 dB | tt |
 | Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94 ns | ss_cold |
-| Second harmonic (stretch) | below -40 dBc | -43.1 dBc | ss_cold |
-| Efficiency at 6 dB back-off (stretch) | at least 15 % | 14.1 % (unmet) | ff_hot |
+| Second harmonic (stretch) | below -40 dBc | -41.3 dBc | ss_cold |
+| Efficiency at 6 dB back-off (stretch) | at least 15 % | 16.0 % | ff_hot |
 | Envelope INL on the model | at most 2 LSB | not built | |
 | Model against transistors | at most 0.3 dB | not built | |
 | Sequencer bench, reset, routing and slack | zero failures, no negative slack | not built | |
 
-What is not built or not met is listed in signoff/pending, which CI prints.
+At tt the amplifier gives 10.0 dBm at 33.6 % system efficiency from 29.8 mW, a segment step of 93.1 mV at the test pin and 78.6 degrees of buffer phase margin. What is not built or not met is listed in signoff/pending, which CI prints.
 
 ## Getting started
 

@@ -25,17 +25,17 @@ The code is c = 64 m + l, where m segments of the thermometer code are on and l 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output power at code 1023 | 10.12 | 8.18 | 8.23 | 10.49 | 10.43 | dBm |
-| System efficiency at code 1023 | 29.8 | 26.0 | 28.5 | 27.4 | 23.6 | % |
-| DC power at code 1023 | 34.5 | 25.4 | 23.4 | 40.9 | 46.7 | mW |
-| Second harmonic at code 1023 | -54.9 | -47.6 | -43.1 | -64.5 | -50.7 | dBc |
-| Output power at code 512 | 4.18 | 2.22 | 2.31 | 4.54 | 4.46 | dBm |
-| System efficiency at code 512 | 18.0 | 14.6 | 16.0 | 16.7 | 14.1 | % |
-| Power step from code 1023 to 64, error against 24.07 dB | 0.09 | 0.01 | 0.07 | 0.07 | 0.05 | dB |
-| Receiver and clock distribution, slices idle | 1.07 | 0.90 | 0.82 | 1.32 | 2.11 | mW |
-| Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 67 | 52 | ns |
+| Output power at code 1023 | 10.00 | 8.04 | 8.10 | 10.41 | 10.33 | dBm |
+| System efficiency at code 1023 | 33.6 | 29.6 | 32.5 | 31.1 | 27.2 | % |
+| DC power at code 1023 | 29.8 | 21.5 | 19.9 | 35.3 | 39.7 | mW |
+| Second harmonic at code 1023 | -54.8 | -43.4 | -41.3 | -52.4 | -47.4 | dBc |
+| Output power at code 512 | 4.08 | 2.09 | 2.21 | 4.47 | 4.37 | dBm |
+| System efficiency at code 512 | 19.9 | 16.2 | 17.8 | 18.7 | 16.0 | % |
+| Power step from code 1023 to 64, error against 24.07 dB | 0.13 | 0.01 | 0.06 | 0.09 | 0.07 | dB |
+| Receiver and clock distribution, slices idle | 1.03 | 0.87 | 0.79 | 1.27 | 1.92 | mW |
+| Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
-The DC power counts the receiver, the driver slices and the switches, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The driver slices take about 8.5 mW a half at tt and 12.6 mW at ff_hot, which is what keeps the efficiency at 6 dB back-off below 15 % at the slow and hot corners.
+The DC power counts the receiver, the driver slices and the switches, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 6.3 mW a half at tt and 9.3 mW at ff_hot beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay`, schematic).
 
 ![Output at code 1023, then 512](plots/transmit.png)
 
@@ -50,7 +50,7 @@ The DC power counts the receiver, the driver slices and the switches, all from V
 
 ### Top-plate swing
 
-The top plates swing beyond both rails. At code 1023 the swing is 4.74 V peak-to-peak at tt and 5.23 V at ff_cold (about -2.63 to +2.60 V around the network's DC level of 0 V). The pad ring must protect TOP_P and TOP_N without clamping within this range. No junction of the core touches a top plate; the test taps reach it through 200 kohm of poly.
+The top plates swing beyond both rails. At code 1023 the swing is 4.69 V peak-to-peak at tt and 5.18 V at ff_cold (about -2.62 to +2.56 V around the network's DC level of 0 V). The pad ring must protect TOP_P and TOP_N without clamping within this range. No junction of the core touches a top plate; the test taps reach it through 200 kohm of poly.
 
 ## Test mode
 
@@ -64,10 +64,10 @@ Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Segment step at TESTOUT | 93.2 | 86.2 | 86.1 | 99.0 | 99.2 | mV |
-| LSB 0 step at TESTOUT | 1.45 | 1.35 | 1.34 | 1.55 | 1.55 | mV |
-| Major-carry DNL, worst of six mismatch samples | 0.20 | 0.20 | 0.19 | 0.20 | 0.21 | LSB |
-| Settling error 10 us after a step, 50 pF | 3.8 | 0.25 | 0.22 | 1.3 | 1.7 | uV |
+| Segment step at TESTOUT | 93.1 | 86.2 | 86.0 | 99.0 | 99.1 | mV |
+| LSB 0 step at TESTOUT | 1.46 | 1.35 | 1.35 | 1.55 | 1.55 | mV |
+| Major-carry DNL, worst of six mismatch samples | 0.18 | 0.18 | 0.18 | 0.19 | 0.19 | LSB |
+| Settling error 10 us after a step, 50 pF | 0.36 | 0.33 | 0.30 | 0.40 | 0.62 | uV |
 | Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
 
 ![Test sequence at the test pin](plots/test_sequence.png)
