@@ -55,7 +55,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` takes about 8 minutes on 8 cores. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices.
+`make test` took 9 minutes on 8 cores (60 CPU-minutes) when .ci/run last ran on a clean clone. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices.
 
 ## Benches
 
