@@ -14,33 +14,19 @@ import wavefile  # noqa: E402
 NOTE = "schematic, signoff run signoff/scpa.toml, tt"
 
 
-def transmit(run, out):
-    table = wavefile.read(os.path.join(run, "tx", "tt", "tx.dat"), ["time", "v(rfout)"])
-    time = table["time"] * 1e9
+def plot(path, column, scale, xlabel, ylabel, title, out, name, marker=None):
+    table = wavefile.read(path, ["time", column])
     figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=100)
-    axis.plot(time, table["v(rfout)"], linewidth=0.8)
-    axis.axvline(50, color="grey", linestyle=":")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("RFOUT (V), 50 ohm")
-    axis.set_title("Output at code 1023, then 512 from 50 ns (" + NOTE + ")", fontsize=8)
+    axis.plot(table["time"] * scale, table[column], linewidth=0.8)
+    if marker is not None:
+        axis.axvline(marker, color="grey", linestyle=":")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "transmit.png"))
-    print("wrote transmit.png")
-
-
-def test_pin(run, out):
-    table = wavefile.read(os.path.join(run, "linearity", "tt_sample_1", "testout.dat"), ["time", "v(testout)"])
-    time = table["time"] * 1e3
-    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=100)
-    axis.plot(time, table["v(testout)"], linewidth=0.8)
-    axis.set_xlabel("time (ms)")
-    axis.set_ylabel("TESTOUT (V), 52 pF")
-    axis.set_title("Test sequence at TCK 50 kHz, P side then N side (" + NOTE + ", sample 1)", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "test_sequence.png"))
-    print("wrote test_sequence.png")
+    figure.savefig(os.path.join(out, name))
+    print(f"wrote {name}")
 
 
 def main():
@@ -49,8 +35,11 @@ def main():
     parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
     args = parser.parse_args()
     try:
-        transmit(args.run, args.out)
-        test_pin(args.run, args.out)
+        plot(os.path.join(args.run, "tx", "tt", "tx.dat"), "v(rfout)", 1e9, "time (ns)", "RFOUT (V), 50 ohm",
+             "Output at code 1023, then 512 from 50 ns (" + NOTE + ")", args.out, "transmit.png", marker=50)
+        plot(os.path.join(args.run, "linearity", "tt_sample_1", "testout.dat"), "v(testout)", 1e3, "time (ms)",
+             "TESTOUT (V), 52 pF", "Test sequence at TCK 50 kHz, P side then N side (" + NOTE + ", sample 1)",
+             args.out, "test_sequence.png")
     except wavefile.WaveError as error:
         wavefile.fail(str(error))
 
