@@ -1,9 +1,11 @@
 SCPA weights read at the test pin
 .param vdd=1.8
 .include ../spice/scpa_core.spice
+.include ../spice/top_pin.spice
 
-* supply and buffer bias
+* supplies and buffer bias
 VDD vdd 0 {vdd}
+VDDIO vddio 0 {vddio}
 VBIAS bias_supply 0 {vdd}
 IBIAS bias_supply ibias 10u
 
@@ -66,16 +68,19 @@ RLSB4 lsb4_drive lsb4 1k
 VLSB5 lsb5_drive 0 pulse(0 {vdd} 1250u 1n 1n 19.999u 1320u)
 RLSB5 lsb5_drive lsb5 1k
 
-* core at sort: pins and pad leakage, no network
+* core at sort: pins, their protection and pad leakage, no network
 XDUT vdd 0 ckin_p ckin_n
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
 + test rst sel_p sel_n ibias testout top_p top_n scpa_core
 CPADP top_p 0 0.2p
 CPADN top_n 0 0.2p
-* The datasheet allows 100 pA of pad leakage on each top-plate pin, drawn here in its worse direction.
-ILEAKP top_p 0 100p
-ILEAKN top_n 0 100p
+XPINP top_p vddio 0 top_pin
+XPINN top_n vddio 0 top_pin
+* The datasheet allows 100 pA of pad leakage on each top-plate pin besides the protection's own. It is
+* pushed into the top plate, the direction in which the protection leaks, so the two add.
+ILEAKP 0 top_p 100p
+ILEAKN 0 top_n 100p
 CTESTOUT testout 0 52p
 
 .save v(testout)

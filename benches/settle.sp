@@ -1,9 +1,11 @@
 SCPA test-pin settling
 .param vdd=1.8
 .include ../spice/scpa_core.spice
+.include ../spice/top_pin.spice
 
-* supply and buffer bias
+* supplies and buffer bias
 VDD vdd 0 {vdd}
+VDDIO vddio 0 {vddio}
 VBIAS bias_supply 0 {vdd}
 IBIAS bias_supply ibias 10u
 
@@ -41,15 +43,18 @@ RLSB3 0 lsb3 1k
 RLSB4 0 lsb4 1k
 RLSB5 0 lsb5 1k
 
-* core at sort with pad leakage
+* core at sort with the pin protection and pad leakage
 XDUT vdd 0 ckin_p ckin_n
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
 + test rst sel_p sel_n ibias testout top_p top_n scpa_core
 CPADP top_p 0 0.2p
 CPADN top_n 0 0.2p
-ILEAKP top_p 0 100p
-ILEAKN top_n 0 100p
+XPINP top_p vddio 0 top_pin
+XPINN top_n vddio 0 top_pin
+* 100 pA of pad leakage into each top plate, the direction in which the protection leaks
+ILEAKP 0 top_p 100p
+ILEAKN 0 top_n 100p
 CTESTOUT testout 0 52p
 
 .save v(testout) v(xdut.bufin)

@@ -9,6 +9,7 @@ Every figure on this page comes from `signoff run signoff/scpa.toml` on the sche
 | Pin | Direction | Function |
 | --- | --- | --- |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDIO | supply | pad ring, 3.0 to 3.6 V, feeds the protection of TOP_P and TOP_N |
 | CKIN_P, CKIN_N | in | carrier, 915 MHz, AC-coupled, 0.4 V peak on each pin from a 50 ohm differential source |
 | MSB0 to MSB14 | in | thermometer code of the 15 unary segments, from the baseband |
 | LSB0 to LSB5 | in | binary code of the sub-array |
@@ -17,7 +18,20 @@ Every figure on this page comes from `signoff run signoff/scpa.toml` on the sche
 | SEL_P, SEL_N | in | connect the buffer to the P or N top plate; keep both low in transmit |
 | IBIAS | in | 10 uA into the pin for the test buffer |
 | TESTOUT | out | analog test pin, drives 50 pF |
-| TOP_P, TOP_N | inout | top plates to the off-core network |
+| TOP_P, TOP_N | inout | top plates to the off-core network; each protected by three diode banks in series to VSS and three to VDDIO (0.145 pF at 0.9 V) |
+
+## Operating conditions
+
+| Condition | Min | Max | Unit |
+| --- | --- | --- | --- |
+| VDD | 1.62 | 1.98 | V |
+| VDDIO | 3.0 | 3.6 | V |
+| Temperature | -40 | 125 | C |
+| TOP_P, TOP_N DC level in transmit, set by the network | 0 | VDD | V |
+| TOP_P, TOP_N voltage without conduction in the protection, 125 C | -0.88 | VDDIO + 1.07 | V |
+| TOP_P, TOP_N voltage without conduction in the protection, 25 C | -1.37 | VDDIO + 2 | V |
+
+The network must give the top plates a DC level between 0 and VDD, because the test taps and the select switches sit on them. The network below feeds them from VDD through 50 kohm behind 20 pF DC blocks, which holds them at about 0.92 VDD. A protection bank counts as conducting when it passes 1 uA. doc/pin_protection.md describes the protection, its window at each temperature and its ESD trade-off.
 
 ## Transmit
 
@@ -43,14 +57,25 @@ The DC power counts the receiver, the driver slices and the switches, all from V
 
 | Element | Value |
 | --- | --- |
-| Series coil at each top plate | 20.2 nH, Q 15 |
-| Lattice balun, 100 ohm differential to 100 ohm | 17.4 nH (Q 15) and 1.74 pF arms |
-| L-match, 100 ohm to 50 ohm | 1.74 pF shunt, 8.70 nH series (Q 15) |
-| Load at the top plates after resonance | 100 ohm differential |
+| DC block at each top plate | 20 pF |
+| DC feed of each top plate | 50 kohm from VDD (res_high_po) |
+| Series coil at each top plate | 20.0 nH, Q 15 |
+| Lattice balun, 84 ohm differential to 84 ohm | 14.6 nH (Q 15) and 2.07 pF arms |
+| L-match, 84 ohm to 50 ohm | 1.71 pF shunt, 7.17 nH series (Q 15) |
+| Load at the top plates after resonance | 84 ohm differential |
 
 ### Top-plate swing
 
-The top plates swing beyond both rails. At code 1023 the swing is 4.69 V peak-to-peak at tt and 5.18 V at ff_cold (about -2.62 to +2.56 V around the network's DC level of 0 V). The pad ring must protect TOP_P and TOP_N without clamping within this range. No junction of the core touches a top plate; the test taps reach it through 200 kohm of poly.
+The top plates swing beyond both rails around their DC level of about 0.92 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Lowest top-plate voltage | -0.55 | SSMIN | -0.60 | FFHMIN | V |
+| Highest top-plate voltage | 4.03 | SSMAX | 4.34 | FFHMAX | V |
+| Largest forward bias on a protection bank | 0.245 | SSFWD | 0.246 | FFHFWD | V |
+| Forward bias at which a bank to VSS passes 1 uA | 0.46 | 0.29 | 0.56 | 0.29 | V |
+
+ss_cold was not run with the protection.
 
 ## Test mode
 
