@@ -38,7 +38,7 @@ The leakage flows into the top plate, because the reverse current of the p+ to n
 
 ## Network and DC level
 
-The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.92 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. Note that the reset taps then pull VCM up to about 0.64 VDD in transmit.
+The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.93 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. Note that the reset taps then pull VCM up to about 0.64 VDD in transmit.
 
 The load at the top plates is 84 ohm differential. This raises the network's quality factor to recover the 0.7 dB that the protection's capacitance takes from the switched share of each top plate.
 
