@@ -37,6 +37,7 @@ XB5D SUB BP5 cap_seg8
 
 * Bridge, 9 units
 * Its top plate faces SUB, so that the met3 bottom-plate parasitic lands on TOP and stays out of Cp.
+* The trim (Cp/7) is wiring in the layout and comes with the extraction.
 .subckt cap_bridge SUB TOP
 X1 SUB TOP cap_unit
 X2 SUB TOP cap_unit
@@ -52,7 +53,7 @@ X9 SUB TOP cap_unit
 * One half
 .subckt cap_half TOP SUB
 + BPM1 BPM2 BPM3 BPM4 BPM5 BPM6 BPM7 BPM8 BPM9 BPM10 BPM11 BPM12 BPM13 BPM14 BPM15
-+ BPL0 BPL1 BPL2 BPL3 BPL4 BPL5 VSS
++ BPL0 BPL1 BPL2 BPL3 BPL4 BPL5
 
 * unary segments
 XM1 TOP BPM1 cap_seg8
@@ -75,34 +76,6 @@ XM15 TOP BPM15 cap_seg8
 XL SUB BPL0 BPL1 BPL2 BPL3 BPL4 BPL5 cap_lsb
 XB SUB TOP cap_bridge
 
-* estimated wire loads until the array is drawn
-* The SUB wiring (Cp) is 10 fF, and the reset switch adds about 0.5 fF, so the trim is (10 + 0.5)/7.
-CP SUB VSS 10f
-CTRIM SUB TOP 1.5f
-CTOP TOP VSS 30f
-
-* bottom-plate met3 to substrate, about 1 fF a unit
-CBM1 BPM1 VSS 8f
-CBM2 BPM2 VSS 8f
-CBM3 BPM3 VSS 8f
-CBM4 BPM4 VSS 8f
-CBM5 BPM5 VSS 8f
-CBM6 BPM6 VSS 8f
-CBM7 BPM7 VSS 8f
-CBM8 BPM8 VSS 8f
-CBM9 BPM9 VSS 8f
-CBM10 BPM10 VSS 8f
-CBM11 BPM11 VSS 8f
-CBM12 BPM12 VSS 8f
-CBM13 BPM13 VSS 8f
-CBM14 BPM14 VSS 8f
-CBM15 BPM15 VSS 8f
-CBL0 BPL0 VSS 1f
-CBL1 BPL1 VSS 2f
-CBL2 BPL2 VSS 4f
-CBL3 BPL3 VSS 8f
-CBL4 BPL4 VSS 16f
-CBL5 BPL5 VSS 32f
 .ends cap_half
 
 * Both halves and the shared dummy ring
@@ -114,10 +87,10 @@ CBL5 BPL5 VSS 32f
 
 XP TOP_P SUB_P
 + BPM_P1 BPM_P2 BPM_P3 BPM_P4 BPM_P5 BPM_P6 BPM_P7 BPM_P8 BPM_P9 BPM_P10 BPM_P11 BPM_P12 BPM_P13 BPM_P14 BPM_P15
-+ BPL_P0 BPL_P1 BPL_P2 BPL_P3 BPL_P4 BPL_P5 VSS cap_half
++ BPL_P0 BPL_P1 BPL_P2 BPL_P3 BPL_P4 BPL_P5 cap_half
 XN TOP_N SUB_N
 + BPM_N1 BPM_N2 BPM_N3 BPM_N4 BPM_N5 BPM_N6 BPM_N7 BPM_N8 BPM_N9 BPM_N10 BPM_N11 BPM_N12 BPM_N13 BPM_N14 BPM_N15
-+ BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5 VSS cap_half
++ BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5 cap_half
 
 * dummy ring around 24 x 16 active units, both plates on VSS
 XD1 VSS VSS cap_seg8

@@ -1,0 +1,416 @@
+# Split capacitor array
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here floorplan.tcl]
+source [file join $here trim.tcl]
+if {![info exists gds_out]} {
+    set gds_out [file join $here .. build gds cap_array.gds]
+}
+
+# pitches in um
+set pitch_x 9.2
+set pitch_y 4.2
+# extra height of the row gaps: two carry the SUB buses, two a VSS line between the bridge rows and the LSB rows
+set pad_height 3.8
+set bus_gap [expr {$pad_height + 1.12}]
+set shield_gap 1.2
+set slot_pitch 0.42
+set bus_pitch 0.6
+set grid_columns [llength $halves]
+set grid_rows [llength $floorplan]
+# the SUB_P bus runs under the sub-array block, the SUB_N bus over it
+set lower_gap 2
+set upper_gap [expr {$grid_rows - 4}]
+set gaps [list $lower_gap $bus_gap [expr {$lower_gap + 1}] $shield_gap \
+    [expr {$upper_gap - 1}] $shield_gap $upper_gap $bus_gap]
+
+set ports_p {BPM_P1 BPM_P2 BPM_P3 BPM_P4 BPM_P5 BPM_P6 BPM_P7 BPM_P8 BPM_P9 BPM_P10 BPM_P11 BPM_P12 BPM_P13 BPM_P14 BPM_P15
+    BPL_P0 BPL_P1 BPL_P2 BPL_P3 BPL_P4 BPL_P5}
+set ports_n {BPM_N1 BPM_N2 BPM_N3 BPM_N4 BPM_N5 BPM_N6 BPM_N7 BPM_N8 BPM_N9 BPM_N10 BPM_N11 BPM_N12 BPM_N13 BPM_N14 BPM_N15
+    BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5}
+set port_order [concat TOP_P TOP_N SUB_P SUB_N $ports_p $ports_n VSS]
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# port label, numbered in the order of the subcircuit
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make [expr {[lsearch $::port_order $name] + 1}]
+}
+
+# lower left corner of a unit's capm
+proc unit_x {column} {
+    return [expr {$column * $::pitch_x}]
+}
+
+proc unit_y {row} {
+    set y [expr {$row * $::pitch_y}]
+    foreach {after extra} $::gaps {
+        if {$row > $after} {
+            set y [expr {$y + $extra}]
+        }
+    }
+    return $y
+}
+
+proc token {column row} {
+    return [lindex $::floorplan $row $column]
+}
+
+proc side_of {column} {
+    return [string toupper [lindex $::halves $column]]
+}
+
+# bottom-plate net of a unit, as its port name
+proc bottom_net {column row} {
+    set side [side_of $column]
+    set name [token $column $row]
+    switch -glob $name {
+        m* { return "BPM_${side}[string range $name 1 end]" }
+        l* { return "BPL_${side}[string range $name 1 end]" }
+        b { return "TOP_${side}" }
+    }
+    error "no bottom plate net for $name"
+}
+
+# Track sides: a column with sub-array units puts its SUB track on the side of its neighbour of the same
+# half, which keeps SUB_P away from SUB_N, and its TOP track on the other side.
+proc has_sub {column} {
+    foreach row $::floorplan {
+        if {[string match {[lb]*} [lindex $row $column]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc track_x {column which} {
+    set x [unit_x $column]
+    set sub_left [expr {[has_sub $column] && [lindex $::halves [expr {$column - 1}]] eq [lindex $::halves $column]}]
+    if {($which eq "sub") == $sub_left} {
+        return [expr {$x - 0.9}]
+    }
+    return [expr {$x + 2.44}]
+}
+
+# one unit: met3 bottom plate with room for a via below the capm, capm, via3 and met4 top plate
+proc unit {x y} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.59}] [expr {$x + 2.38}] [expr {$y + 2.38}]
+    rect mimcap $x $y [expr {$x + 2.24}] [expr {$y + 2.24}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 2.04}] [expr {$y + 2.04}]
+    rect m4 [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + 2.12}] [expr {$y + 2.12}]
+}
+
+# met4 stub from a unit's top plate to a track
+proc stub {x y track} {
+    if {$track < $x} {
+        rect m4 $track [expr {$y + 0.87}] [expr {$x + 0.12}] [expr {$y + 1.37}]
+    } else {
+        rect m4 [expr {$x + 2.12}] [expr {$y + 0.87}] [expr {$track + 0.4}] [expr {$y + 1.37}]
+    }
+}
+
+proc slot_x {column slot} {
+    return [expr {[unit_x $column] - 2.0 - $slot * $::slot_pitch}]
+}
+
+# collect the bottom-plate nets of each column for its channel
+set slots [dict create]
+for {set column 1} {$column < $grid_columns - 1} {incr column} {
+    set nets {}
+    for {set row 1} {$row < $grid_rows - 1} {incr row} {
+        if {[token $column $row] eq "b"} {
+            continue
+        }
+        set net [bottom_net $column $row]
+        if {[lsearch $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    dict set slots $column $nets
+}
+set last_slot [expr {[tcl::mathfunc::max {*}[lmap nets [dict values $slots] {llength $nets}]] - 1}]
+
+# edges of the drawing
+# A VSS plane on met3 covers the bottom-plate buses above and below the array, so that no TOP or SUB
+# wire crosses a bottom-plate wire. The TOP buses lie outside it.
+set left [expr {[unit_x 0] - 2.5}]
+set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
+set plane_low [expr {[unit_y 0] - 1.6}]
+set plane_high [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 1.6}]
+set bus_count [llength $ports_p]
+set ring_bottom [expr {$plane_low - 4.5 - ($bus_count - 1) * $bus_pitch}]
+set ring_top [expr {$plane_high + 4.5 + ($bus_count - 1) * $bus_pitch}]
+set top_bus_low(P) [expr {$ring_bottom - 3.0}]
+set top_bus_low(N) [expr {$ring_bottom - 5.5}]
+set top_bus_high(N) [expr {$ring_top + 2.0}]
+set top_bus_high(P) [expr {$ring_top + 4.5}]
+set sub_bus(P) [expr {[unit_y $lower_gap] + 2.24 + 1.74}]
+set sub_bus(N) [expr {[unit_y [expr {$upper_gap + 1}]] - 1.74 - 0.8}]
+# trim pads widen the SUB bus under the trim fingers toward the bridge rows, up to the capm rule
+set pad_y(P) $sub_bus(P)
+set pad_y(N) [expr {$sub_bus(N) + 0.8 - $pad_height}]
+
+proc bus_y {net} {
+    set index [lsearch $::ports_p $net]
+    if {$index >= 0} {
+        return [expr {$::plane_low - 1.5 - $index * $::bus_pitch}]
+    }
+    set index [lsearch $::ports_n $net]
+    if {$index >= 0} {
+        return [expr {$::plane_high + 1.5 + $index * $::bus_pitch}]
+    }
+    error "no bus for $net"
+}
+
+cellname rename (UNNAMED) cap_array
+snap internal
+
+# draw the units and their stubs
+set stubs [dict create]
+set top_rows [dict create]
+set sub_rows [dict create]
+for {set row 0} {$row < $grid_rows} {incr row} {
+    for {set column 0} {$column < $grid_columns} {incr column} {
+        set x [unit_x $column]
+        set y [unit_y $row]
+        unit $x $y
+        set name [token $column $row]
+        if {$name eq "d"} {
+            continue
+        }
+
+        # top plate to its track
+        if {[string match m* $name]} {
+            stub $x $y [track_x $column top]
+            dict lappend top_rows $column $row
+        } else {
+            stub $x $y [track_x $column sub]
+            dict lappend sub_rows $column $row
+        }
+
+        # The bridge's bottom plate is TOP: a via3 in the corner of its met3 joins the TOP track beside it.
+        if {$name eq "b"} {
+            set track [track_x $column top]
+            if {$track < $x} {
+                rect via3 [expr {$x - 0.1}] [expr {$y - 0.55}] [expr {$x + 0.22}] [expr {$y - 0.23}]
+                rect m4 $track [expr {$y - 0.59}] [expr {$x + 0.26}] [expr {$y - 0.19}]
+            } else {
+                rect via3 [expr {$x + 2.02}] [expr {$y - 0.55}] [expr {$x + 2.34}] [expr {$y - 0.23}]
+                rect m4 [expr {$x + 1.98}] [expr {$y - 0.59}] [expr {$track + 0.4}] [expr {$y - 0.19}]
+            }
+            dict lappend top_rows $column $row
+            continue
+        }
+
+        # every other bottom plate goes down through via2 to its slot in the channel
+        set net [bottom_net $column $row]
+        set xs [slot_x $column [lsearch [dict get $slots $column] $net]]
+        rect via2 $x [expr {$y - 0.52}] [expr {$x + 0.28}] [expr {$y - 0.24}]
+        rect m2 [expr {$xs - 0.19}] [expr {$y - 0.55}] [expr {$x + 0.33}] [expr {$y - 0.21}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.51}] [expr {$xs + 0.13}] [expr {$y - 0.25}]
+        dict lappend stubs "$column $net" [expr {$y - 0.38}]
+    }
+}
+
+# tie the dummy ring to the VSS planes and side strips
+set ring_left_edge [expr {[unit_x 0] - 1.5}]
+set ring_right_edge [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 1.5}]
+rect m3 $left $ring_bottom $right $plane_low
+rect m3 $left $plane_high $right $ring_top
+rect m3 $left $ring_bottom $ring_left_edge $ring_top
+rect m3 $ring_right_edge $ring_bottom $right $ring_top
+for {set column 0} {$column < $grid_columns} {incr column} {
+    set x [unit_x $column]
+    set y [unit_y 0]
+    rect m3 [expr {$x - 0.14}] [expr {$plane_low - 0.5}] [expr {$x + 2.38}] [expr {$y - 0.59}]
+    rect m4 [expr {$x + 0.87}] [expr {$plane_low - 0.8}] [expr {$x + 1.37}] [expr {$y + 0.12}]
+    rect via3 [expr {$x + 0.96}] [expr {$plane_low - 0.66}] [expr {$x + 1.28}] [expr {$plane_low - 0.34}]
+    set y [unit_y [expr {$grid_rows - 1}]]
+    rect m3 [expr {$x - 0.14}] [expr {$y + 2.38}] [expr {$x + 2.38}] [expr {$plane_high + 0.5}]
+    rect m4 [expr {$x + 0.87}] [expr {$y + 2.12}] [expr {$x + 1.37}] [expr {$plane_high + 0.8}]
+    rect via3 [expr {$x + 0.96}] [expr {$plane_high + 0.34}] [expr {$x + 1.28}] [expr {$plane_high + 0.66}]
+}
+for {set row 1} {$row < $grid_rows - 1} {incr row} {
+    set y [unit_y $row]
+    set x [unit_x 0]
+    rect m3 [expr {$ring_left_edge - 0.5}] [expr {$y - 0.59}] [expr {$x - 0.14}] [expr {$y + 2.38}]
+    rect m4 [expr {$left + 0.2}] [expr {$y + 0.87}] [expr {$x + 0.12}] [expr {$y + 1.37}]
+    rect via3 [expr {$left + 0.34}] [expr {$y + 0.96}] [expr {$left + 0.66}] [expr {$y + 1.28}]
+    set x [unit_x [expr {$grid_columns - 1}]]
+    rect m3 [expr {$x + 2.38}] [expr {$y - 0.59}] [expr {$ring_right_edge + 0.5}] [expr {$y + 2.38}]
+    rect m4 [expr {$x + 2.12}] [expr {$y + 0.87}] [expr {$right - 0.2}] [expr {$y + 1.37}]
+    rect via3 [expr {$right - 0.66}] [expr {$y + 0.96}] [expr {$right - 0.34}] [expr {$y + 1.28}]
+}
+pin VSS m3 $left $ring_bottom $ring_left_edge $ring_top
+
+# TOP tracks: each run of MSB and bridge rows joins the TOP bus at the nearer edge
+set top_extent(P) {}
+set top_extent(N) {}
+dict for {column rows} $top_rows {
+    set side [side_of $column]
+    set x [track_x $column top]
+    set rows [lsort -integer $rows]
+    lappend top_extent($side) $x
+    set runs {}
+    set run [list [lindex $rows 0]]
+    foreach row [lrange $rows 1 end] {
+        if {$row == [lindex $run end] + 1} {
+            lappend run $row
+        } else {
+            lappend runs $run
+            set run [list $row]
+        }
+    }
+    lappend runs $run
+    foreach run $runs {
+        set first [lindex $run 0]
+        set last [lindex $run end]
+        if {$first != 1 && $last != $grid_rows - 2} {
+            error "MSB units of column $column reach neither edge"
+        }
+        if {$first == 1} {
+            set y1 [expr {$top_bus_low($side) + 0.1}]
+            rect via3 [expr {$x + 0.04}] [expr {$y1 + 0.1}] [expr {$x + 0.36}] [expr {$y1 + 0.42}]
+        } else {
+            set y1 [expr {[unit_y $first] - 0.9}]
+        }
+        if {$last == $grid_rows - 2} {
+            set y2 [expr {$top_bus_high($side) + 0.9}]
+            rect via3 [expr {$x + 0.04}] [expr {$y2 - 0.42}] [expr {$x + 0.36}] [expr {$y2 - 0.1}]
+        } else {
+            set y2 [expr {[unit_y $last] + 2.74}]
+        }
+        rect m4 $x $y1 [expr {$x + 0.4}] $y2
+
+        # Trim: a met4 finger over the own SUB bus where the track crosses it. It couples SUB to TOP as
+        # wiring does, so the bridge stays at 9 units plus Cp/7 while the MIM corners move.
+        if {($side eq "P" && $first <= $lower_gap && $last > $lower_gap)
+                || ($side eq "N" && $first <= $upper_gap && $last > $upper_gap)} {
+            set length $trim_length($side)
+            set y1 $pad_y($side)
+            set y2 [expr {$y1 + $pad_height}]
+            if {$x < [unit_x $column]} {
+                rect m3 [expr {$x + 0.4}] $y1 [expr {$x + 0.5 + $length}] $y2
+                rect m4 $x $y1 [expr {$x + 0.4 + $length}] $y2
+            } else {
+                rect m3 [expr {$x - 0.1 - $length}] $y1 $x $y2
+                rect m4 [expr {$x - $length}] $y1 [expr {$x + 0.4}] $y2
+            }
+        }
+    }
+}
+foreach side {P N} {
+    set x1 [expr {[tcl::mathfunc::min {*}$top_extent($side)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$top_extent($side)] + 0.7}]
+    rect m3 $x1 $top_bus_low($side) $x2 [expr {$top_bus_low($side) + 1.0}]
+    rect m3 $x1 $top_bus_high($side) $x2 [expr {$top_bus_high($side) + 1.0}]
+    pin TOP_$side m3 $x1 $top_bus_high($side) [expr {$x1 + 1.0}] [expr {$top_bus_high($side) + 1.0}]
+}
+
+# SUB tracks to their bus
+set sub_extent(P) {}
+set sub_extent(N) {}
+dict for {column rows} $sub_rows {
+    set side [side_of $column]
+    set x [track_x $column sub]
+    set rows [lsort -integer $rows]
+    lappend sub_extent($side) $x
+    if {$side eq "P"} {
+        set y1 $sub_bus(P)
+        set y2 [expr {[unit_y [lindex $rows end]] + 2.74}]
+    } else {
+        set y1 [expr {[unit_y [lindex $rows 0]] - 0.9}]
+        set y2 [expr {$sub_bus(N) + 0.8}]
+    }
+    rect m4 $x $y1 [expr {$x + 0.4}] $y2
+    rect via3 [expr {$x + 0.04}] [expr {$sub_bus($side) + 0.24}] [expr {$x + 0.36}] [expr {$sub_bus($side) + 0.56}]
+}
+foreach side {P N} {
+    set x1 [expr {[tcl::mathfunc::min {*}$sub_extent($side)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$sub_extent($side)] + 0.7}]
+    rect m3 $x1 $sub_bus($side) $x2 [expr {$sub_bus($side) + 0.8}]
+    pin SUB_$side m3 $x1 $sub_bus($side) [expr {$x1 + 0.7}] [expr {$sub_bus($side) + 0.8}]
+}
+
+# VSS shields on met3 over every channel. Where a SUB bus passes, the shield drops to met2 under it.
+set sub_span(P) [list [expr {[tcl::mathfunc::min {*}$sub_extent(P)] - 0.3}] [expr {[tcl::mathfunc::max {*}$sub_extent(P)] + 0.7}]]
+set sub_span(N) [list [expr {[tcl::mathfunc::min {*}$sub_extent(N)] - 0.3}] [expr {[tcl::mathfunc::max {*}$sub_extent(N)] + 0.7}]]
+for {set column 1} {$column < $grid_columns} {incr column} {
+    set x1 [expr {[slot_x $column $last_slot] - 0.25}]
+    set x2 [expr {[slot_x $column 0] + 0.25}]
+    set xm [expr {($x1 + $x2) / 2}]
+    set cuts {}
+    foreach side {P N} {
+        lassign $sub_span($side) b1 b2
+        if {$x2 > $b1 - 0.3 && $x1 < $b2 + 0.3} {
+            lappend cuts [expr {$sub_bus($side) - 0.4}] [expr {$sub_bus($side) + 1.2}]
+        }
+    }
+    set y $plane_low
+    foreach {c1 c2} [lsort -real $cuts] {
+        rect m3 $x1 $y $x2 $c1
+        rect m2 [expr {$x1 + 0.1}] [expr {$c1 - 0.5}] [expr {$x2 - 0.1}] [expr {$c2 + 0.5}]
+        rect via2 [expr {$xm - 0.14}] [expr {$c1 - 0.42}] [expr {$xm + 0.14}] [expr {$c1 - 0.14}]
+        rect via2 [expr {$xm - 0.14}] [expr {$c2 + 0.14}] [expr {$xm + 0.14}] [expr {$c2 + 0.42}]
+        set y $c2
+    }
+    rect m3 $x1 $y $x2 $plane_high
+
+    # A met4 VSS line between sub-array columns of opposite halves keeps SUB_P and SUB_N apart, because
+    # the two swing in opposite directions in transmit and their coupling would count twice there.
+    set before [expr {$column - 1}]
+    if {[has_sub $column] && [has_sub $before] && [lindex $halves $column] ne [lindex $halves $before]} {
+        set y1 [expr {$sub_bus(P) + 1.2 + 0.3}]
+        set y2 [expr {$sub_bus(N) - 0.4 - 0.3}]
+        rect m4 [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
+        rect via3 [expr {$xm - 0.16}] [expr {$y1 + 0.04}] [expr {$xm + 0.16}] [expr {$y1 + 0.36}]
+        rect via3 [expr {$xm - 0.16}] [expr {$y2 - 0.36}] [expr {$xm + 0.16}] [expr {$y2 - 0.04}]
+    }
+}
+
+# VSS lines between the bridge rows and the LSB rows, joined to the channel shields at their ends
+set block_columns [lsort -integer [dict keys $sub_rows]]
+set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.25}]
+set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.25}]
+foreach row [list [expr {$lower_gap + 1}] [expr {$upper_gap - 1}]] {
+    set y [expr {[unit_y $row] + 2.24 + 1.34}]
+    rect m3 $x1 $y $x2 [expr {$y + 0.3}]
+}
+
+# channel tracks: met1 from the stubs to the buses, P down and N up
+dict for {key ys} $stubs {
+    lassign $key column net
+    set side [side_of $column]
+    set xs [slot_x $column [lsearch [dict get $slots $column] $net]]
+    set x1 [expr {$xs - 0.13}]
+    set x2 [expr {$xs + 0.13}]
+    set yb [bus_y $net]
+    rect via1 $x1 [expr {$yb - 0.13}] $x2 [expr {$yb + 0.13}]
+    if {$side eq "P"} {
+        rect m1 $x1 [expr {$yb - 0.19}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    } else {
+        rect m1 $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] $x2 [expr {$yb + 0.19}]
+    }
+    lappend track_extent($net) $x2
+}
+
+# bottom-plate buses on met2, each labelled at its left end
+foreach net [concat $ports_p $ports_n] {
+    set y [bus_y $net]
+    rect m2 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$track_extent($net)] + 0.08}] [expr {$y + 0.15}]
+    pin $net m2 $left [expr {$y - 0.15}] [expr {$left + 0.5}] [expr {$y + 0.15}]
+}
+
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+puts "wrote $gds_out"
+quit -noprompt
