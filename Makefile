@@ -1,12 +1,13 @@
 # SCPA build
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists tests signoff test tx plots clean
+.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -16,12 +17,36 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+layout: build/gds/cap_array.gds
+
+# floorplan of the capacitor array
+layout/floorplan.tcl: layout/floorplan.py
+	python3 layout/floorplan.py
+
+# draw the capacitor array
+build/gds/cap_array.gds: layout/cap_array.tcl layout/floorplan.tcl layout/trim.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# size the bridge trim again from a fresh extraction, after any change to the array
+trim: layout netlists
+	signoff extract signoff/cap_array.toml
+	python3 layout/trim.py
+
+# picture of the array for the datasheet
+layout-plot: doc/plots/layout.png
+
+doc/plots/layout.png: build/gds/cap_array.gds doc/plots/layout_plot.py
+	klayout -zz -r doc/plots/layout_plot.py -rd gds=build/gds/cap_array.gds -rd png=$@
+
 # own tests of the measurement scripts
 tests:
 	python3 -m pytest -v tests
 
 # every configuration, whole
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

@@ -62,12 +62,16 @@ def coupling(couplings, first, second):
     return couplings.get(frozenset((first, second)), 0.0)
 
 
-def bridge_target(segment, lsb, parasitic):
-    """Bridge that makes a segment equal 64 LSB steps: 64 (lsb/63) Cb = segment (lsb + Cp + Cb)."""
-    denominator = 64 * lsb / 63 - segment
-    if denominator <= 0:
+def bridge_target(segment, lsb, parasitic, direct=0.0):
+    """Bridge that makes a segment equal 64 LSB steps at the top plate.
+
+    The sub-array reaches the top plate as lsb Cb / (lsb + Cp + Cb) plus its direct coupling to TOP, and
+    64/63 of that must equal a segment. With no direct coupling this is Cb = 9u + Cp/7 for ideal units.
+    """
+    share = 63 * segment / 64 - direct
+    if not 0 < share < lsb:
         raise TrimError(f"no bridge can balance a segment of {segment:.2f} fF against LSBs of {lsb:.2f} fF")
-    return segment * (lsb + parasitic) / denominator
+    return share * (lsb + parasitic) / (lsb - share)
 
 
 def half(couplings, units, side, unit_ff, switch_ff):
@@ -80,12 +84,19 @@ def half(couplings, units, side, unit_ff, switch_ff):
         if units.get(pair, 0) != count:
             raise TrimError(f"{pair[0]} to {pair[1]}: {units.get(pair, 0)} MIM units, {count} expected")
 
-    msb = SEGMENTS * 8 * unit_ff + sum(coupling(couplings, top, f"BPM_{side}{k}") for k in range(1, SEGMENTS + 1))
     lsb = 63 * unit_ff + sum(coupling(couplings, sub, f"BPL_{side}{k}") for k in range(BITS))
     bridge = 9 * unit_ff + coupling(couplings, sub, top)
     wiring = sum(value for pair, value in couplings.items() if sub in pair)
     parasitic = 72 * unit_ff + wiring - lsb - bridge + switch_ff
-    return {"segment": msb / SEGMENTS, "lsb": lsb, "bridge": bridge, "cp": parasitic,
+    share = bridge / (lsb + parasitic + bridge)
+
+    # Segments couple to SUB a little, which reaches TOP through the bridge. The LSB plates couple to TOP
+    # a little directly.
+    msb = SEGMENTS * 8 * unit_ff + sum(coupling(couplings, top, f"BPM_{side}{k}")
+                                       + share * coupling(couplings, sub, f"BPM_{side}{k}")
+                                       for k in range(1, SEGMENTS + 1))
+    direct = sum(coupling(couplings, top, f"BPL_{side}{k}") for k in range(BITS))
+    return {"segment": msb / SEGMENTS, "lsb": lsb, "bridge": bridge, "cp": parasitic, "direct": direct,
             "sub_top": coupling(couplings, sub, top)}
 
 
@@ -213,7 +224,7 @@ def main(argv=None):
         print(notes[0])
         for side in ("P", "N"):
             figures = half(couplings, units, side, load["unit_ff"], load["switch_ff"])
-            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"])
+            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"], figures["direct"])
             change = target - figures["bridge"]
             fingers = finger_count(halves, rows, side)
             if fingers == 0:
