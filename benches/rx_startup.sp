@@ -1,70 +1,93 @@
 SCPA carrier receiver start-up from a supply ramp
 .param vdd=1.8
-.include ../spice/scpa_core.spice
-.include ../spice/network.spice
 
 * supply ramp from 10 ns to 110 ns, carrier running from the start
 VDD vdd 0 pwl(0 0 10n 0 110n {vdd})
-IBIAS vdd ibias 10u
 VCKP ckp_source 0 sin(0 0.4 915e6 0 0 0)
 VCKN ckn_source 0 sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* transmit mode at code zero, so the slices load the clock lines without switching the array
+* receiver in transmit mode
 RTEST 0 test 1k
-RRST vdd rst 1k
-RSELP 0 sel_p 1k
-RSELN 0 sel_n 1k
-RMSB0 0 msb0 1k
-RMSB1 0 msb1 1k
-RMSB2 0 msb2 1k
-RMSB3 0 msb3 1k
-RMSB4 0 msb4 1k
-RMSB5 0 msb5 1k
-RMSB6 0 msb6 1k
-RMSB7 0 msb7 1k
-RMSB8 0 msb8 1k
-RMSB9 0 msb9 1k
-RMSB10 0 msb10 1k
-RMSB11 0 msb11 1k
-RMSB12 0 msb12 1k
-RMSB13 0 msb13 1k
-RMSB14 0 msb14 1k
-RLSB0 0 lsb0 1k
-RLSB1 0 lsb1 1k
-RLSB2 0 lsb2 1k
-RLSB3 0 lsb3 1k
-RLSB4 0 lsb4 1k
-RLSB5 0 lsb5 1k
+XRX ckin_p ckin_n test ckp ckn vdd 0 rx
 
-* core, pins and network
-XDUT vdd 0 ckin_p ckin_n
-+ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
-+ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
-+ test rst sel_p sel_n ibias testout top_p top_n scpa_core
-CPADP top_p 0 0.2p
-CPADN top_n 0 0.2p
-CTESTOUT testout 0 52p
-XNET top_p top_n rfout 0 network
-RLOAD rfout 0 50
+* clock lines past 21 slices each, as in scpa_core
+CWCKP ckp 0 50f
+CWCKN ckn 0 50f
 
-.save v(xdut.ckp) v(xdut.ckn) v(vdd) i(vdd)
+* slices at code zero, so they load the clock lines without switching the array
+XSPM1 ckp en_off bpm_p1 vdd 0 slice_msb
+XSPM2 ckp en_off bpm_p2 vdd 0 slice_msb
+XSPM3 ckp en_off bpm_p3 vdd 0 slice_msb
+XSPM4 ckp en_off bpm_p4 vdd 0 slice_msb
+XSPM5 ckp en_off bpm_p5 vdd 0 slice_msb
+XSPM6 ckp en_off bpm_p6 vdd 0 slice_msb
+XSPM7 ckp en_off bpm_p7 vdd 0 slice_msb
+XSPM8 ckp en_off bpm_p8 vdd 0 slice_msb
+XSPM9 ckp en_off bpm_p9 vdd 0 slice_msb
+XSPM10 ckp en_off bpm_p10 vdd 0 slice_msb
+XSPM11 ckp en_off bpm_p11 vdd 0 slice_msb
+XSPM12 ckp en_off bpm_p12 vdd 0 slice_msb
+XSPM13 ckp en_off bpm_p13 vdd 0 slice_msb
+XSPM14 ckp en_off bpm_p14 vdd 0 slice_msb
+XSPM15 ckp en_off bpm_p15 vdd 0 slice_msb
+XSPL0 ckp en_off bpl_p0 vdd 0 slice_lsb0
+XSPL1 ckp en_off bpl_p1 vdd 0 slice_lsb1
+XSPL2 ckp en_off bpl_p2 vdd 0 slice_lsb2
+XSPL3 ckp en_off bpl_p3 vdd 0 slice_lsb3
+XSPL4 ckp en_off bpl_p4 vdd 0 slice_lsb4
+XSPL5 ckp en_off bpl_p5 vdd 0 slice_lsb5
+XSNM1 ckn en_off bpm_n1 vdd 0 slice_msb
+XSNM2 ckn en_off bpm_n2 vdd 0 slice_msb
+XSNM3 ckn en_off bpm_n3 vdd 0 slice_msb
+XSNM4 ckn en_off bpm_n4 vdd 0 slice_msb
+XSNM5 ckn en_off bpm_n5 vdd 0 slice_msb
+XSNM6 ckn en_off bpm_n6 vdd 0 slice_msb
+XSNM7 ckn en_off bpm_n7 vdd 0 slice_msb
+XSNM8 ckn en_off bpm_n8 vdd 0 slice_msb
+XSNM9 ckn en_off bpm_n9 vdd 0 slice_msb
+XSNM10 ckn en_off bpm_n10 vdd 0 slice_msb
+XSNM11 ckn en_off bpm_n11 vdd 0 slice_msb
+XSNM12 ckn en_off bpm_n12 vdd 0 slice_msb
+XSNM13 ckn en_off bpm_n13 vdd 0 slice_msb
+XSNM14 ckn en_off bpm_n14 vdd 0 slice_msb
+XSNM15 ckn en_off bpm_n15 vdd 0 slice_msb
+XSNL0 ckn en_off bpl_n0 vdd 0 slice_lsb0
+XSNL1 ckn en_off bpl_n1 vdd 0 slice_lsb1
+XSNL2 ckn en_off bpl_n2 vdd 0 slice_lsb2
+XSNL3 ckn en_off bpl_n3 vdd 0 slice_lsb3
+XSNL4 ckn en_off bpl_n4 vdd 0 slice_lsb4
+XSNL5 ckn en_off bpl_n5 vdd 0 slice_lsb5
+REN 0 en_off 1k
+
+* array on the bottom plates, its floating nodes held at ground
+XARRAY top_p top_n sub_p sub_n
++ bpm_p1 bpm_p2 bpm_p3 bpm_p4 bpm_p5 bpm_p6 bpm_p7 bpm_p8 bpm_p9 bpm_p10 bpm_p11 bpm_p12 bpm_p13 bpm_p14 bpm_p15
++ bpl_p0 bpl_p1 bpl_p2 bpl_p3 bpl_p4 bpl_p5
++ bpm_n1 bpm_n2 bpm_n3 bpm_n4 bpm_n5 bpm_n6 bpm_n7 bpm_n8 bpm_n9 bpm_n10 bpm_n11 bpm_n12 bpm_n13 bpm_n14 bpm_n15
++ bpl_n0 bpl_n1 bpl_n2 bpl_n3 bpl_n4 bpl_n5 0 cap_array
+RTOPP top_p 0 1meg
+RTOPN top_n 0 1meg
+RSUBP sub_p 0 1meg
+RSUBN sub_n 0 1meg
+
+.save v(ckp) v(ckn) v(vdd) i(vdd)
 .control
 set num_threads=1
-tran 5p 300n 0 10p
+tran 5p 220n 0 10p
 
 * receiver and distribution power over the last 50 ns, slices idle
 let supply_power = -i(vdd) * v(vdd)
-meas tran idle_power avg supply_power from=250n to=300n
+meas tran idle_power avg supply_power from=170n to=220n
 let rx_power_mw = idle_power * 1e3
 echo "rx_power_mw = $&rx_power_mw"
 
-let ckp = v(xdut.ckp)
-let ckn = v(xdut.ckn)
+let clock_p = v(ckp)
+let clock_n = v(ckn)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata rx_clock.txt ckp ckn supply
+wrdata rx_clock.txt clock_p clock_n supply
 .endc
 .end

@@ -56,7 +56,8 @@ CTESTOUT testout 0 52p
 XNET top_p top_n rfout 0 network
 RLOAD rfout 0 50
 
-.save v(rfout) i(vdd) v(top_p)
+.save v(rfout) i(vdd) v(top_p) v(xdut.sub_p) v(xdut.sub_n) v(xdut.xsw.taps_p) v(xdut.xsw.taps_n)
++ v(xdut.xsw.tapr_p) v(xdut.xsw.tapr_n) v(vdd)
 .control
 set num_threads=1
 tran 5p 100n
@@ -64,6 +65,38 @@ meas tran top_max max v(top_p) from=40n to=50n
 meas tran top_min min v(top_p) from=40n to=50n
 let top_swing_pp = top_max - top_min
 echo "top_swing_pp_v = $&top_swing_pp"
+
+* sub-array nodes and test taps at peak code
+meas tran sub_p_min min v(xdut.sub_p) from=40n to=50n
+meas tran sub_p_max max v(xdut.sub_p) from=40n to=50n
+meas tran sub_n_min min v(xdut.sub_n) from=40n to=50n
+meas tran sub_n_max max v(xdut.sub_n) from=40n to=50n
+meas tran taps_p_min min v(xdut.xsw.taps_p) from=40n to=50n
+meas tran taps_p_max max v(xdut.xsw.taps_p) from=40n to=50n
+meas tran taps_n_min min v(xdut.xsw.taps_n) from=40n to=50n
+meas tran taps_n_max max v(xdut.xsw.taps_n) from=40n to=50n
+meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=40n to=50n
+meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=40n to=50n
+meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=40n to=50n
+meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=40n to=50n
+meas tran vdd_level avg v(vdd) from=40n to=50n
+let sub_min = (sub_p_min + sub_n_min - abs(sub_p_min - sub_n_min))/2
+let sub_max = (sub_p_max + sub_n_max + abs(sub_p_max - sub_n_max))/2
+let taps_min = (taps_p_min + taps_n_min - abs(taps_p_min - taps_n_min))/2
+let tapr_min = (tapr_p_min + tapr_n_min - abs(tapr_p_min - tapr_n_min))/2
+let tap_min = (taps_min + tapr_min - abs(taps_min - tapr_min))/2
+let taps_max = (taps_p_max + taps_n_max + abs(taps_p_max - taps_n_max))/2
+let tapr_max = (tapr_p_max + tapr_n_max + abs(tapr_p_max - tapr_n_max))/2
+let tap_max = (taps_max + tapr_max + abs(taps_max - tapr_max))/2
+let tap_over = tap_max - vdd_level
+let tap_under = 0 - tap_min
+let tap_beyond = (tap_over + tap_under + abs(tap_over - tap_under))/2
+let tap_excursion = (tap_beyond + abs(tap_beyond))/2
+echo "sub_min_v = $&sub_min"
+echo "sub_max_v = $&sub_max"
+echo "tap_min_v = $&tap_min"
+echo "tap_max_v = $&tap_max"
+echo "tap_excursion_v = $&tap_excursion"
 set wr_singlescale
 set wr_vecnames
 wrdata tx.dat v(rfout) i(vdd)

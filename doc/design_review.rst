@@ -25,8 +25,8 @@ run or test that now covers the case. A row whose run is not built yet names the
      - SUB was reset through 200 kohm of poly, whose far end floats with SUB in test mode and adds about
        4.5 fF, but drops out at 915 MHz. The test-pin carry differed from the transmit carry by 0.38 LSB.
      - blocker
-     - SUB is reset by a minimum switch (W 0.42 um, L 0.5 um) placed at the array with no resistor.
-       Cp counts that switch, and the trim is set for transmit.
+     - SUB is reset by a minimum switch placed at the array with no resistor (a thick-oxide native
+       NMOS, W 0.42 um, L 0.9 um, since T4). Cp counts that switch, and the trim is set for transmit.
      - linearity (test pin); array_dnl and array_rf stand in signoff/pending until the array is drawn
    * - R3
      - With the network attached at sort, its coils return the top plates to ground and LSB 0 shrinks to

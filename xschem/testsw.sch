@@ -86,28 +86,18 @@ C {devices/lab_pin.sym} 620 870 0 0 {name=l53 lab=TAPR_N}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l54 lab=RSTB}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l55 lab=VCM}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MSP1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 300 1300 0 0 {name=MSP1 W=0.42 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 0 {name=l57 lab=SUB_P}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l58 lab=RST}
 C {devices/lab_pin.sym} 320 1330 0 0 {name=l59 lab=VCM}
 C {devices/lab_pin.sym} 320 1300 0 0 {name=l60 lab=VSS}
-T {minimum width, L 0.5: about 40k at tt, so SUB is not loaded at 915 MHz and resets in 0.3 us} 340 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MSP2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l61 lab=SUB_P}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l62 lab=RSTB}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l63 lab=VCM}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MSN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {thick-oxide native: SUB swings past both rails in transmit. Minimum size (25k to 80k), SUB resets in 0.1 us} 340 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 300 1600 0 0 {name=MSN1 W=0.42 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l65 lab=SUB_N}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l66 lab=RST}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l67 lab=VCM}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l68 lab=VSS}
-T {minimum width, L 0.5: about 40k at tt, so SUB is not loaded at 915 MHz and resets in 0.3 us} 340 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MSN2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1570 0 0 {name=l69 lab=SUB_N}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l70 lab=RSTB}
-C {devices/lab_pin.sym} 620 1630 0 0 {name=l71 lab=VCM}
-C {devices/lab_pin.sym} 620 1600 0 0 {name=l72 lab=VDD}
+T {thick-oxide native: SUB swings past both rails in transmit. Minimum size (25k to 80k), SUB resets in 0.1 us} 340 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RSP W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l73 lab=TOP_P}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l74 lab=TAPS_P}
@@ -179,3 +169,11 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=VSS}
 T {Test switches and mid-rail reference} -400 -600 0 0 0.3 0.3 {}
 T {Top plates are reached only through 200k poly, because they swing beyond both rails in transmit.} -400 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2000 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 1970 0 0 {name=l115 lab=TAPS_P}
+C {devices/lab_pin.sym} -300 2030 0 0 {name=l116 lab=VSS}
+T {0.1 pF: holds the select switches still while TOP swings in transmit} -560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2400 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 2370 0 0 {name=l118 lab=TAPS_N}
+C {devices/lab_pin.sym} -300 2430 0 0 {name=l119 lab=VSS}
+T {0.1 pF: holds the select switches still while TOP swings in transmit} -560 2440 0 0 0.2 0.2 {}
