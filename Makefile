@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists tests signoff test tx plots clean
+.PHONY: all netlists tests signoff test tx plots clean crossed
 
 all: netlists
 
@@ -40,3 +40,16 @@ plots:
 
 clean:
 	rm -rf build
+
+# crossed corners, outside CI; logs in build/crossed
+CROSSED_CORNERS := x_ss_cold_rclow x_ss_hot_rclow x_ff_lowv_hot x_ff_cold_rchigh \
+                   x_sf_lowv_cold x_sf_lowv_hot x_fs_lowv_cold x_fs_lowv_hot
+CROSSED_BENCHES ?= buffer_ac settle rx_startup slice_delay tx
+
+crossed: netlists
+	@mkdir -p build/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "crossed: $$bench at $$corner"; \
+	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -E "^$$bench |^row " build/crossed/$$bench.$$corner.log || status=1; \
+	done; done; exit $$status
