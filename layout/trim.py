@@ -15,8 +15,11 @@ FREQUENCY = 915e6
 SEGMENTS = 15
 BITS = 6
 UNIT = "w=2.24 l=2.24"
-# Magic's metal4 over metal3 area capacitance, fF/um^2, for the first step of a new trim length
+# Capacitance that a finger gains for each um of length, for the step to a new length: Magic's metal4
+# over metal3 area value over the pad's height, and the pad's edge, which faces the bridge row (about
+# 0.12 fF/um in extraction).
 FINGER_FF_PER_UM2 = 0.08403
+EDGE_FF_PER_UM = 0.12
 # A finger runs from the TOP track toward the SUB track, which it must clear by 0.3 um.
 LONGEST = 2.64
 SUFFIX = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
@@ -229,7 +232,7 @@ def main(argv=None):
             fingers = finger_count(halves, rows, side)
             if fingers == 0:
                 raise TrimError(f"the {side} half has no trim finger")
-            length = old.get(side, 0.0) + change / (fingers * pad_height * FINGER_FF_PER_UM2)
+            length = old.get(side, 0.0) + change / (fingers * (pad_height * FINGER_FF_PER_UM2 + EDGE_FF_PER_UM))
             if not 0 <= length <= LONGEST:
                 raise TrimError(f"the {side} trim needs fingers of {length:.2f} um, outside 0 to {LONGEST} um")
             lengths[side] = length
