@@ -4,8 +4,8 @@ Drawn array: weights read statically at the top plates
 
 VDD vdd 0 {vdd}
 
-* Reset until 1 us, then every weight steps alone for 200 ns, bottom plate up and back down through
-* the slice's source impedance, the P side from 2 us and the N side from 11 us.
+* Reset until 1 us, then from 2 us every weight steps in turn for 200 ns, bottom plate up and back down
+* through the slice's source impedance, on both sides at once as the test sequence's enables do.
 * Both select switches stay open, so each top plate carries its tap and the buffer sits on VCM. A
 * selected buffer would add the same charge sharing to every weight and settle far slower.
 VRST rst_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
@@ -57,48 +57,48 @@ RBPLP4 bpl_p4_drive bpl_p4 1k
 VBPLP5 bpl_p5_drive 0 pwl(0 0 10.000u 0 10.001u {vdd} 10.200u {vdd} 10.201u 0)
 RBPLP5 bpl_p5_drive bpl_p5 1k
 
-* N side in the same order
-VBPMN1 bpm_n1_drive 0 pwl(0 0 11.000u 0 11.001u {vdd} 11.200u {vdd} 11.201u 0)
+* N side at the same times
+VBPMN1 bpm_n1_drive 0 pwl(0 0 2.000u 0 2.001u {vdd} 2.200u {vdd} 2.201u 0)
 RBPMN1 bpm_n1_drive bpm_n1 1k
-VBPMN2 bpm_n2_drive 0 pwl(0 0 11.400u 0 11.401u {vdd} 11.600u {vdd} 11.601u 0)
+VBPMN2 bpm_n2_drive 0 pwl(0 0 2.400u 0 2.401u {vdd} 2.600u {vdd} 2.601u 0)
 RBPMN2 bpm_n2_drive bpm_n2 1k
-VBPMN3 bpm_n3_drive 0 pwl(0 0 11.800u 0 11.801u {vdd} 12.000u {vdd} 12.001u 0)
+VBPMN3 bpm_n3_drive 0 pwl(0 0 2.800u 0 2.801u {vdd} 3.000u {vdd} 3.001u 0)
 RBPMN3 bpm_n3_drive bpm_n3 1k
-VBPMN4 bpm_n4_drive 0 pwl(0 0 12.200u 0 12.201u {vdd} 12.400u {vdd} 12.401u 0)
+VBPMN4 bpm_n4_drive 0 pwl(0 0 3.200u 0 3.201u {vdd} 3.400u {vdd} 3.401u 0)
 RBPMN4 bpm_n4_drive bpm_n4 1k
-VBPMN5 bpm_n5_drive 0 pwl(0 0 12.600u 0 12.601u {vdd} 12.800u {vdd} 12.801u 0)
+VBPMN5 bpm_n5_drive 0 pwl(0 0 3.600u 0 3.601u {vdd} 3.800u {vdd} 3.801u 0)
 RBPMN5 bpm_n5_drive bpm_n5 1k
-VBPMN6 bpm_n6_drive 0 pwl(0 0 13.000u 0 13.001u {vdd} 13.200u {vdd} 13.201u 0)
+VBPMN6 bpm_n6_drive 0 pwl(0 0 4.000u 0 4.001u {vdd} 4.200u {vdd} 4.201u 0)
 RBPMN6 bpm_n6_drive bpm_n6 1k
-VBPMN7 bpm_n7_drive 0 pwl(0 0 13.400u 0 13.401u {vdd} 13.600u {vdd} 13.601u 0)
+VBPMN7 bpm_n7_drive 0 pwl(0 0 4.400u 0 4.401u {vdd} 4.600u {vdd} 4.601u 0)
 RBPMN7 bpm_n7_drive bpm_n7 1k
-VBPMN8 bpm_n8_drive 0 pwl(0 0 13.800u 0 13.801u {vdd} 14.000u {vdd} 14.001u 0)
+VBPMN8 bpm_n8_drive 0 pwl(0 0 4.800u 0 4.801u {vdd} 5.000u {vdd} 5.001u 0)
 RBPMN8 bpm_n8_drive bpm_n8 1k
-VBPMN9 bpm_n9_drive 0 pwl(0 0 14.200u 0 14.201u {vdd} 14.400u {vdd} 14.401u 0)
+VBPMN9 bpm_n9_drive 0 pwl(0 0 5.200u 0 5.201u {vdd} 5.400u {vdd} 5.401u 0)
 RBPMN9 bpm_n9_drive bpm_n9 1k
-VBPMN10 bpm_n10_drive 0 pwl(0 0 14.600u 0 14.601u {vdd} 14.800u {vdd} 14.801u 0)
+VBPMN10 bpm_n10_drive 0 pwl(0 0 5.600u 0 5.601u {vdd} 5.800u {vdd} 5.801u 0)
 RBPMN10 bpm_n10_drive bpm_n10 1k
-VBPMN11 bpm_n11_drive 0 pwl(0 0 15.000u 0 15.001u {vdd} 15.200u {vdd} 15.201u 0)
+VBPMN11 bpm_n11_drive 0 pwl(0 0 6.000u 0 6.001u {vdd} 6.200u {vdd} 6.201u 0)
 RBPMN11 bpm_n11_drive bpm_n11 1k
-VBPMN12 bpm_n12_drive 0 pwl(0 0 15.400u 0 15.401u {vdd} 15.600u {vdd} 15.601u 0)
+VBPMN12 bpm_n12_drive 0 pwl(0 0 6.400u 0 6.401u {vdd} 6.600u {vdd} 6.601u 0)
 RBPMN12 bpm_n12_drive bpm_n12 1k
-VBPMN13 bpm_n13_drive 0 pwl(0 0 15.800u 0 15.801u {vdd} 16.000u {vdd} 16.001u 0)
+VBPMN13 bpm_n13_drive 0 pwl(0 0 6.800u 0 6.801u {vdd} 7.000u {vdd} 7.001u 0)
 RBPMN13 bpm_n13_drive bpm_n13 1k
-VBPMN14 bpm_n14_drive 0 pwl(0 0 16.200u 0 16.201u {vdd} 16.400u {vdd} 16.401u 0)
+VBPMN14 bpm_n14_drive 0 pwl(0 0 7.200u 0 7.201u {vdd} 7.400u {vdd} 7.401u 0)
 RBPMN14 bpm_n14_drive bpm_n14 1k
-VBPMN15 bpm_n15_drive 0 pwl(0 0 16.600u 0 16.601u {vdd} 16.800u {vdd} 16.801u 0)
+VBPMN15 bpm_n15_drive 0 pwl(0 0 7.600u 0 7.601u {vdd} 7.800u {vdd} 7.801u 0)
 RBPMN15 bpm_n15_drive bpm_n15 1k
-VBPLN0 bpl_n0_drive 0 pwl(0 0 17.000u 0 17.001u {vdd} 17.200u {vdd} 17.201u 0)
+VBPLN0 bpl_n0_drive 0 pwl(0 0 8.000u 0 8.001u {vdd} 8.200u {vdd} 8.201u 0)
 RBPLN0 bpl_n0_drive bpl_n0 1k
-VBPLN1 bpl_n1_drive 0 pwl(0 0 17.400u 0 17.401u {vdd} 17.600u {vdd} 17.601u 0)
+VBPLN1 bpl_n1_drive 0 pwl(0 0 8.400u 0 8.401u {vdd} 8.600u {vdd} 8.601u 0)
 RBPLN1 bpl_n1_drive bpl_n1 1k
-VBPLN2 bpl_n2_drive 0 pwl(0 0 17.800u 0 17.801u {vdd} 18.000u {vdd} 18.001u 0)
+VBPLN2 bpl_n2_drive 0 pwl(0 0 8.800u 0 8.801u {vdd} 9.000u {vdd} 9.001u 0)
 RBPLN2 bpl_n2_drive bpl_n2 1k
-VBPLN3 bpl_n3_drive 0 pwl(0 0 18.200u 0 18.201u {vdd} 18.400u {vdd} 18.401u 0)
+VBPLN3 bpl_n3_drive 0 pwl(0 0 9.200u 0 9.201u {vdd} 9.400u {vdd} 9.401u 0)
 RBPLN3 bpl_n3_drive bpl_n3 1k
-VBPLN4 bpl_n4_drive 0 pwl(0 0 18.600u 0 18.601u {vdd} 18.800u {vdd} 18.801u 0)
+VBPLN4 bpl_n4_drive 0 pwl(0 0 9.600u 0 9.601u {vdd} 9.800u {vdd} 9.801u 0)
 RBPLN4 bpl_n4_drive bpl_n4 1k
-VBPLN5 bpl_n5_drive 0 pwl(0 0 19.000u 0 19.001u {vdd} 19.200u {vdd} 19.201u 0)
+VBPLN5 bpl_n5_drive 0 pwl(0 0 10.000u 0 10.001u {vdd} 10.200u {vdd} 10.201u 0)
 RBPLN5 bpl_n5_drive bpl_n5 1k
 
 * array with its test taps and SUB reset switches, pins as at sort
@@ -115,7 +115,7 @@ CPADN top_n 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 19.6u 0 2n
+tran 2n 10.6u 0 2n
 meas tran top_p_min_v min v(top_p) from=1.5u
 meas tran top_p_max_v max v(top_p) from=1.5u
 meas tran top_n_min_v min v(top_n) from=1.5u

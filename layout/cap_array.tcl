@@ -15,7 +15,7 @@ set pad_height 3.8
 set bus_gap [expr {$pad_height + 1.12}]
 set shield_gap 1.2
 set slot_pitch 0.42
-set bus_pitch 0.6
+set bus_pitch 0.44
 set grid_columns [llength $halves]
 set grid_rows [llength $floorplan]
 # the SUB_P bus runs under the sub-array block, the SUB_N bus over it
@@ -118,6 +118,13 @@ proc stub {x y track} {
     }
 }
 
+# via3 and via2 from a met4 track at x down to a met2 bus at y
+proc via_down {x y} {
+    rect m3 [expr {$x - 0.05}] [expr {$y + 0.1}] [expr {$x + 0.45}] [expr {$y + 0.7}]
+    rect via3 [expr {$x + 0.04}] [expr {$y + 0.24}] [expr {$x + 0.36}] [expr {$y + 0.56}]
+    rect via2 [expr {$x + 0.06}] [expr {$y + 0.26}] [expr {$x + 0.34}] [expr {$y + 0.54}]
+}
+
 proc slot_x {column slot} {
     return [expr {[unit_x $column] - 2.0 - $slot * $::slot_pitch}]
 }
@@ -147,12 +154,12 @@ set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
 set plane_low [expr {[unit_y 0] - 1.6}]
 set plane_high [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 1.6}]
 set bus_count [llength $ports_p]
-set ring_bottom [expr {$plane_low - 4.5 - ($bus_count - 1) * $bus_pitch}]
-set ring_top [expr {$plane_high + 4.5 + ($bus_count - 1) * $bus_pitch}]
-set top_bus_low(P) [expr {$ring_bottom - 3.0}]
-set top_bus_low(N) [expr {$ring_bottom - 5.5}]
+set ring_bottom [expr {$plane_low - 3.5 - ($bus_count - 1) * $bus_pitch}]
+set ring_top [expr {$plane_high + 3.5 + ($bus_count - 1) * $bus_pitch}]
+set top_bus_low(P) [expr {$ring_bottom - 2.5}]
+set top_bus_low(N) [expr {$ring_bottom - 6.0}]
 set top_bus_high(N) [expr {$ring_top + 2.0}]
-set top_bus_high(P) [expr {$ring_top + 4.5}]
+set top_bus_high(P) [expr {$ring_top + 5.5}]
 set sub_bus(P) [expr {[unit_y $lower_gap] + 2.24 + 1.74}]
 set sub_bus(N) [expr {[unit_y [expr {$upper_gap + 1}]] - 1.74 - 0.8}]
 # trim pads widen the SUB bus under the trim fingers toward the bridge rows, up to the capm rule
@@ -252,14 +259,11 @@ for {set row 1} {$row < $grid_rows - 1} {incr row} {
 }
 pin VSS m3 $left $ring_bottom $ring_left_edge $ring_top
 
-# TOP tracks: each run of MSB and bridge rows joins the TOP bus at the nearer edge
-set top_extent(P) {}
-set top_extent(N) {}
-dict for {column rows} $top_rows {
-    set side [side_of $column]
-    set x [track_x $column top]
+# TOP tracks. A run of MSB and bridge rows in a central column joins the TOP bus at its edge. The
+# full-height tracks of the outer columns join the bus at one edge, P at the bottom and N at the top,
+# except the two nearest the centre, which join both buses of their half. The buses then stay short.
+proc runs_of {rows} {
     set rows [lsort -integer $rows]
-    lappend top_extent($side) $x
     set runs {}
     set run [list [lindex $rows 0]]
     foreach row [lrange $rows 1 end] {
@@ -271,49 +275,112 @@ dict for {column rows} $top_rows {
         }
     }
     lappend runs $run
-    foreach run $runs {
+    return $runs
+}
+
+set pad_x(P) {}
+set pad_x(N) {}
+set primary(P) low
+set primary(N) high
+set centre [expr {([unit_x 0] + [unit_x [expr {$grid_columns - 1}]] + 2.24) / 2}]
+foreach side {P N} {
+    set joins($side) {}
+    set left_join ""
+    set right_join ""
+    dict for {column rows} $top_rows {
+        if {[side_of $column] ne $side || [llength [runs_of $rows]] != 1 || [has_sub $column]} {
+            continue
+        }
+        set x [unit_x $column]
+        if {$x < $centre && ($left_join eq "" || $x > [unit_x $left_join])} {
+            set left_join $column
+        }
+        if {$x > $centre && ($right_join eq "" || $x < [unit_x $right_join])} {
+            set right_join $column
+        }
+    }
+    lappend joins($side) $left_join $right_join
+    set bus_x($side,low) {}
+    set bus_x($side,high) {}
+}
+
+dict for {column rows} $top_rows {
+    set side [side_of $column]
+    set x [track_x $column top]
+    set full [expr {![has_sub $column]}]
+    foreach run [runs_of $rows] {
         set first [lindex $run 0]
         set last [lindex $run end]
         if {$first != 1 && $last != $grid_rows - 2} {
             error "MSB units of column $column reach neither edge"
         }
-        if {$first == 1} {
-            set y1 [expr {$top_bus_low($side) + 0.1}]
-            rect via3 [expr {$x + 0.04}] [expr {$y1 + 0.1}] [expr {$x + 0.36}] [expr {$y1 + 0.42}]
+        set low [expr {$first == 1 && (!$full || $primary($side) eq "low" || $column in $joins($side))}]
+        set high [expr {$last == $grid_rows - 2 && (!$full || $primary($side) eq "high" || $column in $joins($side))}]
+        if {$low} {
+            set y1 $top_bus_low($side)
+            rect via3 [expr {$x + 0.04}] [expr {$y1 + 0.09}] [expr {$x + 0.36}] [expr {$y1 + 0.41}]
+            lappend bus_x($side,low) $x
         } else {
             set y1 [expr {[unit_y $first] - 0.9}]
         }
-        if {$last == $grid_rows - 2} {
-            set y2 [expr {$top_bus_high($side) + 0.9}]
-            rect via3 [expr {$x + 0.04}] [expr {$y2 - 0.42}] [expr {$x + 0.36}] [expr {$y2 - 0.1}]
+        if {$high} {
+            set y2 [expr {$top_bus_high($side) + 0.5}]
+            rect via3 [expr {$x + 0.04}] [expr {$y2 - 0.41}] [expr {$x + 0.36}] [expr {$y2 - 0.09}]
+            lappend bus_x($side,high) $x
         } else {
             set y2 [expr {[unit_y $last] + 2.74}]
         }
         rect m4 $x $y1 [expr {$x + 0.4}] $y2
 
-        # Trim: a met4 finger over the own SUB bus where the track crosses it. It couples SUB to TOP as
-        # wiring does, so the bridge stays at 9 units plus Cp/7 while the MIM corners move.
-        if {($side eq "P" && $first <= $lower_gap && $last > $lower_gap)
-                || ($side eq "N" && $first <= $upper_gap && $last > $upper_gap)} {
+        # Trim: where the track crosses the own SUB bus, a met4 finger lies over a met3 pad on the bus.
+        # It couples SUB to TOP as wiring does, so the bridge stays at 9 units plus Cp/7 while the MIM
+        # corners move.
+        set other [expr {$side eq "P" ? "N" : "P"}]
+        set crossing(P) [expr {!$full && $first <= $lower_gap && $last > $lower_gap}]
+        set crossing(N) [expr {!$full && $first <= $upper_gap && $last > $upper_gap}]
+        if {$crossing($side)} {
             set length $trim_length($side)
             set y1 $pad_y($side)
             set y2 [expr {$y1 + $pad_height}]
             if {$x < [unit_x $column]} {
-                rect m3 [expr {$x + 0.4}] $y1 [expr {$x + 0.5 + $length}] $y2
+                rect m3 $x $y1 [expr {$x + 0.5 + $length}] $y2
                 rect m4 $x $y1 [expr {$x + 0.4 + $length}] $y2
             } else {
-                rect m3 [expr {$x - 0.1 - $length}] $y1 $x $y2
+                rect m3 [expr {$x - 0.1 - $length}] $y1 [expr {$x + 0.4}] $y2
                 rect m4 [expr {$x - $length}] $y1 [expr {$x + 0.4}] $y2
+            }
+            rect via2 [expr {$x + 0.06}] [expr {$sub_bus($side) + 0.26}] [expr {$x + 0.34}] [expr {$sub_bus($side) + 0.54}]
+            lappend pad_x($side) $x
+        }
+
+        # Over the other half's SUB bus a VSS patch, tied to the nearest channel shield, screens the track.
+        if {$crossing($other)} {
+            set gap [expr {$other eq "P" ? $lower_gap : $upper_gap}]
+            set y1 [expr {max($sub_bus($other) - 0.8, [unit_y $gap] + 2.24 + 1.34)}]
+            set y2 [expr {min($sub_bus($other) + 1.6, [unit_y [expr {$gap + 1}]] - 1.34)}]
+            if {$x < [unit_x $column]} {
+                rect m3 [expr {[slot_x $column 0]}] $y1 [expr {$x + 2.0}] $y2
+            } else {
+                rect m3 [expr {$x - 1.6}] $y1 [expr {[slot_x [expr {$column + 1}] $last_slot]}] $y2
             }
         }
     }
 }
 foreach side {P N} {
-    set x1 [expr {[tcl::mathfunc::min {*}$top_extent($side)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$top_extent($side)] + 0.7}]
-    rect m3 $x1 $top_bus_low($side) $x2 [expr {$top_bus_low($side) + 1.0}]
-    rect m3 $x1 $top_bus_high($side) $x2 [expr {$top_bus_high($side) + 1.0}]
-    pin TOP_$side m3 $x1 $top_bus_high($side) [expr {$x1 + 1.0}] [expr {$top_bus_high($side) + 1.0}]
+    foreach edge {low high} {
+        set x1 [expr {[tcl::mathfunc::min {*}$bus_x($side,$edge)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$bus_x($side,$edge)] + 0.7}]
+        if {$edge eq "low"} {
+            set y $top_bus_low($side)
+        } else {
+            set y $top_bus_high($side)
+        }
+        rect m3 $x1 $y $x2 [expr {$y + 0.5}]
+        if {$edge ne $primary($side)} {
+            continue
+        }
+        pin TOP_$side m3 $x1 $y [expr {$x1 + 1.0}] [expr {$y + 0.5}]
+    }
 }
 
 # SUB tracks to their bus
@@ -332,38 +399,21 @@ dict for {column rows} $sub_rows {
         set y2 [expr {$sub_bus(N) + 0.8}]
     }
     rect m4 $x $y1 [expr {$x + 0.4}] $y2
-    rect via3 [expr {$x + 0.04}] [expr {$sub_bus($side) + 0.24}] [expr {$x + 0.36}] [expr {$sub_bus($side) + 0.56}]
+    via_down $x $sub_bus($side)
 }
 foreach side {P N} {
-    set x1 [expr {[tcl::mathfunc::min {*}$sub_extent($side)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$sub_extent($side)] + 0.7}]
-    rect m3 $x1 $sub_bus($side) $x2 [expr {$sub_bus($side) + 0.8}]
-    pin SUB_$side m3 $x1 $sub_bus($side) [expr {$x1 + 0.7}] [expr {$sub_bus($side) + 0.8}]
+    set x1 [expr {[tcl::mathfunc::min {*}$sub_extent($side) {*}$pad_x($side)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$sub_extent($side) {*}$pad_x($side)] + 0.7}]
+    rect m2 $x1 $sub_bus($side) $x2 [expr {$sub_bus($side) + 0.8}]
+    pin SUB_$side m2 $x1 $sub_bus($side) [expr {$x1 + 0.7}] [expr {$sub_bus($side) + 0.8}]
 }
 
-# VSS shields on met3 over every channel. Where a SUB bus passes, the shield drops to met2 under it.
-set sub_span(P) [list [expr {[tcl::mathfunc::min {*}$sub_extent(P)] - 0.3}] [expr {[tcl::mathfunc::max {*}$sub_extent(P)] + 0.7}]]
-set sub_span(N) [list [expr {[tcl::mathfunc::min {*}$sub_extent(N)] - 0.3}] [expr {[tcl::mathfunc::max {*}$sub_extent(N)] + 0.7}]]
+# VSS shields on met3 over every channel, over the SUB buses too
 for {set column 1} {$column < $grid_columns} {incr column} {
     set x1 [expr {[slot_x $column $last_slot] - 0.25}]
     set x2 [expr {[slot_x $column 0] + 0.25}]
     set xm [expr {($x1 + $x2) / 2}]
-    set cuts {}
-    foreach side {P N} {
-        lassign $sub_span($side) b1 b2
-        if {$x2 > $b1 - 0.3 && $x1 < $b2 + 0.3} {
-            lappend cuts [expr {$sub_bus($side) - 0.4}] [expr {$sub_bus($side) + 1.2}]
-        }
-    }
-    set y $plane_low
-    foreach {c1 c2} [lsort -real $cuts] {
-        rect m3 $x1 $y $x2 $c1
-        rect m2 [expr {$x1 + 0.1}] [expr {$c1 - 0.5}] [expr {$x2 - 0.1}] [expr {$c2 + 0.5}]
-        rect via2 [expr {$xm - 0.14}] [expr {$c1 - 0.42}] [expr {$xm + 0.14}] [expr {$c1 - 0.14}]
-        rect via2 [expr {$xm - 0.14}] [expr {$c2 + 0.14}] [expr {$xm + 0.14}] [expr {$c2 + 0.42}]
-        set y $c2
-    }
-    rect m3 $x1 $y $x2 $plane_high
+    rect m3 $x1 $plane_low $x2 $plane_high
 
     # A met4 VSS line between sub-array columns of opposite halves keeps SUB_P and SUB_N apart, because
     # the two swing in opposite directions in transmit and their coupling would count twice there.

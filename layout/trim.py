@@ -65,16 +65,18 @@ def coupling(couplings, first, second):
     return couplings.get(frozenset((first, second)), 0.0)
 
 
-def bridge_target(segment, lsb, parasitic, direct=0.0):
-    """Bridge that makes a segment equal 64 LSB steps at the top plate.
+def bridge_target(segment, lsb, parasitic, direct=0.0, cross=0.0):
+    """Bridge that makes a segment equal 64 LSB steps at the top plate in transmit.
 
-    The sub-array reaches the top plate as lsb Cb / (lsb + Cp + Cb) plus its direct coupling to TOP, and
-    64/63 of that must equal a segment. With no direct coupling this is Cb = 9u + Cp/7 for ideal units.
+    The sub-array reaches the top plate as lsb (Cb - cross) / (lsb + Cp + Cb) plus its direct coupling to
+    TOP, and 64/63 of that must equal a segment. Cross is the coupling from the other half's SUB, which
+    swings the other way in transmit. With no direct or cross coupling this is Cb = 9u + Cp/7 for ideal
+    units.
     """
     share = 63 * segment / 64 - direct
     if not 0 < share < lsb:
         raise TrimError(f"no bridge can balance a segment of {segment:.2f} fF against LSBs of {lsb:.2f} fF")
-    return share * (lsb + parasitic) / (lsb - share)
+    return (share * (lsb + parasitic) + lsb * cross) / (lsb - share)
 
 
 def half(couplings, units, side, unit_ff, switch_ff):
@@ -99,8 +101,9 @@ def half(couplings, units, side, unit_ff, switch_ff):
                                        + share * coupling(couplings, sub, f"BPM_{side}{k}")
                                        for k in range(1, SEGMENTS + 1))
     direct = sum(coupling(couplings, top, f"BPL_{side}{k}") for k in range(BITS))
+    other = "N" if side == "P" else "P"
     return {"segment": msb / SEGMENTS, "lsb": lsb, "bridge": bridge, "cp": parasitic, "direct": direct,
-            "sub_top": coupling(couplings, sub, top)}
+            "cross": coupling(couplings, f"SUB_{other}", top), "sub_top": coupling(couplings, sub, top)}
 
 
 def spice_number(text):
@@ -227,7 +230,8 @@ def main(argv=None):
         print(notes[0])
         for side in ("P", "N"):
             figures = half(couplings, units, side, load["unit_ff"], load["switch_ff"])
-            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"], figures["direct"])
+            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"], figures["direct"],
+                                   figures["cross"])
             change = target - figures["bridge"]
             fingers = finger_count(halves, rows, side)
             if fingers == 0:

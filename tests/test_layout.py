@@ -46,6 +46,15 @@ def test_direct_coupling_asks_for_a_smaller_bridge():
     assert 0.2 < plain - smaller < 0.3
 
 
+def test_other_sub_asks_for_a_larger_bridge():
+    print("0.15 fF from the other half's SUB, which swings the other way in transmit")
+    plain = trim.bridge_target(8 * UNIT, 63 * UNIT, 42.0)
+    larger = trim.bridge_target(8 * UNIT, 63 * UNIT, 42.0, cross=0.15)
+    share = 63 * 8 * UNIT / 64
+    assert larger == pytest.approx((share * (63 * UNIT + 42.0) + 63 * UNIT * 0.15) / (63 * UNIT - share), rel=1e-12)
+    assert 0.15 < larger - plain < 0.2
+
+
 def test_half_reads_cp_and_bridge(tmp_path):
     print("Cp of 21 fF wiring and 1.5 fF of switch, 2 fF of SUB-TOP wiring")
     couplings, units = trim.read_extraction(extraction(tmp_path))
