@@ -230,8 +230,10 @@ def main(argv=None):
         print(notes[0])
         for side in ("P", "N"):
             figures = half(couplings, units, side, load["unit_ff"], load["switch_ff"])
-            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"], figures["direct"],
-                                   figures["cross"])
+            # The other half's SUB swings the other way in transmit and the same way at sort, so its
+            # coupling moves the two carries apart. It is printed, and left out of the target so that
+            # neither carry takes all of it.
+            target = bridge_target(figures["segment"], figures["lsb"], figures["cp"], figures["direct"])
             change = target - figures["bridge"]
             fingers = finger_count(halves, rows, side)
             if fingers == 0:
@@ -241,6 +243,7 @@ def main(argv=None):
                 raise TrimError(f"the {side} trim needs fingers of {length:.2f} um, outside 0 to {LONGEST} um")
             lengths[side] = length
             line = (f"{side}: Cp {figures['cp']:.2f} fF, SUB-TOP wiring {figures['sub_top']:.2f} fF, "
+                    f"other SUB to TOP {figures['cross']:.2f} fF, "
                     f"bridge {figures['bridge']:.2f} fF against {target:.2f} fF, "
                     f"{fingers} fingers of {length:.3f} um")
             print(line)
