@@ -10,7 +10,9 @@ if {![info exists gds_out]} {
 # pitches in um
 set pitch_x 9.2
 set pitch_y 4.2
-# extra height of the row gaps: two carry the SUB buses, two a VSS line between the bridge rows and the LSB rows
+# Extra height of the row gaps. The two bus gaps, between the MSB rows and the bridge rows, carry the
+# SUB buses and the trim pads, which reach up to the 1.34 um capm rule. The two shield gaps carry a VSS
+# line between the bridge rows and the LSB rows.
 set pad_height 3.8
 set bus_gap [expr {$pad_height + 1.12}]
 set shield_gap 1.2
@@ -146,9 +148,8 @@ for {set column 1} {$column < $grid_columns - 1} {incr column} {
 }
 set last_slot [expr {[tcl::mathfunc::max {*}[lmap nets [dict values $slots] {llength $nets}]] - 1}]
 
-# edges of the drawing
-# A VSS plane on met3 covers the bottom-plate buses above and below the array, so that no TOP or SUB
-# wire crosses a bottom-plate wire. The TOP buses lie outside it.
+# Edges of the drawing. A VSS plane on met3 covers the bottom-plate buses above and below the array and
+# screens them from the TOP tracks, which cross over it to the TOP buses outside.
 set left [expr {[unit_x 0] - 2.5}]
 set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
 set plane_low [expr {[unit_y 0] - 1.6}]
