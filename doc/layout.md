@@ -32,6 +32,18 @@ The capm of every unit faces its floating node, so each met3 bottom plate lands 
 
 Every unit has the same plate, the same via and stub, and a top-plate track along one side at the same distance, so each carries nearly the same wiring parasitic to its own bottom plate: 0.68 to 0.71 fF a unit for the segments, 0.70 to 0.72 fF for LSB 2 to 5, and up to 0.84 fF for the single units of LSB 0 and LSB 1, whose channel tracks cross a SUB bus. The screening keeps the wiring that would upset the carry small. In the final extraction the TOP to LSB plate coupling is 0.14 fF (P) and 0.16 fF (N), SUB_P to SUB_N is 0.06 fF, and SUB of one half couples 0.13 and 0.17 fF to the TOP of the other. Where a TOP track of one half crosses the SUB bus of the other, a VSS patch on met3 lies between them.
 
+## Top-plate load
+
+The wiring on each top plate comes to about 260 fF in the extraction. Of this, 82 fF lies between the units' own plates and switches with them, and 12 fF joins SUB through the bridge. The rest stays on the top plate in transmit: 149 fF (P) and 145 fF (N) to VSS and the substrate, and 15.7 fF between TOP_P and TOP_N, which counts twice for the differential signal. The schematic had assumed 30 fF, so the network's series coils must be tuned for the extracted load.
+
+| Wiring on TOP_P, extracted | fF |
+| --- | --- |
+| To its own segments' bottom plates (0.68 to 0.71 fF a unit) | 82 |
+| To VSS (shields, planes, dummy ring) | 88 |
+| To the substrate | 61 |
+| To TOP_N | 15.7 |
+| To SUB_P | 12.2 |
+
 ## Ports
 
 Every port is labelled in the top cell, in the order of the subcircuit cap_array in spice/cap_array.spice.
