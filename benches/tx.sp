@@ -69,6 +69,7 @@ VPION vddio pin_io_n 0
 VPSSN pin_ss_n 0 0
 
 .save v(rfout) i(vdd) v(top_p) v(top_n) i(vpiop) i(vpssp) i(vpion) i(vpssn)
+.save v(xdut.sub_p) v(xdut.sub_n) v(xdut.xsw.taps_p) v(xdut.xsw.taps_n) v(xdut.xsw.tapr_p) v(xdut.xsw.tapr_n) v(vdd)
 .save v(vddio) v(xpinp.well_p1) v(xpinp.well_p2) v(xpinp.well_n1) v(xpinp.well_n2) v(xpinn.well_p1) v(xpinn.well_p2) v(xpinn.well_n1) v(xpinn.well_n2)
 .control
 set num_threads=1
@@ -131,6 +132,38 @@ let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
 let forward_io_n = max(max(io1_n, io2_n), io3_n)
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
 echo "protection_forward_v = $&protection_forward_v"
+
+* sub-array nodes and test taps at peak code
+meas tran sub_p_min min v(xdut.sub_p) from=40n to=50n
+meas tran sub_p_max max v(xdut.sub_p) from=40n to=50n
+meas tran sub_n_min min v(xdut.sub_n) from=40n to=50n
+meas tran sub_n_max max v(xdut.sub_n) from=40n to=50n
+meas tran taps_p_min min v(xdut.xsw.taps_p) from=40n to=50n
+meas tran taps_p_max max v(xdut.xsw.taps_p) from=40n to=50n
+meas tran taps_n_min min v(xdut.xsw.taps_n) from=40n to=50n
+meas tran taps_n_max max v(xdut.xsw.taps_n) from=40n to=50n
+meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=40n to=50n
+meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=40n to=50n
+meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=40n to=50n
+meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=40n to=50n
+meas tran vdd_level avg v(vdd) from=40n to=50n
+let sub_min = (sub_p_min + sub_n_min - abs(sub_p_min - sub_n_min))/2
+let sub_max = (sub_p_max + sub_n_max + abs(sub_p_max - sub_n_max))/2
+let taps_min = (taps_p_min + taps_n_min - abs(taps_p_min - taps_n_min))/2
+let tapr_min = (tapr_p_min + tapr_n_min - abs(tapr_p_min - tapr_n_min))/2
+let tap_min = (taps_min + tapr_min - abs(taps_min - tapr_min))/2
+let taps_max = (taps_p_max + taps_n_max + abs(taps_p_max - taps_n_max))/2
+let tapr_max = (tapr_p_max + tapr_n_max + abs(tapr_p_max - tapr_n_max))/2
+let tap_max = (taps_max + tapr_max + abs(taps_max - tapr_max))/2
+let tap_over = tap_max - vdd_level
+let tap_under = 0 - tap_min
+let tap_beyond = (tap_over + tap_under + abs(tap_over - tap_under))/2
+let tap_excursion = (tap_beyond + abs(tap_beyond))/2
+echo "sub_min_v = $&sub_min"
+echo "sub_max_v = $&sub_max"
+echo "tap_min_v = $&tap_min"
+echo "tap_max_v = $&tap_max"
+echo "tap_excursion_v = $&tap_excursion"
 
 set wr_singlescale
 set wr_vecnames
