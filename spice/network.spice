@@ -8,9 +8,9 @@ R1 M B {rser}
 .ends coil
 
 * DC blocks, series coils, lattice balun and L-match into 50 ohm
-* The series coils and DC blocks resonate with about 1.8 pF at each top plate (array, pin and its
-* protection). The lattice turns 84 ohm differential into 84 ohm single-ended (Z0 84 ohm), and the
-* L-match takes 84 ohm down to 50.
+* The series coils and DC blocks resonate with about 2.0 pF at each top plate (array, its extracted
+* wiring, pin and protection). The lattice turns 72 ohm differential into 72 ohm single-ended (Z0 72 ohm),
+* and the L-match takes 72 ohm down to 50.
 .subckt network TOP_P TOP_N RFOUT VSS
 
 * DC blocks, 20 pF: the top plates take their DC level from network_bias
@@ -18,18 +18,18 @@ XCDP TOP_P DCB_P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 XCDN TOP_N DCB_N sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 
 * series coils
-XLSP DCB_P BAL_P coil l=20.0n
-XLSN DCB_N BAL_N coil l=20.0n
+XLSP DCB_P BAL_P coil l=18.4n
+XLSN DCB_N BAL_N coil l=18.4n
 
 * lattice balun
-XLBA BAL_P MID coil l=14.6n
-XLBB BAL_N VSS coil l=14.6n
-XCBA BAL_N MID sky130_fd_pr__cap_mim_m3_1 W=32.03 L=32.03 MF=1 m=1
-XCBB BAL_P VSS sky130_fd_pr__cap_mim_m3_1 W=32.03 L=32.03 MF=1 m=1
+XLBA BAL_P MID coil l=12.5n
+XLBB BAL_N VSS coil l=12.5n
+XCBA BAL_N MID sky130_fd_pr__cap_mim_m3_1 W=34.61 L=34.61 MF=1 m=1
+XCBB BAL_P VSS sky130_fd_pr__cap_mim_m3_1 W=34.61 L=34.61 MF=1 m=1
 
 * L-match
-XCM MID VSS sky130_fd_pr__cap_mim_m3_1 W=29.07 L=29.07 MF=1 m=1
-XLM MID RFOUT coil l=7.17n
+XCM MID VSS sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=1 m=1
+XLM MID RFOUT coil l=5.77n
 .ends network
 
 * DC reference of the top plates
