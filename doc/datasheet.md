@@ -59,20 +59,20 @@ The DC power counts the receiver, the driver slices and the switches, all from V
 | --- | --- |
 | DC block at each top plate | 20 pF |
 | DC feed of each top plate | 50 kohm from VDD (res_high_po) |
-| Series coil at each top plate | 20.0 nH, Q 15 |
-| Lattice balun, 84 ohm differential to 84 ohm | 14.6 nH (Q 15) and 2.07 pF arms |
-| L-match, 84 ohm to 50 ohm | 1.71 pF shunt, 7.17 nH series (Q 15) |
-| Load at the top plates after resonance | 84 ohm differential |
+| Series coil at each top plate | 18.4 nH, Q 15 |
+| Lattice balun, 72 ohm differential to 72 ohm | 12.5 nH (Q 15) and 2.42 pF arms |
+| L-match, 72 ohm to 50 ohm | 1.60 pF shunt, 5.77 nH series (Q 15) |
+| Load at the top plates after resonance | 72 ohm differential |
 
 ### Top-plate swing
 
-The top plates swing beyond both rails around their DC level of about 0.93 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
+The top plates swing beyond both rails around their DC level of about 0.93 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists with the extracted array. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage | -0.55 | SSMIN | -0.60 | FFHMIN | V |
-| Highest top-plate voltage | 4.03 | SSMAX | 4.34 | FFHMAX | V |
-| Largest forward bias on a protection bank | 0.245 | SSFWD | 0.246 | FFHFWD | V |
+| Lowest top-plate voltage | -0.43 | -0.29 | -0.50 | -0.44 | V |
+| Highest top-plate voltage | 3.92 | 3.24 | 4.25 | 4.19 | V |
+| Largest forward bias on a protection bank | 0.206 | 0.097 | 0.216 | 0.196 | V |
 | Forward bias at which a bank to VSS passes 1 uA | 0.46 | 0.29 | 0.56 | 0.29 | V |
 
 ss_cold was not run with the protection.

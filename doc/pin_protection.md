@@ -6,7 +6,7 @@ A stack of three is allowed because no MOS gate or junction of the core touches 
 
 ## Operating window
 
-The top plates swing about 2.4 V around their DC level at code 1023, so the network sets that level near VDD (see Network and DC level below). A bank counts as conducting once it passes 1 uA, which is 1e-4 of the top plate's RF current. The table gives the pin voltage at which a whole stack passes 1 uA and 10 nA, from DC sweeps of `top_pin` on the kit's models.
+The top plates swing up to about 2.4 V around their DC level at code 1023, so the network sets that level near VDD (see Network and DC level below). A bank counts as conducting once it passes 1 uA, which is under 1e-4 of the top plate's RF current. The table gives the pin voltage at which a whole stack passes 1 uA and 10 nA, from DC sweeps of `top_pin` alone on the kit's typical models, in decks that the project does not keep. The capacitance and leakage below come from the same decks.
 
 | Temperature | vddio | 1 uA to VSS | 10 nA to VSS | 10 nA to vddio | 1 uA to vddio | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -23,7 +23,7 @@ The transmit testbenches print the extremes of both top plates (top_min_v, top_m
 | 25 C | 0.46 | 0.68 | V |
 | 125 C | 0.29 | 0.36 | V |
 
-The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, about 3 to 4 mA, and says nothing about conduction.
+The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, 2.7 to 3.3 mA at code 1023, and says nothing about conduction.
 
 ## Capacitance and leakage
 
@@ -40,7 +40,7 @@ The leakage flows into the top plate, because the reverse current of the p+ to n
 
 The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.93 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. Note that the reset taps then pull VCM up to about 0.64 VDD in transmit.
 
-The load at the top plates is 84 ohm differential. This raises the network's quality factor to recover the 0.7 dB that the protection's capacitance takes from the switched share of each top plate.
+The load at the top plates is 72 ohm differential. This raises the network's quality factor to recover what the protection (0.145 pF) and the extracted wiring of the array (about 0.18 pF) take from the switched share of each top plate, about 1.5 dB together.
 
 ## ESD
 
