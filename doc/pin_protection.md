@@ -50,4 +50,5 @@ Every bank in a stack carries the full discharge current, so a stack clamps at a
 
 - The n+ to pwell diodes carry no perimeter. ngspice 45 aborts on the sidewall charge of this model once a junction is 0.1 V forward, so the 102 um sidewall of each diode is folded into its area (63 um^2).
 - The junctions of the isolated pwells and floating nwells are left out. The kit's well diodes resolve their current only to about 10 uA in this ngspice, and a stack with them finds no operating point. In silicon these wells add capacitance at the middle nodes of each stack, which shifts more of the swing onto the bank next to the pin, and add leakage. The layout must be extracted and the window checked again.
-- The p+ to nwell diodes are taken from the model set's legacy diode cards, which scale their series resistance correctly.
+- Both kinds of diode are taken from the model set's legacy diode cards. Its subcircuit forms scale their series resistance to about 1e-11 ohm, which leaves ngspice unable to resolve leakage-sized currents.
+- At 25 C and below the reverse currents lie under the simulator's gmin, so the middle nodes of each stack sit at an even share of its DC voltage. In silicon they settle where the leakage of the banks balances, which can put more of the DC bias on one bank.
