@@ -29,7 +29,7 @@ Every figure on this page comes from `signoff run signoff/scpa.toml` on the sche
 | Temperature | -40 | 125 | C |
 | TOP_P, TOP_N DC level in transmit, set by the network | 0 | VDD | V |
 | TOP_P, TOP_N voltage without conduction in the protection, 125 C | -0.88 | VDDIO + 1.07 | V |
-| TOP_P, TOP_N voltage without conduction in the protection, 25 C | -1.37 | VDDIO + 2 | V |
+| TOP_P, TOP_N voltage without conduction in the protection, 25 C | -1.37 | over VDDIO + 2 | V |
 
 The network must give the top plates a DC level between 0 and VDD, because the test taps and the select switches sit on them. The network below feeds them from VDD through 50 kohm behind 20 pF DC blocks, which holds them at about 0.93 VDD. A protection bank counts as conducting when it passes 1 uA. doc/pin_protection.md describes the protection, its window at each temperature and its ESD trade-off.
 

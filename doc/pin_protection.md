@@ -34,11 +34,11 @@ The testbenches also print the peak current in the protection's supply legs (pro
 | Leakage into the top plate at 0.9 V, 125 C, vddio 3.0 to 3.6 V | 0.16 | nA |
 | Leakage into the top plate at 0.9 V, 25 C | about 2 | pA |
 
-The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort the linearity and settle testbenches carry the protection and add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner.
+The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort the linearity and settle testbenches carry the protection and add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner. The null step then rises by 0.91 mV a phase at tt and 1.95 mV at ss_hot (`signoff sim signoff/scpa.toml linearity`, schematic netlists with the extracted array), and the major-carry DNL stays at 0.34 LSB or less over the six samples at both corners.
 
 ## Network and DC level
 
-The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.93 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. Note that the reset taps then pull VCM up to about 0.64 VDD in transmit.
+The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.93 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps then pull VCM up to about 0.64 VDD in transmit.
 
 The load at the top plates is 72 ohm differential. This raises the network's quality factor to recover what the protection (0.145 pF) and the extracted wiring of the array (about 0.18 pF) take from the switched share of each top plate, about 1.5 dB together.
 
