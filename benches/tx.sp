@@ -66,20 +66,20 @@ meas tran top_min min v(top_p) from=40n to=50n
 let top_swing_pp = top_max - top_min
 echo "top_swing_pp_v = $&top_swing_pp"
 
-* sub-array nodes and test taps at peak code
-meas tran sub_p_min min v(xdut.sub_p) from=40n to=50n
-meas tran sub_p_max max v(xdut.sub_p) from=40n to=50n
-meas tran sub_n_min min v(xdut.sub_n) from=40n to=50n
-meas tran sub_n_max max v(xdut.sub_n) from=40n to=50n
-meas tran taps_p_min min v(xdut.xsw.taps_p) from=40n to=50n
-meas tran taps_p_max max v(xdut.xsw.taps_p) from=40n to=50n
-meas tran taps_n_min min v(xdut.xsw.taps_n) from=40n to=50n
-meas tran taps_n_max max v(xdut.xsw.taps_n) from=40n to=50n
-meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=40n to=50n
-meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=40n to=50n
-meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=40n to=50n
-meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=40n to=50n
-meas tran vdd_level avg v(vdd) from=40n to=50n
+* sub-array nodes and test taps from the start of the burst
+meas tran sub_p_min min v(xdut.sub_p) from=0 to=100n
+meas tran sub_p_max max v(xdut.sub_p) from=0 to=100n
+meas tran sub_n_min min v(xdut.sub_n) from=0 to=100n
+meas tran sub_n_max max v(xdut.sub_n) from=0 to=100n
+meas tran taps_p_min min v(xdut.xsw.taps_p) from=0 to=100n
+meas tran taps_p_max max v(xdut.xsw.taps_p) from=0 to=100n
+meas tran taps_n_min min v(xdut.xsw.taps_n) from=0 to=100n
+meas tran taps_n_max max v(xdut.xsw.taps_n) from=0 to=100n
+meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=0 to=100n
+meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=0 to=100n
+meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=0 to=100n
+meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=0 to=100n
+meas tran vdd_level avg v(vdd) from=0 to=100n
 let sub_min = (sub_p_min + sub_n_min - abs(sub_p_min - sub_n_min))/2
 let sub_max = (sub_p_max + sub_n_max + abs(sub_p_max - sub_n_max))/2
 let taps_min = (taps_p_min + taps_n_min - abs(taps_p_min - taps_n_min))/2

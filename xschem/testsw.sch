@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=21.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=VCM}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {100k: 9 uA divider, 16 uW} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2 W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+T {20k: 45 uA, stiff against the pumping of the SUB switches in transmit} 40 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2 W=0.35 L=21.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l4 lab=VCM}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=VSS}

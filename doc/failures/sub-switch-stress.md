@@ -4,4 +4,6 @@ RST stays high in transmit, so the SUB reset switches are on while the sub-array
 
 Fix: each SUB switch is a single thick-oxide native NMOS (nfet_05v0_nvt, W 0.42 um, L 0.9 um) with its gate on RST. It needs no PMOS, because its threshold is near zero, and it is rated for the whole SUB swing. Its on resistance is 17 to 80 kohm over the corners, and the load that it puts on SUB at 915 MHz differs by 0.8 fF at tt and 1.0 fF at ff_cold between transmit and test mode (AC run of the testsw netlist alone). Each select tap node now has 0.1 pF of MIM to VSS, which holds it within 15 mV of its DC level in transmit and adds 20 ns to the tap's time constant at sort.
 
-The tx bench prints the lowest and highest voltage of SUB_P, SUB_N and every tap node at code 1023, and the project's rows sub_node_low, sub_node_high and tap_excursion hold them at every corner. At tt (`signoff sim signoff/scpa.toml tx --corner tt`, schematic, network DC level 0 V) SUB swings from 0.10 to 2.32 V and the select taps stay within 15 mV of ground.
+The switches also rectify a little, since the on NMOS conducts more while SUB is low than while it is high, and each burst starts with a transient in which SUB and VCM settle to their new levels. With the first 100 kohm divider the VCM time constant was about 53 ns, so a burst dragged VCM from 0.54 to 0.18 V at ss_hot, and SUB reached -0.56 V. The divider is now 20 kohm on each side, which costs 80 uW and settles VCM in about 16 ns.
+
+The tx bench prints the lowest and highest voltage of SUB_P, SUB_N and every tap node over the whole burst, from the start of the carrier, and the project's rows sub_node_low, sub_node_high and tap_excursion hold them at every corner. At tt (`signoff sim signoff/scpa.toml tx --corner tt`, schematic, network DC level 0 V) SUB swings from 0.10 to 2.32 V and the select taps stay within 15 mV of ground.
