@@ -133,20 +133,20 @@ let forward_io_n = max(max(io1_n, io2_n), io3_n)
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
 echo "protection_forward_v = $&protection_forward_v"
 
-* sub-array nodes and test taps at peak code
-meas tran sub_p_min min v(xdut.sub_p) from=40n to=50n
-meas tran sub_p_max max v(xdut.sub_p) from=40n to=50n
-meas tran sub_n_min min v(xdut.sub_n) from=40n to=50n
-meas tran sub_n_max max v(xdut.sub_n) from=40n to=50n
-meas tran taps_p_min min v(xdut.xsw.taps_p) from=40n to=50n
-meas tran taps_p_max max v(xdut.xsw.taps_p) from=40n to=50n
-meas tran taps_n_min min v(xdut.xsw.taps_n) from=40n to=50n
-meas tran taps_n_max max v(xdut.xsw.taps_n) from=40n to=50n
-meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=40n to=50n
-meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=40n to=50n
-meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=40n to=50n
-meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=40n to=50n
-meas tran vdd_level avg v(vdd) from=40n to=50n
+* sub-array nodes and test taps from the start of the burst
+meas tran sub_p_min min v(xdut.sub_p) from=0 to=100n
+meas tran sub_p_max max v(xdut.sub_p) from=0 to=100n
+meas tran sub_n_min min v(xdut.sub_n) from=0 to=100n
+meas tran sub_n_max max v(xdut.sub_n) from=0 to=100n
+meas tran taps_p_min min v(xdut.xsw.taps_p) from=0 to=100n
+meas tran taps_p_max max v(xdut.xsw.taps_p) from=0 to=100n
+meas tran taps_n_min min v(xdut.xsw.taps_n) from=0 to=100n
+meas tran taps_n_max max v(xdut.xsw.taps_n) from=0 to=100n
+meas tran tapr_p_min min v(xdut.xsw.tapr_p) from=0 to=100n
+meas tran tapr_p_max max v(xdut.xsw.tapr_p) from=0 to=100n
+meas tran tapr_n_min min v(xdut.xsw.tapr_n) from=0 to=100n
+meas tran tapr_n_max max v(xdut.xsw.tapr_n) from=0 to=100n
+meas tran vdd_level avg v(vdd) from=0 to=100n
 let sub_min = (sub_p_min + sub_n_min - abs(sub_p_min - sub_n_min))/2
 let sub_max = (sub_p_max + sub_n_max + abs(sub_p_max - sub_n_max))/2
 let taps_min = (taps_p_min + taps_n_min - abs(taps_p_min - taps_n_min))/2
