@@ -34,7 +34,7 @@ XLM MID RFOUT coil l=5.77n
 
 * DC reference of the top plates
 * Each top plate is fed from VDD through 50 kohm of poly. With the core's reset taps to VCM this holds
-* TOP at about 0.93 VDD, near the middle of the protection's window on vddio, and costs under 1 % of the
+* TOP at about 0.91 VDD, near the middle of the protection's window on vddio, and costs under 1 % of the
 * output power.
 .subckt network_bias TOP_P TOP_N VDD VSS
 XRFP VDD TOP_P VSS sky130_fd_pr__res_high_po W=0.35 L=53.5 mult=1 m=1

@@ -31,7 +31,7 @@ Every figure on this page comes from `signoff run signoff/scpa.toml` on the sche
 | TOP_P, TOP_N voltage without conduction in the protection, 125 C | -0.88 | VDDIO + 1.07 | V |
 | TOP_P, TOP_N voltage without conduction in the protection, 25 C | -1.37 | over VDDIO + 2 | V |
 
-The network must give the top plates a DC level between 0 and VDD, because the test taps and the select switches sit on them. The network below feeds them from VDD through 50 kohm behind 20 pF DC blocks, which holds them at about 0.93 VDD. A protection bank counts as conducting when it passes 1 uA. doc/pin_protection.md describes the protection, its window at each temperature and its ESD trade-off.
+The network must give the top plates a DC level between 0 and VDD, because the test taps and the select switches sit on them. The network below feeds them from VDD through 50 kohm behind 20 pF DC blocks, which holds them at about 0.91 VDD. A protection bank counts as conducting when it passes 1 uA. doc/pin_protection.md describes the protection, its window at each temperature and its ESD trade-off.
 
 ## Transmit
 
@@ -66,13 +66,13 @@ The DC power counts the receiver, the driver slices and the switches, all from V
 
 ### Top-plate swing
 
-The top plates swing beyond both rails around their DC level of about 0.93 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists with the extracted array. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
+The top plates swing beyond both rails around their DC level of about 0.91 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists with the extracted array. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage | -0.43 | -0.29 | -0.50 | -0.44 | V |
-| Highest top-plate voltage | 3.92 | 3.24 | 4.25 | 4.19 | V |
-| Largest forward bias on a protection bank | 0.206 | 0.097 | 0.216 | 0.196 | V |
+| Lowest top-plate voltage | -0.45 | -0.31 | -0.50 | -0.49 | V |
+| Highest top-plate voltage | 3.89 | 3.22 | 4.25 | 4.15 | V |
+| Largest forward bias on a protection bank | 0.197 | 0.104 | 0.216 | 0.182 | V |
 | Forward bias at which a bank to VSS passes 1 uA | 0.46 | 0.29 | 0.56 | 0.29 | V |
 
 ss_cold was not run with the protection.

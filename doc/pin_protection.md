@@ -38,7 +38,7 @@ The leakage flows into the top plate, because the reverse current of the p+ to n
 
 ## Network and DC level
 
-The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.93 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps then pull VCM up to about 0.64 VDD in transmit.
+The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.91 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps then pull VCM up to about 0.54 VDD in transmit.
 
 The load at the top plates is 72 ohm differential. This raises the network's quality factor to recover what the protection (0.145 pF) and the extracted wiring of the array (about 0.18 pF) take from the switched share of each top plate, about 1.5 dB together.
 
