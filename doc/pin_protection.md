@@ -23,6 +23,8 @@ The transmit testbenches print the extremes of both top plates (top_min_v, top_m
 | 25 C | 0.46 | 0.68 | V |
 | 125 C | 0.29 | 0.36 | V |
 
+The extremes above are taken over ten periods at code 1023. At the start of a burst the envelope overshoots, and in a scratch copy of the tx testbench at ss_hot the top plates reached -0.66 V in the first 5 ns, still inside the 1 uA window. doc/failures/top-pin-burst-start.md describes what that does to SUB.
+
 The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, 2.7 to 3.3 mA at code 1023, and says nothing about conduction.
 
 ## Capacitance and leakage
