@@ -70,9 +70,9 @@ The top plates swing beyond both rails around their DC level of about 0.91 VDD. 
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage | -0.45 | -0.31 | -0.50 | -0.49 | V |
-| Highest top-plate voltage | 3.89 | 3.22 | 4.25 | 4.15 | V |
-| Largest forward bias on a protection bank | 0.197 | 0.104 | 0.216 | 0.182 | V |
+| Lowest top-plate voltage | -0.45 | -0.31 | -0.53 | -0.49 | V |
+| Highest top-plate voltage | 3.89 | 3.22 | 4.21 | 4.15 | V |
+| Largest forward bias on a protection bank | 0.197 | 0.104 | 0.204 | 0.182 | V |
 | Forward bias at which a bank to VSS passes 1 uA | 0.46 | 0.29 | 0.56 | 0.29 | V |
 
 ss_cold was not run with the protection.
