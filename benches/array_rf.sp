@@ -1,0 +1,97 @@
+SCPA transmit-mode carry from output phasors at static codes
+.param vdd=1.8
+.param period={1/915e6}
+.include ../spice/scpa_core.spice
+.include ../spice/network.spice
+
+* supply and buffer bias
+VDD vdd 0 {vdd}
+VBIAS bias_supply 0 {vdd}
+IBIAS bias_supply ibias 10u
+
+* carrier from a 50 ohm differential source
+VCKP ckp_source 0 sin(0 0.4 915e6 0 0 0)
+VCKN ckn_source 0 sin(0 0.4 915e6 0 0 180)
+RCKP ckp_source ckin_p 25
+RCKN ckn_source ckin_n 25
+
+* step the code through 63, 64, 127, 128, 511, 512 and 1023
+* Each code holds 15 periods, 9 to settle and 6 to measure. The steps fall a quarter period after
+* a whole period, so that every window ends before the next code reaches the slices.
+.param hold={15*period}
+.param t1={hold+period/4}
+.param t2={t1+hold}
+.param t3={t1+2*hold}
+.param t4={t1+3*hold}
+.param t5={t1+4*hold}
+.param t6={t1+5*hold}
+.param edge=100p
+VSUB sub_drive 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
++ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd})
+VSEG1 seg1_drive 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+VSEG2 seg2_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd})
+VSEG3 seg3_drive 0 pwl(0 0 {t4} 0 {t4+edge} {vdd})
+VSEG8 seg8_drive 0 pwl(0 0 {t5} 0 {t5+edge} {vdd})
+VSEG9 seg9_drive 0 pwl(0 0 {t6} 0 {t6+edge} {vdd})
+RM0 seg1_drive msb0 1k
+RM1 seg2_drive msb1 1k
+RM2 seg3_drive msb2 1k
+RM3 seg3_drive msb3 1k
+RM4 seg3_drive msb4 1k
+RM5 seg3_drive msb5 1k
+RM6 seg3_drive msb6 1k
+RM7 seg8_drive msb7 1k
+RM8 seg9_drive msb8 1k
+RM9 seg9_drive msb9 1k
+RM10 seg9_drive msb10 1k
+RM11 seg9_drive msb11 1k
+RM12 seg9_drive msb12 1k
+RM13 seg9_drive msb13 1k
+RM14 seg9_drive msb14 1k
+RL0 sub_drive lsb0 1k
+RL1 sub_drive lsb1 1k
+RL2 sub_drive lsb2 1k
+RL3 sub_drive lsb3 1k
+RL4 sub_drive lsb4 1k
+RL5 sub_drive lsb5 1k
+
+* transmit mode: top plates biased through the reset taps, buffer off
+RTEST 0 test 1k
+RRST vdd rst 1k
+RSELP 0 sel_p 1k
+RSELN 0 sel_n 1k
+
+* core and network
+XDUT vdd 0 ckin_p ckin_n
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n ibias testout top_p top_n scpa_core
+XNET top_p top_n rfout 0 network
+RLOAD rfout 0 50
+
+* pins
+CPADP top_p 0 0.2p
+CPADN top_n 0 0.2p
+CTESTOUT testout 0 52p
+
+.save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n)
+.control
+set num_threads=1
+tran 5p 115n
+
+* print the extremes of the nodes that swing past the rails
+let settled = 9/915e6
+meas tran top_p_max_v max v(top_p) from=$&settled to=115n
+meas tran top_p_min_v min v(top_p) from=$&settled to=115n
+meas tran top_n_max_v max v(top_n) from=$&settled to=115n
+meas tran top_n_min_v min v(top_n) from=$&settled to=115n
+meas tran sub_p_max_v max v(xdut.sub_p) from=$&settled to=115n
+meas tran sub_p_min_v min v(xdut.sub_p) from=$&settled to=115n
+meas tran sub_n_max_v max v(xdut.sub_n) from=$&settled to=115n
+meas tran sub_n_min_v min v(xdut.sub_n) from=$&settled to=115n
+
+set wr_singlescale
+set wr_vecnames
+wrdata array_rf.dat v(rfout)
+.endc
+.end
