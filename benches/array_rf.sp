@@ -15,9 +15,11 @@ VCKN ckn_source 0 sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* step the code through 63, 64, 127, 128, 511, 512 and 1023
+* step the code through 64, 128, 512, 1023, 511, 127 and 63
 * Each code holds 15 periods, 9 to settle and 6 to measure. The steps fall a quarter period after
 * a whole period, so that every window ends before the next code reaches the slices.
+* The LSB lines rise once and stay high. Each fall would pull the DC level of SUB down by about
+* 0.8 V, and the SUB switch (17 to 80 kohm) takes up to 70 ns to restore it.
 .param hold={15*period}
 .param t1={hold+period/4}
 .param t2={t1+hold}
@@ -26,13 +28,12 @@ RCKN ckn_source ckin_n 25
 .param t5={t1+4*hold}
 .param t6={t1+5*hold}
 .param edge=100p
-VSUB sub_drive 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
-+ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd})
-VSEG1 seg1_drive 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
-VSEG2 seg2_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd})
-VSEG3 seg3_drive 0 pwl(0 0 {t4} 0 {t4+edge} {vdd})
-VSEG8 seg8_drive 0 pwl(0 0 {t5} 0 {t5+edge} {vdd})
-VSEG9 seg9_drive 0 pwl(0 0 {t6} 0 {t6+edge} {vdd})
+VSUB sub_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd})
+VSEG1 seg1_drive 0 pwl(0 {vdd} {t6} {vdd} {t6+edge} 0)
+VSEG2 seg2_drive 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+VSEG3 seg3_drive 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+VSEG8 seg8_drive 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+VSEG9 seg9_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 RM0 seg1_drive msb0 1k
 RM1 seg2_drive msb1 1k
 RM2 seg3_drive msb2 1k
