@@ -11,15 +11,24 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf={nf} ad='int((nf+1)/2
 + pd='2*int((nf+1)/2)*(wp/nf+0.29)' ps='2*int((nf+2)/2)*(wp/nf+0.29)' nrd='0.29/wp' nrs='0.29/wp' sa=0 sb=0 sd=0
 .ends
 
-* sub-array seen by one LSB bit
-* Every bit gets a SUB of its own, so that it sees the load it has when it toggles alone.
-.subckt lsb_load bp sub top mid bits=1
-xbit sub bp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf={bits} m={bits}
-cwire bp 0 {1.5f*bits}
-xrest sub 0 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf={63-bits} m={63-bits}
+* sub-array shared by the LSB bits
+* Every bit toggles at once, so SUB follows the bottom plates as it does at codes 63, 127 and 511.
+.subckt lsb_array bp0 bp1 bp2 bp3 bp4 bp5 sub top mid
+xbit0 sub bp0 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=1 m=1
+xbit1 sub bp1 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=2 m=2
+xbit2 sub bp2 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=4 m=4
+xbit3 sub bp3 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=8 m=8
+xbit4 sub bp4 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=16 m=16
+xbit5 sub bp5 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=32 m=32
+cwire0 bp0 0 1.5f
+cwire1 bp1 0 3f
+cwire2 bp2 0 6f
+cwire3 bp3 0 12f
+cwire4 bp4 0 24f
+cwire5 bp5 0 48f
 cpar sub 0 10f
 xbridge sub top sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_w} mf=9 m=9
-ctrim sub top 1.4f
+ctrim sub top 1.5f
 rbias sub mid 10meg
 .ends
 
@@ -68,17 +77,12 @@ cwire_msb load_msb 0 12f
 
 * load the LSB bits
 vload_0 bp_0 load_0 0
-xload0 load_0 sub_0 top mid lsb_load bits=1
 vload_1 bp_1 load_1 0
-xload1 load_1 sub_1 top mid lsb_load bits=2
 vload_2 bp_2 load_2 0
-xload2 load_2 sub_2 top mid lsb_load bits=4
 vload_3 bp_3 load_3 0
-xload3 load_3 sub_3 top mid lsb_load bits=8
 vload_4 bp_4 load_4 0
-xload4 load_4 sub_4 top mid lsb_load bits=16
 vload_5 bp_5 load_5 0
-xload5 load_5 sub_5 top mid lsb_load bits=32
+xlsb_array load_0 load_1 load_2 load_3 load_4 load_5 sub top mid lsb_array
 
 * hold BP of two lone slice_msb copies 20 mV from the rails
 vhigh high_source 0 {vdd}
@@ -123,6 +127,8 @@ let msb_fall = msb_fall_time*1e12
 echo "delay_msb_rise_ps = $&msb_rise"
 echo "delay_msb_fall_ps = $&msb_fall"
 let skew = 0
+let sub_delay = 0
+let weight = 1
 foreach bit 0 1 2 3 4 5
   let bit_rise_time = -1
   let bit_fall_time = -1
@@ -133,8 +139,14 @@ foreach bit 0 1 2 3 4 5
   echo "delay_lsb{$bit}_rise_ps = $&bit_rise"
   echo "delay_lsb{$bit}_fall_ps = $&bit_fall"
   let skew = max(skew, max(abs(bit_rise - msb_rise), abs(bit_fall - msb_fall)))
+  let sub_delay = sub_delay + weight*(bit_rise + bit_fall)/2
+  let weight = 2*weight
 end
 echo "skew_worst_ps = $&skew"
+
+* weigh the bits by their units, as the sub-array adds them at 915 MHz
+let skew_sub = sub_delay/63 - (msb_rise + msb_fall)/2
+echo "skew_sub_ps = $&skew_sub"
 
 * average the supply power over three cycles
 meas tran msb_current avg i(vsup_msb) from=$&start to=$&stop
