@@ -3,9 +3,11 @@ SCPA transmit-mode carry from output phasors at static codes
 .param period={1/915e6}
 .include ../spice/scpa_core.spice
 .include ../spice/network.spice
+.include ../spice/top_pin.spice
 
 * supply and buffer bias
 VDD vdd 0 {vdd}
+VDDIO vddio 0 {vddio}
 VBIAS bias_supply 0 {vdd}
 IBIAS bias_supply ibias 10u
 
@@ -68,11 +70,14 @@ XDUT vdd 0 ckin_p ckin_n
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
 + test rst sel_p sel_n ibias testout top_p top_n scpa_core
 XNET top_p top_n rfout 0 network
+XBIAS top_p top_n vdd 0 network_bias
 RLOAD rfout 0 50
 
-* pins
+* pins and their protection
 CPADP top_p 0 0.2p
 CPADN top_n 0 0.2p
+XPINP top_p vddio 0 top_pin
+XPINN top_n vddio 0 top_pin
 CTESTOUT testout 0 52p
 
 .save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n)

@@ -16,9 +16,11 @@ VCKN ckn_source 0 sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* code 1023, then 512 from 50 ns
-VCODEHI code_high 0 {vdd}
-VCODEDROP code_drop 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+* burst from code zero: 1023 from 5 ns, then 512 from 50 ns
+* The burst starts from idle with the carrier running, as in use, so that the first cycles swing SUB and the
+* top plates as they do at the start of every burst.
+VCODEHI code_high 0 pwl(0 0 5n 0 5.2n {vdd})
+VCODEDROP code_drop 0 pwl(0 0 5n 0 5.2n {vdd} 50n {vdd} 50.2n 0)
 RM0 code_high msb0 1k
 RM1 code_high msb1 1k
 RM2 code_high msb2 1k
