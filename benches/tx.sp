@@ -77,11 +77,11 @@ VPSSN pin_ss_n 0 0
 set num_threads=1
 tran 5p 100n
 
-* top-plate extremes over the peak-code window
-meas tran top_max_p max v(top_p) from=38.25n to=49.17896n
-meas tran top_min_p min v(top_p) from=38.25n to=49.17896n
-meas tran top_max_n max v(top_n) from=38.25n to=49.17896n
-meas tran top_min_n min v(top_n) from=38.25n to=49.17896n
+* top-plate extremes over the whole burst, its start included
+meas tran top_max_p max v(top_p) from=5n to=100n
+meas tran top_min_p min v(top_p) from=5n to=100n
+meas tran top_max_n max v(top_n) from=5n to=100n
+meas tran top_min_n min v(top_n) from=5n to=100n
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 let top_swing_pp_v = top_max_p - top_min_p
@@ -89,17 +89,17 @@ echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
 echo "top_swing_pp_v = $&top_swing_pp_v"
 
-* protection current over the same ten periods
+* protection current over the same time
 * The peak is almost all displacement current of the junctions, so conduction is judged by the forward
 * bias of each diode bank below.
-meas tran high_io_p max i(vpiop) from=38.25n to=49.17896n
-meas tran low_io_p min i(vpiop) from=38.25n to=49.17896n
-meas tran high_ss_p max i(vpssp) from=38.25n to=49.17896n
-meas tran low_ss_p min i(vpssp) from=38.25n to=49.17896n
-meas tran high_io_n max i(vpion) from=38.25n to=49.17896n
-meas tran low_io_n min i(vpion) from=38.25n to=49.17896n
-meas tran high_ss_n max i(vpssn) from=38.25n to=49.17896n
-meas tran low_ss_n min i(vpssn) from=38.25n to=49.17896n
+meas tran high_io_p max i(vpiop) from=5n to=100n
+meas tran low_io_p min i(vpiop) from=5n to=100n
+meas tran high_ss_p max i(vpssp) from=5n to=100n
+meas tran low_ss_p min i(vpssp) from=5n to=100n
+meas tran high_io_n max i(vpion) from=5n to=100n
+meas tran low_io_n min i(vpion) from=5n to=100n
+meas tran high_ss_n max i(vpssn) from=5n to=100n
+meas tran low_ss_n min i(vpssn) from=5n to=100n
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
@@ -107,29 +107,29 @@ echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
 let bank_vss1_p = v(xpinp.well_p1) - v(top_p)
-meas tran vss1_p max bank_vss1_p from=38.25n to=49.17896n
+meas tran vss1_p max bank_vss1_p from=5n to=100n
 let bank_vss2_p = v(xpinp.well_p2) - v(xpinp.well_p1)
-meas tran vss2_p max bank_vss2_p from=38.25n to=49.17896n
-meas tran vss3_p min v(xpinp.well_p2) from=38.25n to=49.17896n
+meas tran vss2_p max bank_vss2_p from=5n to=100n
+meas tran vss3_p min v(xpinp.well_p2) from=5n to=100n
 let bank_io1_p = v(top_p) - v(xpinp.well_n1)
-meas tran io1_p max bank_io1_p from=38.25n to=49.17896n
+meas tran io1_p max bank_io1_p from=5n to=100n
 let bank_io2_p = v(xpinp.well_n1) - v(xpinp.well_n2)
-meas tran io2_p max bank_io2_p from=38.25n to=49.17896n
+meas tran io2_p max bank_io2_p from=5n to=100n
 let bank_io3_p = v(xpinp.well_n2) - v(vddio)
-meas tran io3_p max bank_io3_p from=38.25n to=49.17896n
+meas tran io3_p max bank_io3_p from=5n to=100n
 let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
 let forward_io_p = max(max(io1_p, io2_p), io3_p)
 let bank_vss1_n = v(xpinn.well_p1) - v(top_n)
-meas tran vss1_n max bank_vss1_n from=38.25n to=49.17896n
+meas tran vss1_n max bank_vss1_n from=5n to=100n
 let bank_vss2_n = v(xpinn.well_p2) - v(xpinn.well_p1)
-meas tran vss2_n max bank_vss2_n from=38.25n to=49.17896n
-meas tran vss3_n min v(xpinn.well_p2) from=38.25n to=49.17896n
+meas tran vss2_n max bank_vss2_n from=5n to=100n
+meas tran vss3_n min v(xpinn.well_p2) from=5n to=100n
 let bank_io1_n = v(top_n) - v(xpinn.well_n1)
-meas tran io1_n max bank_io1_n from=38.25n to=49.17896n
+meas tran io1_n max bank_io1_n from=5n to=100n
 let bank_io2_n = v(xpinn.well_n1) - v(xpinn.well_n2)
-meas tran io2_n max bank_io2_n from=38.25n to=49.17896n
+meas tran io2_n max bank_io2_n from=5n to=100n
 let bank_io3_n = v(xpinn.well_n2) - v(vddio)
-meas tran io3_n max bank_io3_n from=38.25n to=49.17896n
+meas tran io3_n max bank_io3_n from=5n to=100n
 let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
 let forward_io_n = max(max(io1_n, io2_n), io3_n)
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
