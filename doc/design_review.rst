@@ -65,3 +65,30 @@ run or test that now covers the case. A row whose run is not built yet names the
        from every weight. The datasheet allows 100 pA of pad leakage on each top-plate pin.
      - linearity and settle with 100 pA drawn from each top plate; the sequencer's null step stands in
        signoff/pending until the logic exists
+   * - T1
+     - TOP_P and TOP_N carried no protection. At ff_cold the top plate swung from -2.6 to +2.6 V around
+       0 V, and the kit's analog pad on that pin would conduct from about -0.4 V at 125 C and take
+       0.37 pF, about 1.7 dB of output power.
+     - major
+     - Each pin has three diode banks in series to VSS and three to vddio (0.145 pF). The network blocks
+       DC and feeds each top plate from VDD through 50 kohm, which holds it near 0.91 VDD, in the middle
+       of the window. The load at the top plates is 72 ohm differential. See doc/pin_protection.md.
+     - tx, whole and array_rf carry the protection on vddio at every corner; rows protection_off_hot,
+       protection_off_typical and protection_off_cold hold every bank below 1 uA over the whole burst;
+       linearity and settle draw its leakage at sort
+   * - T2
+     - whole printed the test steps of both sides, but no row read them, so a select switch that passed
+       nothing still met both rows on the whole circuit.
+     - minor
+     - Rows test_step_p and test_step_n hold both steps between 60 and 95 mV. The band was set from a
+       run with the protection, which gave 78.5 mV at tt.
+     - whole at the five corners
+   * - T4
+     - RST stays high in transmit, so the SUB switches were on while SUB swung from 0.02 to 2.45 V at
+       ff_cold. The 1.8 V PMOS held 2.45 V across its oxide and its drain junction was forward biased by
+       0.47 V. The select taps swung from -0.49 to +0.51 V into the open select switches.
+     - major
+     - Each SUB switch is a thick-oxide native NMOS, whose load on SUB differs by 0.8 to 1.0 fF between
+       the modes. Each select tap has 0.1 pF of MIM to VSS. The VCM divider is 20 kohm a side, so that
+       VCM settles within the first cycles of a burst. See doc/failures/sub-switch-stress.md.
+     - tx at every corner over the whole burst, rows sub_node_low, sub_node_high and tap_excursion
