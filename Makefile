@@ -27,7 +27,9 @@ layout/floorplan.tcl: layout/floorplan.py
 build/gds/cap_array.gds: layout/cap_array.tcl layout/floorplan.tcl layout/trim.tcl
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl < /dev/null
+	@echo "magic layout/cap_array.tcl, log in build/gds/cap_array.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl < /dev/null > build/gds/cap_array.log 2>&1 \
+	  || { tail -n 40 build/gds/cap_array.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # size the bridge trim again from a fresh extraction, after any change to the array
