@@ -61,16 +61,49 @@ XSNL4 ckn en_off bpl_n4 vdd 0 slice_lsb4
 XSNL5 ckn en_off bpl_n5 vdd 0 slice_lsb5
 REN 0 en_off 1k
 
-* array on the bottom plates, its floating nodes held at ground
-XARRAY top_p top_n sub_p sub_n
-+ bpm_p1 bpm_p2 bpm_p3 bpm_p4 bpm_p5 bpm_p6 bpm_p7 bpm_p8 bpm_p9 bpm_p10 bpm_p11 bpm_p12 bpm_p13 bpm_p14 bpm_p15
-+ bpl_p0 bpl_p1 bpl_p2 bpl_p3 bpl_p4 bpl_p5
-+ bpm_n1 bpm_n2 bpm_n3 bpm_n4 bpm_n5 bpm_n6 bpm_n7 bpm_n8 bpm_n9 bpm_n10 bpm_n11 bpm_n12 bpm_n13 bpm_n14 bpm_n15
-+ bpl_n0 bpl_n1 bpl_n2 bpl_n3 bpl_n4 bpl_n5 0 cap_array
-RTOPP top_p 0 1meg
-RTOPN top_n 0 1meg
-RSUBP sub_p 0 1meg
-RSUBN sub_n 0 1meg
+* bottom plates loaded by one MIM of each weight, since the slices stay static at code zero
+XCMP1 bpm_p1 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP2 bpm_p2 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP3 bpm_p3 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP4 bpm_p4 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP5 bpm_p5 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP6 bpm_p6 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP7 bpm_p7 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP8 bpm_p8 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP9 bpm_p9 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP10 bpm_p10 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP11 bpm_p11 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP12 bpm_p12 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP13 bpm_p13 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP14 bpm_p14 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMP15 bpm_p15 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCLP0 bpl_p0 0 sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
+XCLP1 bpl_p1 0 sky130_fd_pr__cap_mim_m3_1 W=3.17 L=3.17 MF=1 m=1
+XCLP2 bpl_p2 0 sky130_fd_pr__cap_mim_m3_1 W=4.48 L=4.48 MF=1 m=1
+XCLP3 bpl_p3 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCLP4 bpl_p4 0 sky130_fd_pr__cap_mim_m3_1 W=8.96 L=8.96 MF=1 m=1
+XCLP5 bpl_p5 0 sky130_fd_pr__cap_mim_m3_1 W=12.67 L=12.67 MF=1 m=1
+XCMN1 bpm_n1 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN2 bpm_n2 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN3 bpm_n3 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN4 bpm_n4 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN5 bpm_n5 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN6 bpm_n6 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN7 bpm_n7 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN8 bpm_n8 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN9 bpm_n9 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN10 bpm_n10 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN11 bpm_n11 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN12 bpm_n12 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN13 bpm_n13 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN14 bpm_n14 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCMN15 bpm_n15 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCLN0 bpl_n0 0 sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
+XCLN1 bpl_n1 0 sky130_fd_pr__cap_mim_m3_1 W=3.17 L=3.17 MF=1 m=1
+XCLN2 bpl_n2 0 sky130_fd_pr__cap_mim_m3_1 W=4.48 L=4.48 MF=1 m=1
+XCLN3 bpl_n3 0 sky130_fd_pr__cap_mim_m3_1 W=6.34 L=6.34 MF=1 m=1
+XCLN4 bpl_n4 0 sky130_fd_pr__cap_mim_m3_1 W=8.96 L=8.96 MF=1 m=1
+XCLN5 bpl_n5 0 sky130_fd_pr__cap_mim_m3_1 W=12.67 L=12.67 MF=1 m=1
 
 .save v(ckp) v(ckn) v(vdd) i(vdd)
 .control

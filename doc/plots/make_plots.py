@@ -11,7 +11,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import wavefile  # noqa: E402
 
-NOTE = "schematic, signoff run signoff/scpa.toml, tt"
+NOTE = "tt, extracted array, other blocks schematic"
 
 
 def plot(path, column, scale, xlabel, ylabel, title, out, name, marker=None):
@@ -36,9 +36,9 @@ def main():
     args = parser.parse_args()
     try:
         plot(os.path.join(args.run, "tx", "tt", "tx.dat"), "v(rfout)", 1e9, "time (ns)", "RFOUT (V), 50 ohm",
-             "Output at code 1023, then 512 from 50 ns (" + NOTE + ")", args.out, "transmit.png", marker=50)
+             "Code 1023 from 5 ns, 512 from 50 ns (" + NOTE + ")", args.out, "transmit.png", marker=50)
         plot(os.path.join(args.run, "linearity", "tt_sample_1", "testout.dat"), "v(testout)", 1e3, "time (ms)",
-             "TESTOUT (V), 52 pF", "Test sequence at TCK 50 kHz, P side then N side (" + NOTE + ", sample 1)",
+             "TESTOUT (V), 52 pF", "Test sequence at 50 kHz, P then N side (" + NOTE + ", sample 1)",
              args.out, "test_sequence.png")
     except wavefile.WaveError as error:
         wavefile.fail(str(error))
