@@ -8,7 +8,7 @@ if {![info exists gds_out]} {
 }
 
 # pitches in um
-set pitch_x 11.2
+set pitch_x 9.2
 set pitch_y 4.2
 # Extra height of the row gaps. The two bus gaps, between the MSB rows and the bridge rows, carry the
 # SUB buses and the trim pads, which reach up to the 1.34 um capm rule. The two shield gaps carry a VSS
@@ -16,11 +16,8 @@ set pitch_y 4.2
 set pad_height 3.8
 set bus_gap [expr {$pad_height + 1.12}]
 set shield_gap 1.2
-# Every channel track and every bottom-plate bus has a VSS line on each side, 0.14 um wide at 0.16 um
-# spacing, so no two bottom plates face each other along a run.
-set slot_pitch 0.72
-set bus_pitch 0.76
-set shield_width 0.14
+set slot_pitch 0.42
+set bus_pitch 0.44
 set grid_columns [llength $halves]
 set grid_rows [llength $floorplan]
 # the SUB_P bus runs under the sub-array block, the SUB_N bus over it
@@ -158,8 +155,8 @@ set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
 set plane_low [expr {[unit_y 0] - 1.6}]
 set plane_high [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 1.6}]
 set bus_count [llength $ports_p]
-set ring_bottom [expr {$plane_low - 3.7 - ($bus_count - 1) * $bus_pitch}]
-set ring_top [expr {$plane_high + 3.7 + ($bus_count - 1) * $bus_pitch}]
+set ring_bottom [expr {$plane_low - 3.5 - ($bus_count - 1) * $bus_pitch}]
+set ring_top [expr {$plane_high + 3.5 + ($bus_count - 1) * $bus_pitch}]
 set top_bus_low(P) [expr {$ring_bottom - 2.5}]
 set top_bus_low(N) [expr {$ring_bottom - 6.0}]
 set top_bus_high(N) [expr {$ring_top + 2.0}]
@@ -414,8 +411,8 @@ foreach side {P N} {
 
 # VSS shields on met3 over every channel, over the SUB buses too
 for {set column 1} {$column < $grid_columns} {incr column} {
-    set x1 [expr {[slot_x $column $last_slot] - $slot_pitch / 2 - 0.12}]
-    set x2 [expr {[slot_x $column 0] + $slot_pitch / 2 + 0.12}]
+    set x1 [expr {[slot_x $column $last_slot] - 0.25}]
+    set x2 [expr {[slot_x $column 0] + 0.25}]
     set xm [expr {($x1 + $x2) / 2}]
     rect m3 $x1 $plane_low $x2 $plane_high
 
@@ -433,8 +430,8 @@ for {set column 1} {$column < $grid_columns} {incr column} {
 
 # VSS lines between the bridge rows and the LSB rows, joined to the channel shields at their ends
 set block_columns [lsort -integer [dict keys $sub_rows]]
-set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - $slot_pitch / 2 - 0.12}]
-set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + $slot_pitch / 2 + 0.12}]
+set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.25}]
+set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.25}]
 foreach row [list [expr {$lower_gap + 1}] [expr {$upper_gap - 1}]] {
     set y [expr {[unit_y $row] + 2.24 + 1.34}]
     rect m3 $x1 $y $x2 [expr {$y + 0.3}]
@@ -462,53 +459,6 @@ foreach net [concat $ports_p $ports_n] {
     set y [bus_y $net]
     rect m2 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$track_extent($net)] + 0.08}] [expr {$y + 0.15}]
     pin $net m2 $left [expr {$y - 0.15}] [expr {$left + 0.5}] [expr {$y + 0.15}]
-}
-
-# VSS lines between the buses, a wide one outside the last bus, a comb at the right end
-set comb_x [expr {[unit_x [expr {$grid_columns - 1}]] - 1.6}]
-foreach side {P N} sign {-1 1} ports [list $ports_p $ports_n] {
-    set inner [expr {[bus_y [lindex $ports 0]] - $sign * $bus_pitch / 2}]
-    for {set index 0} {$index < $bus_count} {incr index} {
-        set y [expr {[bus_y [lindex $ports $index]] - $sign * $bus_pitch / 2}]
-        rect m2 $left [expr {$y - $shield_width / 2}] [expr {$comb_x + 0.5}] [expr {$y + $shield_width / 2}]
-    }
-    set outer_edge [expr {[bus_y [lindex $ports end]] + $sign * 0.31}]
-    set outer($side) [expr {$outer_edge + $sign * 0.25}]
-    if {$side eq "P"} {
-        rect m2 $left [expr {$outer_edge - 0.5}] [expr {$comb_x + 0.5}] $outer_edge
-    } else {
-        rect m2 $left $outer_edge [expr {$comb_x + 0.5}] [expr {$outer_edge + 0.5}]
-    }
-    rect m2 $comb_x [expr {min($inner, $outer($side)) - 0.07}] [expr {$comb_x + 0.5}] [expr {max($inner, $outer($side)) + 0.07}]
-
-    # tie the lines to the met3 plane through the comb and along the wide line
-    for {set index 0} {$index < $bus_count} {incr index 2} {
-        set y [expr {[bus_y [lindex $ports $index]]}]
-        rect via2 [expr {$comb_x + 0.11}] [expr {$y - 0.14}] [expr {$comb_x + 0.39}] [expr {$y + 0.14}]
-    }
-    for {set column 0} {$column < $grid_columns - 1} {incr column} {
-        set x [expr {[unit_x $column] + 0.5}]
-        rect via2 $x [expr {$outer($side) - 0.14}] [expr {$x + 0.28}] [expr {$outer($side) + 0.14}]
-    }
-}
-
-# VSS lines on met1 on either side of every channel track, from the array's far edge to the wide line
-# outside the own buses, where a via1 ties each one
-dict for {column nets} $slots {
-    set side [side_of $column]
-    for {set slot -1} {$slot < [llength $nets]} {incr slot} {
-        set x [expr {[slot_x $column $slot] - $slot_pitch / 2}]
-        if {$side eq "P"} {
-            set y1 [expr {$outer(P) - 0.13}]
-            set y2 [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24}]
-        } else {
-            set y1 [expr {[unit_y 0]}]
-            set y2 [expr {$outer(N) + 0.13}]
-        }
-        rect m1 [expr {$x - $shield_width / 2}] $y1 [expr {$x + $shield_width / 2}] $y2
-        rect m1 [expr {$x - 0.13}] [expr {$outer($side) - 0.19}] [expr {$x + 0.13}] [expr {$outer($side) + 0.19}]
-        rect via1 [expr {$x - 0.13}] [expr {$outer($side) - 0.13}] [expr {$x + 0.13}] [expr {$outer($side) + 0.13}]
-    }
 }
 
 file mkdir [file dirname $gds_out]
