@@ -44,6 +44,27 @@ The wiring on each top plate comes to about 260 fF in the extraction. Of this, 8
 | To TOP_N | 15.7 |
 | To SUB_P | 12.2 |
 
+## Bottom-plate coupling
+
+The bottom-plate buses of each half run side by side on met2 at 0.14 um spacing under the VSS plane, and up to eight channel tracks run side by side on met1 at 0.16 um spacing. Neighbouring wires therefore couple strongly. A driver charges the coupling to a line that stays still but not to one that toggles with it, so the load on each line, and with it the phase and amplitude of its weight at 915 MHz, depends on the code. The static weights (array_dnl) do not see this.
+
+| Wiring of the bottom plates, extracted | P | N |
+| --- | --- | --- |
+| Largest coupling between two plates (neighbouring segment buses) | 53.9 fF | 54.4 fF |
+| Segment 1 to segment 2, segment 1 to segment 12 | 52.8 fF, 13.6 fF | 53.2 fF, 14.4 fF |
+| Segments, wiring to VSS and substrate | 24 to 42 fF | 24 to 42 fF |
+| Segments, wiring to other bottom plates | 69 to 110 fF | 75 to 112 fF |
+| LSB 0 to 5, wiring to VSS and substrate | 8.7 to 59 fF | 8.2 to 64 fF |
+| LSB 0 to 5, wiring to other bottom plates | 36 to 125 fF | 36 to 131 fF |
+| Each plate to its own TOP, a unit | 0.68 to 0.71 fF | 0.68 to 0.71 fF |
+
+To print the coupling of every pair and each plate's wiring from a fresh extraction, run:
+
+    signoff extract signoff/cap_array.toml
+    python3 layout/couplings.py --pairs 20
+
+A VSS line between every two buses and beside every channel track brings every pair below 3.5 fF, but it turns the couplings into fixed load to VSS, three times the old wiring of the LSB group, and the LSB slices are not sized for that load. The routing above is therefore kept until the slices are sized again.
+
 ## Ports
 
 Every port is labelled in the top cell, in the order of the subcircuit cap_array in spice/cap_array.spice.
