@@ -1,23 +1,25 @@
-# Capacitor array: shielded bottom-plate buses slow the LSB lines
+# Capacitor array: coupled bottom-plate buses make the weights code-dependent in transmit
 
-The drawn array runs its 21 bottom-plate buses of each half side by side on met2 at 0.14 um spacing over the whole width, and up to eight met1 tracks side by side in each channel. In the extraction (`signoff extract signoff/cap_array.toml`, then `python3 layout/couplings.py`) neighbouring segment buses couple by 52 to 54 fF, LSB 3 to LSB 4 by 46 to 48 fF, and 71 pairs of bottom plates couple by more than 3 fF. A driver charges the coupling to a neighbour that stays still, but not to one that toggles with it, so each weight's edge, and its phasor at 915 MHz, depends on the code. This is the likely reason why the transmit carry (array_rf) is worse with the extracted array than with the schematic one.
+The first layout ran the 21 bottom-plate buses of each half side by side on met2 at 0.14 um spacing over the whole width, and up to eight met1 tracks side by side in each channel. The extraction (`signoff extract signoff/cap_array.toml`, then `python3 layout/couplings.py`) gave 52 to 54 fF between neighbouring segment buses, 14 fF between segments 1 and 12 through a channel, 46 to 48 fF between LSB 3 and LSB 4, and 71 pairs of bottom plates above 3 fF. A driver charges the coupling to a neighbour that stays still, but not to one that toggles with it, so each segment's edge, and its phasor at 915 MHz, depended on the code. The phase of the output moved from -60.1 degrees at code 64 to -52.2 degrees at code 1023, and the transmit carry at tt was 0.75 LSB.
 
-The first fix put a VSS line on met2 between every two buses and a VSS line on met1 on either side of every channel track, tied to the met3 plane through a comb and a wide line outside the last bus. The columns moved to an 11.2 um pitch to make room, and the cell grew to 39,892 um^2. It met the coupling target and passed `signoff run signoff/cap_array.toml` (DRC, LVS, the planted fault, and array_dnl at 0.27 LSB), but it failed in transmit.
+The next attempt put a VSS line between every two buses and beside every channel track, LSB lines included. It brought every pair below 3.5 fF and passed `signoff run signoff/cap_array.toml`, but the LSB group then carried 735 fF of fixed wiring against 245 fF before. At code 63 all LSB lines toggle together, so their mutual coupling had cost the drivers nothing there, and the LSB slices were sized for that light load. The sub-array lagged a segment by about 14 degrees and read 4 to 9 LSB light.
 
-| Extracted, P half | Unshielded | Shielded |
-| --- | --- | --- |
-| Largest coupling between two bottom plates | 53.9 fF | 2.9 fF (3.5 fF on N) |
-| Pairs above 3 fF, both halves | 71 | 1 |
-| Segment 1, wiring besides TOP | 115 fF | 149 fF |
-| LSB 0 to 5, wiring to VSS and substrate | 8.7 to 59 fF | 61 to 199 fF |
-| LSB group, wiring outside the group and SUB | 245 fF | 735 fF |
-| TOP_P wiring | 260 fF | 302 fF |
+Fix: only the segment wiring is shielded. A met2 VSS line lies between every two segment buses and between segment 15 and LSB 0, and a met1 VSS line lies between each segment's channel track and its neighbours. The columns moved from 9.2 to 11.2 um pitch to make room, and the trim was sized again. The LSB lines keep their mutual coupling, which is the same at every carry.
 
-| array_rf, schematic blocks with the extracted array | carry_63_lsb | carry_127_lsb | carry_511_lsb | dnl_lsb | phase_step_deg |
+| Extracted, P half | Unshielded | Every line shielded | Segments shielded |
+| --- | --- | --- | --- |
+| Largest coupling between two segments | 53.9 fF | 1.7 fF | 1.8 fF |
+| Largest coupling between two LSB plates | 45.8 fF | 2.9 fF | 51.7 fF |
+| Segment 1, wiring besides TOP | 115 fF | 149 fF | 140 fF |
+| LSB group, wiring outside the group and SUB | 245 fF | 735 fF | 287 fF |
+| TOP_P wiring | 260 fF | 302 fF | 292 fF |
+
+| array_rf, extracted array | carry_63_lsb | carry_127_lsb | carry_511_lsb | dnl_lsb | phase_step_deg |
 | --- | --- | --- | --- | --- | --- |
-| Shielded, tt | 4.06 | 4.88 | 5.09 | 5.09 | 13.6 |
-| Shielded, ss_cold | 7.43 | 8.40 | 8.67 | 8.67 | 14.9 |
+| Unshielded, tt | 0.16 | 0.75 | 0.53 | 0.75 | 0.30 |
+| Every line shielded, tt | 4.06 | 4.88 | 5.09 | 5.09 | 13.6 |
+| Every line shielded, ss_cold | 7.43 | 8.40 | 8.67 | 8.67 | 14.9 |
+| Segments shielded, tt | 0.39 | 0.27 | 0.27 | 0.39 | 0.66 |
+| Segments shielded, ss_cold | SSC63 | SSC127 | SSC511 | SSCDNL | SSCPH |
 
-Cause: at code 63 every LSB line toggles at once, so the old couplings among the LSB lines cost their drivers nothing. The shields turn all of that into load to VSS, and the LSB group sees three times the wiring it had, while a segment sees 1.3 times. The LSB slices were sized for the light load of the unshielded layout, so the sub-array lags a segment by about 14 degrees and reads 4 to 9 LSB light. Note that per unit the shielded LSB 4 and LSB 5 lines are lighter than a segment (12 and 7 fF against 19 fF), yet they still lag, because the LSB slices drive less per unit than the segment slices.
-
-The routing went back to the unshielded buses. A code-independent layout needs the LSB slices sized again for the larger fixed load on their lines, or LSB wiring spread far enough apart that it couples little without facing VSS closely. Neither was done here.
+The coupling between LSB bits still makes their load depend on the code below the carries (31 to 32, for example), which no row reads. Shielding those lines too needs LSB slices sized for the fixed load.
