@@ -134,10 +134,12 @@ proc via_down {x y} {
     rect via2 [expr {$x + 0.06}] [expr {$y + 0.26}] [expr {$x + 0.34}] [expr {$y + 0.54}]
 }
 
+# far edge of a channel as wide as the widest
+proc channel_end {column} {
+    return [expr {[unit_x $column] - 2.0 - $::channel_width}]
+}
+
 proc slot_x {column slot} {
-    if {$slot < 0} {
-        return [expr {[unit_x $column] - 2.0 - $::channel_width}]
-    }
     return [expr {[unit_x $column] - 2.0 - [lindex [dict get $::slot_offsets $column] $slot]}]
 }
 
@@ -171,7 +173,6 @@ for {set column 1} {$column < $grid_columns} {incr column} {
     dict set slot_offsets $column $offsets
     set channel_width [expr {max($channel_width, [lindex $offsets end])}]
 }
-set last_slot -1
 
 # Edges of the drawing. A VSS plane on met3 covers the bottom-plate buses above and below the array and
 # screens them from the TOP tracks, which cross over it to the TOP buses outside.
@@ -404,7 +405,7 @@ dict for {column rows} $top_rows {
             if {$x < [unit_x $column]} {
                 rect m3 [expr {[slot_x $column 0]}] $y1 [expr {$x + 2.0}] $y2
             } else {
-                rect m3 [expr {$x - 1.6}] $y1 [expr {[slot_x [expr {$column + 1}] $last_slot]}] $y2
+                rect m3 [expr {$x - 1.6}] $y1 [expr {[channel_end [expr {$column + 1}]]}] $y2
             }
         }
     }
@@ -453,7 +454,7 @@ foreach side {P N} {
 
 # VSS shields on met3 over every channel, over the SUB buses too
 for {set column 1} {$column < $grid_columns} {incr column} {
-    set x1 [expr {[slot_x $column $last_slot] - 0.38}]
+    set x1 [expr {[channel_end $column] - 0.38}]
     set x2 [expr {[slot_x $column 0] + 0.38}]
     set xm [expr {($x1 + $x2) / 2}]
     rect m3 $x1 $plane_low $x2 $plane_high
@@ -472,7 +473,7 @@ for {set column 1} {$column < $grid_columns} {incr column} {
 
 # VSS lines between the bridge rows and the LSB rows, joined to the channel shields at their ends
 set block_columns [lsort -integer [dict keys $sub_rows]]
-set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.38}]
+set x1 [expr {[channel_end [lindex $block_columns 0]] - 0.38}]
 set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.38}]
 foreach row [list [expr {$lower_gap + 1}] [expr {$upper_gap - 1}]] {
     set y [expr {[unit_y $row] + 2.24 + 1.34}]

@@ -31,7 +31,7 @@ The capm of every unit faces its floating node, so each met3 bottom plate lands 
 | SUB_P, SUB_N | met4 track on the side of the column that faces its neighbour of the same half, to a met2 bus in the row gap below (SUB_P) or above (SUB_N) the central block |
 | VSS | met3 plane over each group of bottom-plate buses, met3 shield over every channel, met3 lines between the bridge rows and their neighbours, met4 lines between sub-array columns of opposite halves, the met2 and met1 shields above |
 
-Every unit has the same plate, the same via and stub, and a top-plate track along one side at the same distance, so each carries nearly the same wiring parasitic to its own bottom plate: 0.68 to 0.71 fF a unit for the segments, 0.70 to 0.72 fF for LSB 2 to 5, and up to 0.84 fF for the single units of LSB 0 and LSB 1, whose channel tracks cross a SUB bus. The screening keeps the wiring that would upset the carry small. In the final extraction the TOP to LSB plate coupling is 0.14 fF (P) and 0.16 fF (N), SUB_P to SUB_N is 0.06 fF, and SUB of one half couples 0.13 and 0.17 fF to the TOP of the other. Where a TOP track of one half crosses the SUB bus of the other, a VSS patch on met3 lies between them.
+Every unit has the same plate, the same via and stub, and a top-plate track along one side at the same distance, so each carries nearly the same wiring parasitic to its own bottom plate: 0.68 to 0.69 fF a unit for the segments, 0.70 to 0.73 fF for LSB 2 to 5, and up to 0.82 fF for the single units of LSB 0 and LSB 1, whose channel tracks cross a SUB bus. The screening keeps the wiring that would upset the carry small. In the final extraction the TOP to LSB plate coupling is 0.15 fF (P) and 0.14 fF (N), SUB_P to SUB_N is 0.06 fF, and SUB of one half couples 0.12 and 0.16 fF to the TOP of the other. Where a TOP track of one half crosses the SUB bus of the other, a VSS patch on met3 lies between them.
 
 ## Top-plate load
 
