@@ -118,10 +118,10 @@ The transmit carry is read by `signoff sim signoff/scpa.toml array_rf --corner C
 | array_rf, extracted array | carry_63_lsb | carry_127_lsb | carry_511_lsb | dnl_lsb | phase_step_deg |
 | --- | --- | --- | --- | --- | --- |
 | tt, segment shields | 0.39 | 0.27 | 0.27 | 0.39 | 0.66 |
-| ss_cold, segment shields | SSC63 | SSC127 | SSC511 | SSCDNL | SSCPH |
+| ss_cold, segment shields | 0.63 | 0.48 | 0.67 | 0.67 | 0.24 |
 | tt, before the shields | 0.16 | 0.75 | 0.53 | 0.75 | 0.30 |
 
-The other corners of the row (ss_hot, ff_cold, ff_hot) were not run with this array.
+The row is met at tt and missed at ss_cold. The phase of the output still moves with the code, by 3.9 degrees from code 64 to code 1023 at tt and by 10.2 degrees at ss_cold, although every segment now sees a fixed wiring load. The other corners of the row (ss_hot, ff_cold, ff_hot) were not run with this array.
 
 ## Building
 

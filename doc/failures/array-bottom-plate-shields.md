@@ -1,6 +1,6 @@
 # Capacitor array: coupled bottom-plate buses make the weights code-dependent in transmit
 
-The first layout ran the 21 bottom-plate buses of each half side by side on met2 at 0.14 um spacing over the whole width, and up to eight met1 tracks side by side in each channel. The extraction (`signoff extract signoff/cap_array.toml`, then `python3 layout/couplings.py`) gave 52 to 54 fF between neighbouring segment buses, 14 fF between segments 1 and 12 through a channel, 46 to 48 fF between LSB 3 and LSB 4, and 71 pairs of bottom plates above 3 fF. A driver charges the coupling to a neighbour that stays still, but not to one that toggles with it, so each segment's edge, and its phasor at 915 MHz, depended on the code. The phase of the output moved from -60.1 degrees at code 64 to -52.2 degrees at code 1023, and the transmit carry at tt was 0.75 LSB.
+The first layout ran the 21 bottom-plate buses of each half side by side on met2 at 0.14 um spacing over the whole width, and up to eight met1 tracks side by side in each channel. The extraction (`signoff extract signoff/cap_array.toml`, then `python3 layout/couplings.py`) gave 52 to 54 fF between neighbouring segment buses, 14 fF between segments 1 and 12 through a channel, 46 to 48 fF between LSB 3 and LSB 4, and 71 pairs of bottom plates above 3 fF. A driver charges the coupling to a neighbour that stays still, but not to one that toggles with it, so each segment's edge, and its phasor at 915 MHz, depended on the code. At tt the phase of the output moved from -60.1 degrees at code 64 to -52.2 degrees at code 1023, and the transmit carry at tt was 0.75 LSB.
 
 The next attempt put a VSS line between every two buses and beside every channel track, LSB lines included. It brought every pair below 3.5 fF and passed `signoff run signoff/cap_array.toml`, but the LSB group then carried 735 fF of fixed wiring against 245 fF before. At code 63 all LSB lines toggle together, so their mutual coupling had cost the drivers nothing there, and the LSB slices were sized for that light load. The sub-array lagged a segment by about 14 degrees and read 4 to 9 LSB light.
 
@@ -20,6 +20,6 @@ Fix: only the segment wiring is shielded. A met2 VSS line lies between every two
 | Every line shielded, tt | 4.06 | 4.88 | 5.09 | 5.09 | 13.6 |
 | Every line shielded, ss_cold | 7.43 | 8.40 | 8.67 | 8.67 | 14.9 |
 | Segments shielded, tt | 0.39 | 0.27 | 0.27 | 0.39 | 0.66 |
-| Segments shielded, ss_cold | SSC63 | SSC127 | SSC511 | SSCDNL | SSCPH |
+| Segments shielded, ss_cold | 0.63 | 0.48 | 0.67 | 0.67 | 0.24 |
 
-The coupling between LSB bits still makes their load depend on the code below the carries (31 to 32, for example), which no row reads. Shielding those lines too needs LSB slices sized for the fixed load.
+The carry at ss_cold is still above the 0.5 LSB of array_rf_carry, and the output phase still moves by 10.2 degrees from code 64 to code 1023 there (3.9 degrees at tt, 8.0 degrees at tt before the shields), so part of the code dependence lies outside the bottom-plate wiring. The coupling between LSB bits still makes their load depend on the code below the carries (31 to 32, for example), which no row reads. Shielding those lines too needs LSB slices sized for the fixed load.
