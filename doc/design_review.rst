@@ -83,6 +83,17 @@ run or test that now covers the case. A row whose run is not built yet names the
      - Rows test_step_p and test_step_n hold both steps between 60 and 95 mV. The band was set from a
        run with the protection, which gave 78.5 mV at tt.
      - whole at the five corners
+   * - T3
+     - Output phasors at static codes showed the sub-array leading a segment by 10.4 deg at tt and
+       15.8 deg at ss_hot, so the transmit DNL at the carries was +0.48 and +0.43 LSB at tt and +1.04
+       and +1.33 LSB at ss_hot, while the test pin read at most 0.19 LSB.
+     - major
+     - Bench array_rf reads the carries from output phasors in transmit. The LSB slices are timed with
+       the whole sub-array toggling, which holds the phase step within 1 deg at every corner. On the
+       drawn array, neighbouring segment wires coupled 53 fF, so VSS lines now screen the segment
+       wiring. The carry still misses at the slow corners (CARRY_STATUS), after three recorded attempts.
+     - array_rf at the five corners, row array_rf_carry (in signoff/pending with its best figure) and
+       stretch row array_rf_phase
    * - T4
      - RST stays high in transmit, so the SUB switches were on while SUB swung from 0.02 to 2.45 V at
        ff_cold. The 1.8 V PMOS held 2.45 V across its oxide and its drain junction was forward biased by

@@ -2,7 +2,7 @@
 
 The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. The amplitude code sets how many unit capacitors of each half switch with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm.
 
-Every figure on this page comes from `signoff run signoff/scpa.toml` on the schematic netlists, with estimated wire loads and no extracted layout. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (RESULTS_RUN), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -37,19 +37,9 @@ The network must give the top plates a DC level between 0 and VDD, because the t
 
 The code is c = 64 m + l, where m segments of the thermometer code are on and l is the binary LSB code. Both halves take the same code, the N half on the opposite carrier phase.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output power at code 1023 | 10.00 | 8.04 | 8.10 | 10.41 | 10.33 | dBm |
-| System efficiency at code 1023 | 33.6 | 29.6 | 32.5 | 31.1 | 27.2 | % |
-| DC power at code 1023 | 29.8 | 21.5 | 19.9 | 35.3 | 39.7 | mW |
-| Second harmonic at code 1023 | -54.8 | -43.4 | -41.3 | -52.4 | -47.4 | dBc |
-| Output power at code 512 | 4.08 | 2.09 | 2.21 | 4.47 | 4.37 | dBm |
-| System efficiency at code 512 | 19.9 | 16.2 | 17.8 | 18.7 | 16.0 | % |
-| Power step from code 1023 to 64, error against 24.07 dB | 0.13 | 0.01 | 0.06 | 0.09 | 0.07 | dB |
-| Receiver and clock distribution, slices idle | 1.03 | 0.87 | 0.79 | 1.27 | 1.92 | mW |
-| Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
+TABLE_TX
 
-The DC power counts the receiver, the driver slices and the switches, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 6.3 mW a half at tt and 9.3 mW at ff_hot beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay`, schematic).
+Start every burst from code zero with the carrier running. The transmit figures are taken from such a burst, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 5.95 mW a half at tt beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay --corner tt`, schematic).
 
 ![Output at code 1023, then 512](plots/transmit.png)
 
@@ -64,22 +54,21 @@ The DC power counts the receiver, the driver slices and the switches, all from V
 | L-match, 72 ohm to 50 ohm | 1.60 pF shunt, 5.77 nH series (Q 15) |
 | Load at the top plates after resonance | 72 ohm differential |
 
-### Top-plate swing
+### Swing at the pins and inner nodes
 
-The top plates swing beyond both rails around their DC level of about 0.91 VDD. The table gives the extremes of either top plate at code 1023 and the largest forward bias on any bank of the protection, from `signoff sim signoff/scpa.toml tx` on the schematic netlists with the extracted array. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly.
+The top plates swing beyond both rails around their DC level of about 0.91 VDD. The table gives the extremes of either top plate over a whole burst, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA: 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
 
-| Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
-| --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage | -0.45 | -0.31 | -0.53 | -0.49 | V |
-| Highest top-plate voltage | 3.89 | 3.22 | 4.21 | 4.15 | V |
-| Largest forward bias on a protection bank | 0.197 | 0.104 | 0.204 | 0.182 | V |
-| Forward bias at which a bank to VSS passes 1 uA | 0.46 | 0.29 | 0.56 | 0.29 | V |
+TABLE_SWING
 
-ss_cold was not run with the protection.
+### Transmit carry
+
+The bench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in one burst and takes the output phasor at each code. The carry DNL is the step of the output magnitude across each carry, less one LSB of |V(1023)|/1023. The phase step is the phase at code 64 less that at code 63, so a negative value means that the sub-array leads a segment. The project holds the worst carry within 0.5 LSB (row array_rf_carry, listed in signoff/pending while it misses) and the phase step within 2 deg (stretch row array_rf_phase).
+
+TABLE_CARRY
 
 ## Test mode
 
-At wafer sort the network is not attached. Each top plate then sees its array, its two test taps and its pin, about 1.7 pF. With TEST high, the tester steps through three phases for each weight, one phase a period of its clock TCK (50 to 100 kHz):
+At wafer sort the network is not attached. Each top plate then sees its array, its wiring, its two test taps and its pin with the protection, about 2.1 pF. With TEST high, the tester steps through three phases for each weight, one phase a period of its clock TCK (50 to 100 kHz):
 
 1. Reset: RST high, every enable low. The top plates go to mid-rail through 200 kohm and the sub-array nodes through their own switches.
 2. Code zero: RST low. Read V0 at TESTOUT.
@@ -87,18 +76,20 @@ At wafer sort the network is not attached. Each top plate then sees its array, i
 
 Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 and then a null step, in which no enable rises. Subtract the null step's V1 - V0 from every weight of that side, because it holds the droop that leakage into the top plate adds to every phase. The major-carry DNL of segment k is then (W_k - (W_lsb0 + ... + W_lsb5)) / LSB - 1, with the LSB taken as the sum of all 21 weights over 1023.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
-| --- | --- | --- | --- | --- | --- | --- |
-| Segment step at TESTOUT | 93.1 | 86.2 | 86.0 | 99.0 | 99.1 | mV |
-| LSB 0 step at TESTOUT | 1.46 | 1.35 | 1.35 | 1.55 | 1.55 | mV |
-| Major-carry DNL, worst of six mismatch samples | 0.18 | 0.18 | 0.18 | 0.19 | 0.19 | LSB |
-| Settling error 10 us after a step, 50 pF | 0.36 | 0.33 | 0.30 | 0.40 | 0.62 | uV |
-| Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
+TABLE_TEST
 
 ![Test sequence at the test pin](plots/test_sequence.png)
 
-The DNL and settling figures were taken with 100 pA drawn from each top plate, the most that the pad ring may leak into TOP_P or TOP_N at 125 C. The null step removes its droop, about 1.1 mV a phase. The test buffer draws about 145 uA while TEST is high, and nothing from VDD while TEST is low, when its IBIAS pin is held at VSS (the bench's 10 uA then flows to VSS).
+The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it, the most that the rest of the pad ring may add. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes. The test buffer draws about 145 uA while TEST is high, and nothing from VDD while TEST is low, when its IBIAS pin is held at VSS (the bench's 10 uA then flows to VSS).
+
+The drawn array alone is held by signoff/cap_array.toml, whose row array_dnl reads the 42 weights statically at the top plates of the extracted array, with 6 fixed-seed mismatch samples at tt, ss_hot and ff_cold. doc/layout.md gives its figures.
+
+## Layout
+
+The array is 287.2 by 135.3 um, drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
+
+![Capacitor array](plots/layout.png)
 
 ## Plots
 
-The plots are made by doc/plots/make_plots.py (`make plots`) from the waveforms of the last `signoff run signoff/scpa.toml`, at tt on the schematic netlists, and are committed as generated files.
+The transmit and test-sequence plots are made by doc/plots/make_plots.py (`make plots`) from the waveforms of the last `signoff run signoff/scpa.toml`, at tt with the extracted array, and the layout plot by doc/plots/layout_plot.py (`make layout-plot`). All three are committed as generated files.
