@@ -8,7 +8,7 @@ if {![info exists gds_out]} {
 }
 
 # pitches in um
-set pitch_x 11.2
+set pitch_x 9.2
 set pitch_y 4.2
 # Extra height of the row gaps. The two bus gaps, between the MSB rows and the bridge rows, carry the
 # SUB buses and the trim pads, which reach up to the 1.34 um capm rule. The two shield gaps carry a VSS
@@ -16,15 +16,8 @@ set pitch_y 4.2
 set pad_height 3.8
 set bus_gap [expr {$pad_height + 1.12}]
 set shield_gap 1.2
-# Channel tracks of two LSB bits sit side by side at slot_pitch. Next to a segment's track the step is
-# shielded_slot, with a VSS line on met1 in the middle.
 set slot_pitch 0.42
-set shielded_slot 0.72
 set bus_pitch 0.44
-# A VSS line on met2 lies between every two segment buses and between the segments and the LSB buses,
-# which widens those steps. Each segment then sees the same bus load whatever its neighbours do.
-set shielded_pitch 0.76
-set shield_width 0.14
 set grid_columns [llength $halves]
 set grid_rows [llength $floorplan]
 # the SUB_P bus runs under the sub-array block, the SUB_N bus over it
@@ -134,13 +127,8 @@ proc via_down {x y} {
     rect via2 [expr {$x + 0.06}] [expr {$y + 0.26}] [expr {$x + 0.34}] [expr {$y + 0.54}]
 }
 
-# far edge of a channel as wide as the widest
-proc channel_end {column} {
-    return [expr {[unit_x $column] - 2.0 - $::channel_width}]
-}
-
 proc slot_x {column slot} {
-    return [expr {[unit_x $column] - 2.0 - [lindex [dict get $::slot_offsets $column] $slot]}]
+    return [expr {[unit_x $column] - 2.0 - $slot * $::slot_pitch}]
 }
 
 # collect the bottom-plate nets of each column for its channel
@@ -158,21 +146,7 @@ for {set column 1} {$column < $grid_columns - 1} {incr column} {
     }
     dict set slots $column $nets
 }
-
-# offsets of the tracks in each channel, the widest channel for the shields of the others
-set slot_offsets [dict create]
-set channel_width 0.0
-for {set column 1} {$column < $grid_columns} {incr column} {
-    set offsets {0.0}
-    set nets [expr {[dict exists $slots $column] ? [dict get $slots $column] : {}}]
-    for {set slot 1} {$slot < [llength $nets]} {incr slot} {
-        set pair [list [lindex $nets [expr {$slot - 1}]] [lindex $nets $slot]]
-        set step [expr {[llength [lsearch -all $pair BPL_*]] == 2 ? $slot_pitch : $shielded_slot}]
-        lappend offsets [expr {[lindex $offsets end] + $step}]
-    }
-    dict set slot_offsets $column $offsets
-    set channel_width [expr {max($channel_width, [lindex $offsets end])}]
-}
+set last_slot [expr {[tcl::mathfunc::max {*}[lmap nets [dict values $slots] {llength $nets}]] - 1}]
 
 # Edges of the drawing. A VSS plane on met3 covers the bottom-plate buses above and below the array and
 # screens them from the TOP tracks, which cross over it to the TOP buses outside.
@@ -181,25 +155,8 @@ set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
 set plane_low [expr {[unit_y 0] - 1.6}]
 set plane_high [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 1.6}]
 set bus_count [llength $ports_p]
-set segment_count 15
-
-# distance of each bus from the first one, and the VSS lines between
-set bus_offsets {}
-set shield_offsets [list [expr {-$shielded_pitch / 2}]]
-set offset 0.0
-for {set index 0} {$index < $bus_count} {incr index} {
-    if {$index > 0} {
-        if {$index <= $segment_count} {
-            lappend shield_offsets [expr {$offset + $shielded_pitch / 2}]
-            set offset [expr {$offset + $shielded_pitch}]
-        } else {
-            set offset [expr {$offset + $bus_pitch}]
-        }
-    }
-    lappend bus_offsets $offset
-}
-set ring_bottom [expr {$plane_low - 3.5 - $offset}]
-set ring_top [expr {$plane_high + 3.5 + $offset}]
+set ring_bottom [expr {$plane_low - 3.5 - ($bus_count - 1) * $bus_pitch}]
+set ring_top [expr {$plane_high + 3.5 + ($bus_count - 1) * $bus_pitch}]
 set top_bus_low(P) [expr {$ring_bottom - 2.5}]
 set top_bus_low(N) [expr {$ring_bottom - 6.0}]
 set top_bus_high(N) [expr {$ring_top + 2.0}]
@@ -213,11 +170,11 @@ set pad_y(N) [expr {$sub_bus(N) + 0.8 - $pad_height}]
 proc bus_y {net} {
     set index [lsearch $::ports_p $net]
     if {$index >= 0} {
-        return [expr {$::plane_low - 1.5 - [lindex $::bus_offsets $index]}]
+        return [expr {$::plane_low - 1.5 - $index * $::bus_pitch}]
     }
     set index [lsearch $::ports_n $net]
     if {$index >= 0} {
-        return [expr {$::plane_high + 1.5 + [lindex $::bus_offsets $index]}]
+        return [expr {$::plane_high + 1.5 + $index * $::bus_pitch}]
     }
     error "no bus for $net"
 }
@@ -405,7 +362,7 @@ dict for {column rows} $top_rows {
             if {$x < [unit_x $column]} {
                 rect m3 [expr {[slot_x $column 0]}] $y1 [expr {$x + 2.0}] $y2
             } else {
-                rect m3 [expr {$x - 1.6}] $y1 [expr {[channel_end [expr {$column + 1}]]}] $y2
+                rect m3 [expr {$x - 1.6}] $y1 [expr {[slot_x [expr {$column + 1}] $last_slot]}] $y2
             }
         }
     }
@@ -454,8 +411,8 @@ foreach side {P N} {
 
 # VSS shields on met3 over every channel, over the SUB buses too
 for {set column 1} {$column < $grid_columns} {incr column} {
-    set x1 [expr {[channel_end $column] - 0.38}]
-    set x2 [expr {[slot_x $column 0] + 0.38}]
+    set x1 [expr {[slot_x $column $last_slot] - 0.25}]
+    set x2 [expr {[slot_x $column 0] + 0.25}]
     set xm [expr {($x1 + $x2) / 2}]
     rect m3 $x1 $plane_low $x2 $plane_high
 
@@ -473,8 +430,8 @@ for {set column 1} {$column < $grid_columns} {incr column} {
 
 # VSS lines between the bridge rows and the LSB rows, joined to the channel shields at their ends
 set block_columns [lsort -integer [dict keys $sub_rows]]
-set x1 [expr {[channel_end [lindex $block_columns 0]] - 0.38}]
-set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.38}]
+set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.25}]
+set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.25}]
 foreach row [list [expr {$lower_gap + 1}] [expr {$upper_gap - 1}]] {
     set y [expr {[unit_y $row] + 2.24 + 1.34}]
     rect m3 $x1 $y $x2 [expr {$y + 0.3}]
@@ -497,64 +454,11 @@ dict for {key ys} $stubs {
     lappend track_extent($net) $x2
 }
 
-# VSS lines on met1 between a segment's track and its neighbours, tied at the far end of the channel
-# through a met2 strip to the met3 shield above
-dict for {column nets} $slots {
-    set side [side_of $column]
-    if {$side eq "P"} {
-        set strip [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 0.3}]
-    } else {
-        set strip [expr {[unit_y 0] - 1.3}]
-    }
-    set xs {}
-    for {set slot 1} {$slot < [llength $nets]} {incr slot} {
-        set pair [list [lindex $nets [expr {$slot - 1}]] [lindex $nets $slot]]
-        if {[llength [lsearch -all $pair BPL_*]] == 2} {
-            continue
-        }
-        set x [expr {([slot_x $column [expr {$slot - 1}]] + [slot_x $column $slot]) / 2}]
-        lappend xs $x
-        if {$side eq "P"} {
-            set y1 [expr {max([bus_y [lindex $pair 0]], [bus_y [lindex $pair 1]]) - 0.19}]
-            set y2 [expr {$strip + 0.38}]
-        } else {
-            set y1 [expr {$strip + 0.62}]
-            set y2 [expr {min([bus_y [lindex $pair 0]], [bus_y [lindex $pair 1]]) + 0.19}]
-        }
-        rect m1 [expr {$x - $shield_width / 2}] $y1 [expr {$x + $shield_width / 2}] $y2
-        if {$side eq "P"} {
-            rect m1 [expr {$x - 0.13}] [expr {$strip + 0.04}] [expr {$x + 0.13}] [expr {$strip + 0.42}]
-            rect via1 [expr {$x - 0.13}] [expr {$strip + 0.1}] [expr {$x + 0.13}] [expr {$strip + 0.36}]
-            rect via2 [expr {$x - 0.14}] [expr {$strip + 0.62}] [expr {$x + 0.14}] [expr {$strip + 0.9}]
-        } else {
-            rect m1 [expr {$x - 0.13}] [expr {$strip + 0.58}] [expr {$x + 0.13}] [expr {$strip + 0.96}]
-            rect via1 [expr {$x - 0.13}] [expr {$strip + 0.64}] [expr {$x + 0.13}] [expr {$strip + 0.9}]
-            rect via2 [expr {$x - 0.14}] [expr {$strip + 0.1}] [expr {$x + 0.14}] [expr {$strip + 0.38}]
-        }
-    }
-    if {[llength $xs] > 0} {
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $strip [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$strip + 1.0}]
-    }
-}
-
 # bottom-plate buses on met2, each labelled at its left end
 foreach net [concat $ports_p $ports_n] {
     set y [bus_y $net]
     rect m2 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$track_extent($net)] + 0.08}] [expr {$y + 0.15}]
     pin $net m2 $left [expr {$y - 0.15}] [expr {$left + 0.5}] [expr {$y + 0.15}]
-}
-
-# VSS lines between the segment buses, joined by a comb at the right end that ties them to the plane
-set comb_x [expr {[unit_x [expr {$grid_columns - 1}]] - 1.6}]
-foreach base [list [expr {$plane_low - 1.5}] [expr {$plane_high + 1.5}]] sign {-1 1} {
-    foreach offset $shield_offsets {
-        set y [expr {$base + $sign * $offset}]
-        rect m2 $left [expr {$y - $shield_width / 2}] [expr {$comb_x + 0.5}] [expr {$y + $shield_width / 2}]
-        rect via2 [expr {$comb_x + 0.11}] [expr {$y - 0.14}] [expr {$comb_x + 0.39}] [expr {$y + 0.14}]
-    }
-    set y1 [expr {$base + $sign * [lindex $shield_offsets 0]}]
-    set y2 [expr {$base + $sign * [lindex $shield_offsets end]}]
-    rect m2 $comb_x [expr {min($y1, $y2) - 0.2}] [expr {$comb_x + 0.5}] [expr {max($y1, $y2) + 0.2}]
 }
 
 file mkdir [file dirname $gds_out]
