@@ -4,6 +4,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+import couplings  # noqa: E402
 import floorplan  # noqa: E402
 import trim  # noqa: E402
 
@@ -121,3 +122,44 @@ def test_floorplan_check_finds_a_swapped_pair():
     grid[first], grid[second] = grid[second], grid[first]
     report = floorplan.check(grid)
     assert report[("p" if floorplan.half(first[0]) == "p" else "n", "m1")] != pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+def plates_extraction(tmp_path, extra=(), leave_out=None):
+    """Every bottom plate with 16 fF to VSS and 1 fF to the substrate, plus the given couplings."""
+    lines = [".subckt cap_array VSS", "X0 TOP_P BPM_P1 sky130_fd_pr__cap_mim_m3_1 l=2.24 w=2.24"]
+    for index, net in enumerate(couplings.bottom_plates()):
+        if net != leave_out:
+            lines += [f"Cg{index} {net} VSS 16f", f"Cs{index} {net} untied_substrate 1e-15"]
+    lines += [f"Cx{index} {first} {second} {value}f" for index, (first, second, value) in enumerate(extra)]
+    path = tmp_path / "cap_array.spice"
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return str(path)
+
+
+def test_plate_table_counts_each_weight(tmp_path):
+    print("17 fF on every plate, 2 fF between segments 1 and 2, 0.5 fF from LSB 3 to SUB_P")
+    pairs = [("BPM_P1", "BPM_P2", 2.0), ("BPL_P3", "SUB_P", 0.5)]
+    rows = couplings.table(couplings.read_extraction(plates_extraction(tmp_path, pairs))[0])
+    assert rows["BPM_P1"]["ground"] == pytest.approx(17.0)
+    assert rows["BPM_P1"]["plates"] == pytest.approx(2.0)
+    assert rows["BPM_P1"]["per_unit"] == pytest.approx(19.0 / 8)
+    assert rows["BPM_P3"]["per_unit"] == pytest.approx(17.0 / 8)
+    assert rows["BPL_P0"]["per_unit"] == pytest.approx(17.0)
+    assert rows["BPL_P3"]["SUB_P"] == pytest.approx(0.5)
+    assert rows["BPL_P3"]["SUB_N"] == 0.0
+    assert rows["BPL_P3"]["per_unit"] == pytest.approx(17.5 / 8)
+    assert rows["BPL_N5"]["per_unit"] == pytest.approx(17.0 / 32)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pairs_in_either_order(tmp_path, order):
+    print("3 fF and 1 fF between plates, 9 fF to TOP left out")
+    pairs = [("BPM_N4", "BPM_N5", 1.0), ("BPL_P2", "BPL_P4", 3.0), ("BPM_P7", "TOP_P", 9.0)][::order]
+    found = couplings.worst_pairs(couplings.read_extraction(plates_extraction(tmp_path, pairs))[0], 2)
+    assert [pair for _, pair in found] == [("BPL_P2", "BPL_P4"), ("BPM_N4", "BPM_N5")]
+    assert found[0][0] == pytest.approx(3.0)
+
+
+def test_plate_without_wiring_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no wiring on BPL_N0"):
+        couplings.table(couplings.read_extraction(plates_extraction(tmp_path, leave_out="BPL_N0"))[0])
