@@ -2,7 +2,7 @@
 
 The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. The amplitude code sets how many unit capacitors of each half switch with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm.
 
-Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (RESULTS_RUN), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (CI_RUN), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -37,7 +37,17 @@ The network must give the top plates a DC level between 0 and VDD, because the t
 
 The code is c = 64 m + l, where m segments of the thermometer code are on and l is the binary LSB code. Both halves take the same code, the N half on the opposite carrier phase.
 
-TABLE_TX
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power at code 1023 | 9.84 | 7.87 | 8.00 | 10.40 | 10.29 | dBm |
+| System efficiency at code 1023 | 30.1 | 26.7 | 29.3 | 28.1 | 25.2 | % |
+| DC power at code 1023 | 32.0 | 22.9 | 21.5 | 39.0 | 42.4 | mW |
+| Second harmonic at code 1023 | -64.7 | -43.7 | -46.4 | -51.6 | -47.2 | dBc |
+| Output power at code 512 | 3.91 | 1.91 | 2.09 | 4.45 | 4.32 | dBm |
+| System efficiency at code 512 | 16.70 | 13.56 | 14.98 | 15.89 | 13.98 | % |
+| Power step from code 1023 to 64, error against 24.07 dB | 0.07 | 0.11 | 0.02 | 0.07 | 0.02 | dB |
+| Receiver and clock distribution, slices idle | 0.97 | 0.80 | 0.72 | 1.22 | 1.82 | mW |
+| Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
 Start every burst from code zero with the carrier running. The transmit figures are taken from such a burst, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 5.95 mW a half at tt beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay --corner tt`, schematic).
 
@@ -58,13 +68,25 @@ Start every burst from code zero with the carrier running. The transmit figures 
 
 The top plates swing beyond both rails around their DC level of about 0.91 VDD. The table gives the extremes of either top plate over a whole burst, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA: 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
 
-TABLE_SWING
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Lowest top-plate voltage in a burst | -0.59 | -0.36 | -0.31 | -0.72 | -0.67 | V |
+| Highest top-plate voltage in a burst | 4.09 | 3.53 | 3.59 | 4.35 | 4.28 | V |
+| Largest forward bias on a protection bank | 0.263 | 0.178 | 0.198 | 0.249 | 0.226 | V |
+| Lowest SUB voltage in a burst | 0.60 | 0.58 | 0.58 | 0.62 | 0.62 | V |
+| Highest SUB voltage in a burst | 2.66 | 2.40 | 2.40 | 2.91 | 2.89 | V |
+| Most that a test tap goes beyond a rail | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | V |
 
 ### Transmit carry
 
 The bench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in one burst and takes the output phasor at each code. The carry DNL is the step of the output magnitude across each carry, less one LSB of |V(1023)|/1023. The phase step is the phase at code 64 less that at code 63, so a negative value means that the sub-array leads a segment. The project holds the worst carry within 0.5 LSB (row array_rf_carry, listed in signoff/pending while it misses) and the phase step within 2 deg (stretch row array_rf_phase).
 
-TABLE_CARRY
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Carry DNL 63 to 64 | 0.16 | 0.33 | 0.29 | 0.13 | 0.15 | LSB |
+| Carry DNL 127 to 128 | 0.75 | 1.34 | 1.54 | 0.50 | 0.55 | LSB |
+| Carry DNL 511 to 512 | 0.53 | 1.12 | 1.25 | 0.33 | 0.42 | LSB |
+| Phase step from code 63 to 64 | 0.30 | -0.63 | -0.16 | 0.23 | 0.23 | deg |
 
 ## Test mode
 
@@ -74,9 +96,17 @@ At wafer sort the network is not attached. Each top plate then sees its array, i
 2. Code zero: RST low. Read V0 at TESTOUT.
 3. Weight: the one enable of the weight under test high. Read V1. The weight is V1 - V0.
 
-Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 and then a null step, in which no enable rises. Subtract the null step's V1 - V0 from every weight of that side, because it holds the droop that leakage into the top plate adds to every phase. The major-carry DNL of segment k is then (W_k - (W_lsb0 + ... + W_lsb5)) / LSB - 1, with the LSB taken as the sum of all 21 weights over 1023.
+Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 and then a null step, in which no enable rises. Subtract the null step's V1 - V0 from every weight of that side, because it holds the shift that leakage into the top plate adds to every phase. The major-carry DNL of segment k is then (W_k - (W_lsb0 + ... + W_lsb5)) / LSB - 1, with the LSB taken as the sum of all 21 weights over 1023.
 
-TABLE_TEST
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Segment step at TESTOUT | 78.6 | 73.2 | 73.4 | 82.9 | 82.6 | mV |
+| LSB 0 step at TESTOUT | 1.23 | 1.15 | 1.15 | 1.30 | 1.30 | mV |
+| Major-carry DNL, worst of six mismatch samples | 0.34 | 0.29 | 0.29 | 0.39 | 0.39 | LSB |
+| Leakage rise on the null step (P side) | 0.91 | 1.95 | 0.79 | 1.06 | 2.58 | mV |
+| Settling error 10 us after a step, 50 pF | 0.28 | 0.61 | 0.24 | 0.30 | 1.10 | uV |
+| Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
+| First segment step in the whole circuit, P side | 78.5 | 74.3 | 73.4 | 82.9 | 84.2 | mV |
 
 ![Test sequence at the test pin](plots/test_sequence.png)
 
@@ -86,7 +116,7 @@ The drawn array alone is held by signoff/cap_array.toml, whose row array_dnl rea
 
 ## Layout
 
-The array is 287.2 by 135.3 um, drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
+The array is 237.2 by 125.7 um, drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
 
 ![Capacitor array](plots/layout.png)
 
