@@ -90,8 +90,10 @@ run or test that now covers the case. A row whose run is not built yet names the
      - major
      - Bench array_rf reads the carries from output phasors in transmit. The LSB slices are timed with
        the whole sub-array toggling, which holds the phase step within 1 deg at every corner. On the
-       drawn array, neighbouring segment wires coupled 53 fF, so VSS lines now screen the segment
-       wiring. The carry still misses at the slow corners (CARRY_STATUS), after three recorded attempts.
+       drawn array, neighbouring segment wires couple 53 fF, so each segment's load depends on its
+       neighbours. VSS lines between them cut the carry to 0.39 LSB at tt and 0.67 LSB at ss_cold, but
+       cost 8 mW of driver power and broke the DC power and efficiency rows, so they were taken out.
+       The carry stays at 0.75 LSB at tt and 1.54 LSB at ss_cold after three recorded attempts.
      - array_rf at the five corners, row array_rf_carry (in signoff/pending with its best figure) and
        stretch row array_rf_phase
    * - T4
