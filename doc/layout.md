@@ -94,8 +94,13 @@ With the extracted array in the whole test path, `signoff sim signoff/scpa.toml 
 ## Building
 
     make layout          # build/gds/cap_array.gds from layout/cap_array.tcl
+    python3 layout/couplings.py   # bottom-plate wiring and the largest couplings, after signoff extract
     make layout-plot     # doc/plots/layout.png
     signoff run signoff/cap_array.toml
+
+## Bottom-plate coupling
+
+Neighbouring segment wires couple about 53 fF (22 fF on the met2 buses and 31 fF on the met1 channel tracks), so the load of a segment driver depends on whether its neighbours toggle, and the transmit carry misses at the slow corners (row array_rf_carry, in signoff/pending). VSS lines between the segment wires cured most of it but added load that the drivers charge every period. doc/failures/array-bottom-plate-shields.md gives the figures of both attempts.
 
 ## Faults
 
