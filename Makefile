@@ -58,7 +58,7 @@ signoff: netlists layout
 test: tests signoff
 
 # main job: transmit at the typical corner
-tx: netlists
+tx: netlists layout
 	signoff sim signoff/scpa.toml tx --corner tt
 
 # datasheet plots from the last signoff run
@@ -73,7 +73,7 @@ CROSSED_CORNERS := x_ss_cold_rclow x_ss_hot_rclow x_ff_lowv_hot x_ff_cold_rchigh
                    x_sf_lowv_cold x_sf_lowv_hot x_fs_lowv_cold x_fs_lowv_hot
 CROSSED_BENCHES ?= buffer_ac settle rx_startup slice_delay tx
 
-crossed: netlists
+crossed: netlists layout
 	@mkdir -p build/crossed
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  echo "crossed: $$bench at $$corner"; \

@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a cl
 
 RESULTS_TABLE
 
-What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
+The drawn array has a configuration of its own, signoff/cap_array.toml, which checks its DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (the major-carry DNL read statically at its top plates, 6 samples at tt, ss_hot and ff_cold, worst ARRAY_DNL LSB) and catches a planted layout fault. It ends in SIGNOFF PASS. What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
 
 ## Getting started
 
@@ -42,7 +42,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-CI_TIME While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners.
+CI_TIME While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
