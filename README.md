@@ -24,9 +24,40 @@ This is a differential 10-bit split-array switched-capacitor power amplifier (SC
 
 ## Results
 
-Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (RESULTS_RUN). The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps). The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| Peak output power into 50 ohm | at least 7 dBm | 7.8694 dBm | ss_hot | met |
+| System efficiency at peak code | at least 20 % | 25.176 % | ff_hot | met |
+| DC power at peak code (typical) | at most 40 mW | 32.045 mW | tt | met |
+| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.3875 LSB | ff_cold sample 2 | met |
+| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.099 uV | ff_hot | met |
+| Test buffer phase margin | at least 55 deg | 70.483 deg | ff_hot | met |
+| Envelope INL on the model | at most 2 LSB | not built |  | not built |
+| Model against transistors | at most 0.3 dB | not built |  | not built |
+| Second harmonic (stretch) | at most -40 dBc | -43.729 dBc | ss_hot | met |
+| Efficiency at 6 dB back-off (stretch) | at least 15 % | 13.558 % | ss_hot | missed |
+| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0738 dB | tt | met |
+| Whole circuit at every corner, the same step | at most 0.5 dB | 0.1065 dB | ss_hot | met |
+| Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.428 ns | ss_cold | met |
+| Sequencer bench | at most 0 | not built |  | not built |
+| Sequencer reset test | at most 0 | not built |  | not built |
+| Sequencer routing | at most 0 | not built |  | not built |
+| Sequencer setup slack | at least 0 ns | not built |  | not built |
+| Sequencer hold slack | at least 0 ns | not built |  | not built |
+| Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 793.18 uV | ss_cold sample 1 | met |
+| Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 794.37 uV | ss_cold sample 3 | met |
+| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.57873 V | ss_cold | met |
+| Highest SUB voltage in a burst (project) | at most 5 V | 2.9051 V | ff_cold | met |
+| Test taps beyond a rail (project) | at most 0.1 V | 0 V | tt | met |
+| Transmit carry DNL (project) | at most 0.5 LSB | 1.5396 LSB | ss_cold | missed |
+| Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | -0.632 deg | ss_hot | met |
+| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 84.171 mV | ff_hot | met |
+| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 84.41 mV | ff_hot | met |
+| Protection bias at 125 C (project) | at most 0.29 V | 0.22563 V | ff_hot | met |
+| Protection bias at 25 C (project) | at most 0.46 V | 0.26258 V | tt | met |
+| Protection bias at -40 C (project) | at most 0.56 V | 0.24872 V | ff_cold | met |
 
 The drawn array has a configuration of its own, signoff/cap_array.toml, which checks its DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (the major-carry DNL read statically at its top plates, 6 samples at tt, ss_hot and ff_cold, worst 0.38 LSB at ff_cold) and catches a planted layout fault. It ends in SIGNOFF PASS. What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
 
@@ -42,7 +73,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-CI_TIME While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 23 minutes on 8 cores (162 CPU-minutes) when .ci/run last ran on a clean clone with an empty HOME. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 

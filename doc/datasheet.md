@@ -2,7 +2,7 @@
 
 The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. The amplitude code sets how many unit capacitors of each half switch with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm.
 
-Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (CI_RUN), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
