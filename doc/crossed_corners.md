@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow transistors with high resistance and capacitance and fast transistors with low ones, at the supply and temperature that make each slowest or fastest. The ranges also allow crossings that the locked set does not cover. These were run once, outside CI, with `make crossed`, which runs each block's shortest bench at every corner of signoff/crossed/crossed.toml and keeps the logs in build/crossed. Every figure below comes from the schematic netlists of the leaves, with the extracted array wherever a bench includes it. The array was the one drawn before its segment wiring was screened (doc/failures/array-bottom-plate-shields.md), which adds about 30 fF to each top plate. The buffer and receiver benches ran earlier, before the LSB slices were retimed, so the receiver's clock lines were loaded by the first-cut LSB slices.
+The locked corners pair slow transistors with high resistance and capacitance and fast transistors with low ones, at the supply and temperature that make each slowest or fastest. The ranges also allow crossings that the locked set does not cover. These were run once, outside CI, with `make crossed`, which runs each block's shortest bench at every corner of signoff/crossed/crossed.toml and keeps the logs in build/crossed. Every figure below comes from the schematic netlists of the leaves, with the extracted array wherever a bench includes it. The buffer and receiver benches ran earlier, before the LSB slices were retimed, so the receiver's clock lines were loaded by the first-cut LSB slices.
 
 | Corner | MOS | VDD | Temperature | Resistors and capacitors | vddio |
 | --- | --- | --- | --- | --- | --- |
