@@ -5,7 +5,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean crossed
+.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean crossed rtl logic flow
 
 all: netlists layout
 
@@ -55,11 +55,25 @@ signoff: netlists layout
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: tests signoff
+test: rtl tests signoff
 
 # main job: transmit at the typical corner
 tx: netlists layout
 	signoff sim signoff/scpa.toml tx --corner tt
+
+# lint and compile the sequencer and its test-pin model
+rtl:
+	verilator --lint-only -Wall rtl/scpa_ctrl.sv
+	iverilog -g2012 -o /dev/null rtl/scpa_ctrl.sv
+	iverilog -g2012 -o /dev/null model/scpa_testpin.sv
+
+# sequencer testbench and reset test
+logic: rtl netlists layout
+	signoff sim signoff/scpa.toml logic
+
+# sequencer through the stock OpenROAD flow, in build/signoff
+flow: rtl netlists layout
+	signoff sim signoff/scpa.toml flow
 
 # datasheet plots from the last signoff run
 plots:

@@ -63,7 +63,7 @@ The drawn array has a configuration of its own, signoff/cap_array.toml, which ch
 
 ## Getting started
 
-The project needs ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the run ends in SIGNOFF OPEN.
+The project needs ngspice, xschem, Magic, netgen and KLayout, Icarus Verilog, Verilator, Yosys and the OpenROAD flow under $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the run ends in SIGNOFF OPEN.
 
 Set up and run the transmit bench at the typical corner:
 
@@ -88,6 +88,8 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | array_rf | benches/array_rf.sp | output phasors at codes 63 to 1023 in transmit, carry DNL and phase step at the carries |
 | array_dnl | benches/array_dnl.sp | weights of the drawn array read statically at its top plates (signoff/cap_array.toml) |
 | slice_delay | benches/slice_delay.sp | delay from CK to BP of every slice, alone and with the whole sub-array toggling (design bench, no row) |
+| logic | benches/logic/run_logic.sh | the test sequencer's testbench around the test-pin model and its reset test, RTL and gates in Icarus |
+| flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 
 The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
@@ -98,4 +100,5 @@ The scripts in benches/post turn the waveforms that the decks write into figures
 - doc/layout.md: placement, routing, bridge trim and extracted figures of the array.
 - doc/pin_protection.md: the protection of the top-plate pins, its window, capacitance and leakage.
 - doc/crossed_corners.md: the blocks at the crossed corners.
+- doc/sequencer.md: the test sequencer, its pins, sequence, timing and verification.
 - doc/failures/: one note for each design failure, with its cause and fix.
