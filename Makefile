@@ -5,9 +5,9 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean crossed rtl logic flow
+.PHONY: all netlists layout sequencer trim layout-plot tests signoff test tx plots clean crossed rtl logic flow
 
-all: netlists layout
+all: netlists layout sequencer
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,13 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 layout: build/gds/cap_array.gds
+
+# sequencer for the whole circuit's d_cosim
+sequencer: build/rtl/scpa_ctrl.vvp
+
+build/rtl/scpa_ctrl.vvp: rtl/scpa_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # floorplan of the capacitor array
 layout/floorplan.tcl: layout/floorplan.py
@@ -48,7 +55,7 @@ tests:
 	python3 -m pytest -v tests
 
 # every configuration, whole
-signoff: netlists layout
+signoff: netlists layout sequencer
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

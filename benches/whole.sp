@@ -1,56 +1,79 @@
-SCPA whole circuit from supply start-up through test steps to transmit
+SCPA whole circuit with its sequencer, from supply start-up through test steps to transmit
 .param vdd=1.8
 .include ../spice/scpa_core.spice
 .include ../spice/network.spice
 .include ../spice/top_pin.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply start-up, pad ring and buffer bias
 VDD vdd 0 pwl(0 0 10n 0 110n {vdd})
 VDDIO vddio 0 {vddio}
 IBIAS vdd ibias 10u
 
-* carrier from a 50 ohm differential source, on from 121 us
-VCKP ckp_source 0 sin(0 0.4 915e6 121u 0 0)
-VCKN ckn_source 0 sin(0 0.4 915e6 121u 0 180)
+* carrier from a 50 ohm differential source, on from 700 us
+VCKP ckp_source 0 sin(0 0.4 915e6 700u 0 0)
+VCKN ckn_source 0 sin(0 0.4 915e6 700u 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* first test steps at TCK 50 kHz
-* P side: reset 1 us, code zero 21 us, segment 1 at 41 us. N side: reset 61 us, code zero 81 us,
-* segment 1 at 101 us. Test mode ends at 121 us, and the reset taps close again for transmit.
-VTEST test_drive 0 pwl(0 0 10n 0 110n {vdd} 121u {vdd} 121.001u 0)
-RTEST test_drive test 1k
-VRST rst_drive 0 pwl(0 0 10n 0 110n {vdd} 21u {vdd} 21.001u 0 61u 0 61.001u {vdd} 81u {vdd} 81.001u 0 121u 0 121.001u {vdd})
-RRST rst_drive rst 1k
-VSELP sel_p_drive 0 pwl(0 0 10n 0 110n {vdd} 61u {vdd} 61.001u 0)
-RSELP sel_p_drive sel_p 1k
-VSELN sel_n_drive 0 pwl(0 0 61u 0 61.001u {vdd} 121u {vdd} 121.001u 0)
-RSELN sel_n_drive sel_n 1k
+* tester: reset, sort mode and TCK at 100 kHz
+* TCK rises at 5 us and every 10 us after, so phase k runs from 5 + 10k us. The P side takes phases 0 to 65
+* and the N side starts at 665 us. Sort mode ends at 697 us, after the first weight of the N side.
+VRESET reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
+VMODE mode_source 0 pwl(0 0 2u 0 2.01u {vdd} 697u {vdd} 697.01u 0)
+VTCK tck_source 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 
-* code: segment 1 in the test steps, then 1023 from 121 us and 64 from 121.05 us
-VSEG seg_drive 0 pwl(0 0 41u 0 41.001u {vdd} 61u {vdd} 61.001u 0 101u 0 101.001u {vdd})
-RMSB0 seg_drive msb0 1k
-VFULL code_full 0 pwl(0 0 121u 0 121.0002u {vdd} 121.05u {vdd} 121.0502u 0)
-RMSB1 code_full msb1 1k
-RMSB2 code_full msb2 1k
-RMSB3 code_full msb3 1k
-RMSB4 code_full msb4 1k
-RMSB5 code_full msb5 1k
-RMSB6 code_full msb6 1k
-RMSB7 code_full msb7 1k
-RMSB8 code_full msb8 1k
-RMSB9 code_full msb9 1k
-RMSB10 code_full msb10 1k
-RMSB11 code_full msb11 1k
-RMSB12 code_full msb12 1k
-RMSB13 code_full msb13 1k
-RMSB14 code_full msb14 1k
-RLSB0 code_full lsb0 1k
-RLSB1 code_full lsb1 1k
-RLSB2 code_full lsb2 1k
-RLSB3 code_full lsb3 1k
-RLSB4 code_full lsb4 1k
-RLSB5 code_full lsb5 1k
+* baseband code: zero in sort mode, 1023 from 700 us and 64 from 700.05 us
+VFULL code_full 0 pwl(0 0 700u 0 700.0002u {vdd} 700.05u {vdd} 700.0502u 0)
+VSEG1 code_seg1 0 pwl(0 0 700u 0 700.0002u {vdd})
+
+* sequencer in Icarus
+ATESTER [reset_source mode_source tck_source] [reset_n test_mode tck] tester_in
+.model tester_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+ABASEBAND [code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
++ code_full code_full code_full code_full code_seg1 code_full code_full code_full code_full code_full code_full]
++ [msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7 msb_code6 msb_code5
++ msb_code4 msb_code3 msb_code2 msb_code1 msb_code0 lsb_code5 lsb_code4 lsb_code3 lsb_code2 lsb_code1 lsb_code0] tester_in
+ACTRL [tck reset_n test_mode msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7
++ msb_code6 msb_code5 msb_code4 msb_code3 msb_code2 msb_code1 msb_code0 lsb_code5 lsb_code4 lsb_code3 lsb_code2
++ lsb_code1 lsb_code0]
++ [en_msb14 en_msb13 en_msb12 en_msb11 en_msb10 en_msb9 en_msb8 en_msb7 en_msb6 en_msb5 en_msb4 en_msb3 en_msb2
++ en_msb1 en_msb0 en_lsb5 en_lsb4 en_lsb3 en_lsb2 en_lsb1 en_lsb0 en_test en_rst en_sel_p en_sel_n
++ step_side step_weight4 step_weight3 step_weight2 step_weight1 step_weight0 step_phase1 step_phase0 done] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scpa_ctrl.vvp"]
+
+* sequencer outputs into the standard cells that drive the core pins
+ACELLIN [en_msb0 en_msb1 en_msb2 en_msb3 en_msb4 en_msb5 en_msb6 en_msb7 en_msb8 en_msb9 en_msb10 en_msb11 en_msb12
++ en_msb13 en_msb14 en_lsb0 en_lsb1 en_lsb2 en_lsb3 en_lsb4 en_lsb5 en_test en_rst en_sel_p en_sel_n]
++ [cell_msb0 cell_msb1 cell_msb2 cell_msb3 cell_msb4 cell_msb5 cell_msb6 cell_msb7 cell_msb8 cell_msb9 cell_msb10
++ cell_msb11 cell_msb12 cell_msb13 cell_msb14 cell_lsb0 cell_lsb1 cell_lsb2 cell_lsb3 cell_lsb4 cell_lsb5
++ cell_test cell_rst cell_sel_p cell_sel_n] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+XBM0 cell_msb0 0 0 vdd vdd msb0 sky130_fd_sc_hd__buf_2
+XBM1 cell_msb1 0 0 vdd vdd msb1 sky130_fd_sc_hd__buf_2
+XBM2 cell_msb2 0 0 vdd vdd msb2 sky130_fd_sc_hd__buf_2
+XBM3 cell_msb3 0 0 vdd vdd msb3 sky130_fd_sc_hd__buf_2
+XBM4 cell_msb4 0 0 vdd vdd msb4 sky130_fd_sc_hd__buf_2
+XBM5 cell_msb5 0 0 vdd vdd msb5 sky130_fd_sc_hd__buf_2
+XBM6 cell_msb6 0 0 vdd vdd msb6 sky130_fd_sc_hd__buf_2
+XBM7 cell_msb7 0 0 vdd vdd msb7 sky130_fd_sc_hd__buf_2
+XBM8 cell_msb8 0 0 vdd vdd msb8 sky130_fd_sc_hd__buf_2
+XBM9 cell_msb9 0 0 vdd vdd msb9 sky130_fd_sc_hd__buf_2
+XBM10 cell_msb10 0 0 vdd vdd msb10 sky130_fd_sc_hd__buf_2
+XBM11 cell_msb11 0 0 vdd vdd msb11 sky130_fd_sc_hd__buf_2
+XBM12 cell_msb12 0 0 vdd vdd msb12 sky130_fd_sc_hd__buf_2
+XBM13 cell_msb13 0 0 vdd vdd msb13 sky130_fd_sc_hd__buf_2
+XBM14 cell_msb14 0 0 vdd vdd msb14 sky130_fd_sc_hd__buf_2
+XBL0 cell_lsb0 0 0 vdd vdd lsb0 sky130_fd_sc_hd__buf_2
+XBL1 cell_lsb1 0 0 vdd vdd lsb1 sky130_fd_sc_hd__buf_2
+XBL2 cell_lsb2 0 0 vdd vdd lsb2 sky130_fd_sc_hd__buf_2
+XBL3 cell_lsb3 0 0 vdd vdd lsb3 sky130_fd_sc_hd__buf_2
+XBL4 cell_lsb4 0 0 vdd vdd lsb4 sky130_fd_sc_hd__buf_2
+XBL5 cell_lsb5 0 0 vdd vdd lsb5 sky130_fd_sc_hd__buf_2
+XBTEST cell_test 0 0 vdd vdd test sky130_fd_sc_hd__buf_2
+XBRST cell_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+XBSELP cell_sel_p 0 0 vdd vdd sel_p sky130_fd_sc_hd__buf_2
+XBSELN cell_sel_n 0 0 vdd vdd sel_n sky130_fd_sc_hd__buf_2
 
 * core, pins, their protection and test load
 XDUT vdd 0 ckin_p ckin_n
@@ -73,7 +96,7 @@ VPION vddio pin_io_n 0
 VPSSN pin_ss_n 0 0
 
 * board attach: the network is off at sort and on for transmit
-VATTACH attach 0 pwl(0 0 121u 0 121.001u 1)
+VATTACH attach 0 pwl(0 0 699u 0 699.001u 1)
 SBOARDP top_p board_p attach 0 board_switch
 SBOARDN top_n board_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
@@ -82,33 +105,34 @@ SBOARDN top_n board_n attach 0 board_switch
 .save v(vddio) v(xpinp.well_p1) v(xpinp.well_p2) v(xpinp.well_n1) v(xpinp.well_n2) v(xpinn.well_p1) v(xpinn.well_p2) v(xpinn.well_n1) v(xpinn.well_n2)
 .control
 set num_threads=1
-tran 20n 121.1u
-meas tran zero_p find v(testout) at=40.9u
-meas tran step_p find v(testout) at=60.9u
-meas tran zero_n find v(testout) at=100.9u
-meas tran step_n find v(testout) at=120.9u
+* A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
+tran 20n 700.1u 0 0.5u
+meas tran zero_p find v(testout) at=24.9u
+meas tran step_p find v(testout) at=34.9u
+meas tran zero_n find v(testout) at=684.9u
+meas tran step_n find v(testout) at=694.9u
 let test_step_p_mv = (step_p - zero_p)*1e3
 let test_step_n_mv = (step_n - zero_n)*1e3
 echo "test_step_p_mv = $&test_step_p_mv"
 echo "test_step_n_mv = $&test_step_n_mv"
 
 * top-plate extremes and protection current over 22 periods at code 1023
-meas tran top_max_p max v(top_p) from=121.025u to=121.04904u
-meas tran top_min_p min v(top_p) from=121.025u to=121.04904u
-meas tran top_max_n max v(top_n) from=121.025u to=121.04904u
-meas tran top_min_n min v(top_n) from=121.025u to=121.04904u
+meas tran top_max_p max v(top_p) from=700.025u to=700.04904u
+meas tran top_min_p min v(top_p) from=700.025u to=700.04904u
+meas tran top_max_n max v(top_n) from=700.025u to=700.04904u
+meas tran top_min_n min v(top_n) from=700.025u to=700.04904u
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(vpiop) from=121.025u to=121.04904u
-meas tran low_io_p min i(vpiop) from=121.025u to=121.04904u
-meas tran high_ss_p max i(vpssp) from=121.025u to=121.04904u
-meas tran low_ss_p min i(vpssp) from=121.025u to=121.04904u
-meas tran high_io_n max i(vpion) from=121.025u to=121.04904u
-meas tran low_io_n min i(vpion) from=121.025u to=121.04904u
-meas tran high_ss_n max i(vpssn) from=121.025u to=121.04904u
-meas tran low_ss_n min i(vpssn) from=121.025u to=121.04904u
+meas tran high_io_p max i(vpiop) from=700.025u to=700.04904u
+meas tran low_io_p min i(vpiop) from=700.025u to=700.04904u
+meas tran high_ss_p max i(vpssp) from=700.025u to=700.04904u
+meas tran low_ss_p min i(vpssp) from=700.025u to=700.04904u
+meas tran high_io_n max i(vpion) from=700.025u to=700.04904u
+meas tran low_io_n min i(vpion) from=700.025u to=700.04904u
+meas tran high_ss_n max i(vpssn) from=700.025u to=700.04904u
+meas tran low_ss_n min i(vpssn) from=700.025u to=700.04904u
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
@@ -116,29 +140,29 @@ echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
 let bank_vss1_p = v(xpinp.well_p1) - v(top_p)
-meas tran vss1_p max bank_vss1_p from=121.025u to=121.04904u
+meas tran vss1_p max bank_vss1_p from=700.025u to=700.04904u
 let bank_vss2_p = v(xpinp.well_p2) - v(xpinp.well_p1)
-meas tran vss2_p max bank_vss2_p from=121.025u to=121.04904u
-meas tran vss3_p min v(xpinp.well_p2) from=121.025u to=121.04904u
+meas tran vss2_p max bank_vss2_p from=700.025u to=700.04904u
+meas tran vss3_p min v(xpinp.well_p2) from=700.025u to=700.04904u
 let bank_io1_p = v(top_p) - v(xpinp.well_n1)
-meas tran io1_p max bank_io1_p from=121.025u to=121.04904u
+meas tran io1_p max bank_io1_p from=700.025u to=700.04904u
 let bank_io2_p = v(xpinp.well_n1) - v(xpinp.well_n2)
-meas tran io2_p max bank_io2_p from=121.025u to=121.04904u
+meas tran io2_p max bank_io2_p from=700.025u to=700.04904u
 let bank_io3_p = v(xpinp.well_n2) - v(vddio)
-meas tran io3_p max bank_io3_p from=121.025u to=121.04904u
+meas tran io3_p max bank_io3_p from=700.025u to=700.04904u
 let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
 let forward_io_p = max(max(io1_p, io2_p), io3_p)
 let bank_vss1_n = v(xpinn.well_p1) - v(top_n)
-meas tran vss1_n max bank_vss1_n from=121.025u to=121.04904u
+meas tran vss1_n max bank_vss1_n from=700.025u to=700.04904u
 let bank_vss2_n = v(xpinn.well_p2) - v(xpinn.well_p1)
-meas tran vss2_n max bank_vss2_n from=121.025u to=121.04904u
-meas tran vss3_n min v(xpinn.well_p2) from=121.025u to=121.04904u
+meas tran vss2_n max bank_vss2_n from=700.025u to=700.04904u
+meas tran vss3_n min v(xpinn.well_p2) from=700.025u to=700.04904u
 let bank_io1_n = v(top_n) - v(xpinn.well_n1)
-meas tran io1_n max bank_io1_n from=121.025u to=121.04904u
+meas tran io1_n max bank_io1_n from=700.025u to=700.04904u
 let bank_io2_n = v(xpinn.well_n1) - v(xpinn.well_n2)
-meas tran io2_n max bank_io2_n from=121.025u to=121.04904u
+meas tran io2_n max bank_io2_n from=700.025u to=700.04904u
 let bank_io3_n = v(xpinn.well_n2) - v(vddio)
-meas tran io3_n max bank_io3_n from=121.025u to=121.04904u
+meas tran io3_n max bank_io3_n from=700.025u to=700.04904u
 let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
 let forward_io_n = max(max(io1_n, io2_n), io3_n)
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
