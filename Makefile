@@ -5,7 +5,8 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean crossed
+.PHONY: all netlists layout trim layout-plot tests signoff test tx plots clean crossed model-curves model-typical \
+        model-inl-check
 
 all: netlists layout
 
@@ -80,3 +81,27 @@ crossed: netlists layout
 	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep -E "^$$bench |^row " build/crossed/$$bench.$$corner.log || status=1; \
 	done; done; exit $$status
+
+# model bench at every corner, outside CI; runs in build/model_curves, plots and record in doc
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+model-curves: netlists layout
+	@mkdir -p build/model_curves
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  echo "model-curves: model at $$corner"; \
+	  rm -rf build/model_curves/$$corner; \
+	  signoff sim signoff/scpa.toml model --corner $$corner > build/model_curves/$$corner.log 2>&1 || status=1; \
+	  grep -E "^model |^row " build/model_curves/$$corner.log || status=1; \
+	  cp -r build/signoff/scpa.sim.model/spec/model/$$corner build/model_curves/$$corner || status=1; \
+	done; \
+	python3 doc/plots/model_curves.py build/model_curves $(MODEL_CORNERS) || status=1; \
+	exit $$status
+
+# typical parameter file of the model, from the tt run of model-curves
+model-typical:
+	python3 model/typical.py build/model_curves/tt
+
+# INL of the model on the array of this working copy, typical corner
+model-inl-check: layout
+	signoff extract signoff/cap_array.toml
+	python3 benches/model/inl_check.py --extraction build/extracted/cap_array.spice

@@ -21,6 +21,7 @@ This is a differential 10-bit split-array switched-capacitor power amplifier (SC
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
 | top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, three diode banks in series to VSS and to VDDIO |
 | network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15, DC feed from VDD (off-core) |
+| scpa_model | model/scpa_model.sv | real-number model of envelope amplitude, output power and phase against the code (Icarus) |
 
 ## Results
 
@@ -59,11 +60,13 @@ Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a cl
 | Protection bias at 25 C (project) | at most 0.46 V | 0.26258 V | tt | met |
 | Protection bias at -40 C (project) | at most 0.56 V | 0.24872 V | ff_cold | met |
 
+The model bench and the envelope INL landed after that run, so their two rows read "not built" above. doc/model_curves.md gives the model bench at each corner (`make model-curves`). At tt the model meets its row with 0.103 dB, and the envelope INL of the linearity bench misses 2 LSB with 4.67 LSB, because a selected switch is weaker than an idle one (doc/failures/model-envelope-inl.md). Both come from `signoff sim` runs of the working copy.
+
 The drawn array has a configuration of its own, signoff/cap_array.toml, which checks its DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (the major-carry DNL read statically at its top plates, 6 samples at tt, ss_hot and ff_cold, worst 0.38 LSB at ff_cold) and catches a planted layout fault. It ends in SIGNOFF PASS. What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
 
 ## Getting started
 
-The project needs ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the run ends in SIGNOFF OPEN.
+The project needs ngspice, xschem, Magic, netgen, KLayout and Icarus Verilog (iverilog and vvp), the sky130A PDK under $PDK_ROOT, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the run ends in SIGNOFF OPEN.
 
 Set up and run the transmit bench at the typical corner:
 
@@ -73,7 +76,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 23 minutes on 8 cores (162 CPU-minutes) when .ci/run last ran on a clean clone with an empty HOME. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 23 minutes on 8 cores (162 CPU-minutes) when .ci/run last ran on a clean clone with an empty HOME. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the INL of its test-pin weights on the model against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
@@ -81,15 +84,32 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | --- | --- | --- |
 | tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection |
 | whole | benches/whole.sp | supply start-up, the first test step on each side, then transmit at codes 1023 and 64 |
-| linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL |
+| linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
 | buffer_ac | benches/buffer_ac.sp | loop gain and phase margin of the test buffer at both ends of its input range |
 | rx_startup | benches/rx_startup.sp | supply ramp to a clean clock at the slices, receiver and idle slices alone |
 | array_rf | benches/array_rf.sp | output phasors at codes 63 to 1023 in transmit, carry DNL and phase step at the carries |
 | array_dnl | benches/array_dnl.sp | weights of the drawn array read statically at its top plates (signoff/cap_array.toml) |
 | slice_delay | benches/slice_delay.sp | delay from CK to BP of every slice, alone and with the whole sub-array toggling (design bench, no row) |
+| model | benches/model/model.py | model parameters from the blocks, the model over all codes, and the transistors at codes 1023, 512, 256, 128 and 64: output power and phase of both, worst power error |
 
 The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
+
+The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and network_bias at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
+
+To run the model alone on a parameter file, at every code or at the codes listed one a line in a file:
+
+    iverilog -g2012 -o build/model.vvp model/scpa_model.sv model/scpa_model_tb.sv
+    vvp -N build/model.vvp +parameters=model/scpa_typical.txt +codes=all +table=build/model_curve.csv
+
+A parameter file holds one `name half index value` a line (half p, n or - for both), and any parameter that it leaves out keeps the typical value in model/scpa_model.sv. With `weight_segment` and `weight_bit` lines (test-pin weights in volts) the model derives the capacitances of the segments and bits from the weights, and `+weights=FILE` writes the test-pin weights that the parameters give. The table holds these columns:
+
+| Column | Unit | Content |
+| --- | --- | --- |
+| code | | 0 to 1023 |
+| amplitude | V | peak amplitude of the carrier at RFOUT |
+| power_dbm | dBm | output power into the load (-inf at code 0) |
+| phase_deg | deg | phase of the carrier at RFOUT against the fundamental of a P bottom plate |
 
 ## Documents
 
@@ -98,4 +118,5 @@ The scripts in benches/post turn the waveforms that the decks write into figures
 - doc/layout.md: placement, routing, bridge trim and extracted figures of the array.
 - doc/pin_protection.md: the protection of the top-plate pins, its window, capacitance and leakage.
 - doc/crossed_corners.md: the blocks at the crossed corners.
+- doc/model_curves.md: the model against the transistors at each corner, with AM-AM, AM-PM and INL plots.
 - doc/failures/: one note for each design failure, with its cause and fix.
