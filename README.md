@@ -60,7 +60,7 @@ Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a cl
 | Protection bias at 25 C (project) | at most 0.46 V | 0.26258 V | tt | met |
 | Protection bias at -40 C (project) | at most 0.56 V | 0.24872 V | ff_cold | met |
 
-The model bench and the envelope INL landed after that run, so their two rows read "not built" above. doc/model_curves.md gives the model bench at each corner (`make model-curves`). At tt the model meets its row with 0.103 dB, and the envelope INL of the linearity bench misses 2 LSB with 4.67 LSB, because a selected switch is weaker than an idle one (doc/failures/model-envelope-inl.md). Both come from `signoff sim` runs of the working copy.
+The model bench and the envelope INL landed after that run, so their two rows read "not built" above. The model meets its row at all five corners, worst 0.207 dB at ss_cold (`make model-curves` at commit e59c208, doc/model_curves.md). The envelope INL misses 2 LSB with 4.67 LSB at tt (`signoff sim signoff/scpa.toml linearity --corner tt`, six samples; the other corners were not run), because a selected switch is weaker than an idle one (doc/failures/model-envelope-inl.md).
 
 The drawn array has a configuration of its own, signoff/cap_array.toml, which checks its DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (the major-carry DNL read statically at its top plates, 6 samples at tt, ss_hot and ff_cold, worst 0.38 LSB at ff_cold) and catches a planted layout fault. It ends in SIGNOFF PASS. What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
 

@@ -88,6 +88,10 @@ The bench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in
 | Carry DNL 511 to 512 | 0.53 | 1.12 | 1.25 | 0.33 | 0.42 | LSB |
 | Phase step from code 63 to 64 | 0.30 | -0.63 | -0.16 | 0.23 | 0.23 | deg |
 
+### Envelope against code
+
+The output amplitude follows the code with a bow. A selected switch spends half of each period on either rail and so is weaker than an idle one, which sits on VSS through its pull-down, and the source resistance of the array rises with the code. On the model with the extracted array and no mismatch, the envelope lies 3.0 to 5.4 LSB above the line from code 0 to 1023 near mid-code over the five corners, and the transistors' output phase falls by 4.6 to 16.0 deg from code 1023 to code 64 (`make model-curves` at commit e59c208). The specification holds the envelope INL to 2 LSB (row envelope_inl, listed in signoff/pending while it misses). doc/model_curves.md compares the real-number model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots.
+
 ## Test mode
 
 At wafer sort the network is not attached. Each top plate then sees its array, its wiring, its two test taps and its pin with the protection, about 2.1 pF. With TEST high, the tester steps through three phases for each weight, one phase a period of its clock TCK (50 to 100 kHz):
