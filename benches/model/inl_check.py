@@ -62,14 +62,12 @@ def main(argv=None):
     for side in envelope_inl.SIDES:
         print(f"array_inl_{side}_lsb = {array[side]:.4f}")
     print(f"envelope_inl_lsb = {envelope:.4f}")
-    worst = max(abs(value) for value in array.values())
-    # The check holds the array's own INL, the sum of its test-pin weights. The transmit envelope also
-    # bows by about 4.7 LSB at tt, because a selected switch is weaker than an idle one, and that is held
-    # by the row envelope_inl rather than here.
-    if worst > LIMIT:
-        print(f"model-inl-check: FAIL, array INL {worst:.4f} LSB is over {LIMIT} LSB")
+    # The check holds the envelope, as the row envelope_inl does, with the array's own capacitances
+    # in place of a mismatch run's weights.
+    if abs(envelope) > LIMIT:
+        print(f"model-inl-check: FAIL, envelope INL {envelope:.4f} LSB is over {LIMIT} LSB")
         sys.exit(1)
-    print(f"model-inl-check: pass, array INL {worst:.4f} LSB is within {LIMIT} LSB")
+    print(f"model-inl-check: pass, envelope INL {envelope:.4f} LSB is within {LIMIT} LSB")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
-# Envelope INL: the switches bow the envelope
+# Envelope INL: the switches bowed the envelope
 
-With the weights of the linearity bench at tt, the model's envelope lies 4.51 to 4.67 LSB above its endpoint line near code 512 over the six mismatch samples (`signoff sim signoff/scpa.toml linearity --corner tt`, inl_lsb), against the specification's 2 LSB. The array is not the cause. Its own INL, the sum of the test-pin weights that a code turns on, is 0.60 to 0.76 LSB in the same samples (array_inl_lsb) and 0.29 LSB on the nominal extracted array (`make model-inl-check`).
+With the first slices, the model's envelope with the weights of the linearity bench at tt lay 4.51 to 4.67 LSB above its endpoint line near code 512 over the six mismatch samples (`signoff sim signoff/scpa.toml linearity --corner tt`, inl_lsb), against the specification's 2 LSB. The array was not the cause. Its own INL, the sum of the test-pin weights that a code turns on, was 0.60 to 0.76 LSB in the same samples (array_inl_lsb).
 
-The bow comes from the switches. A selected bottom plate spends half of each period on either rail, so its switch is the mean of the pull-up and the pull-down, 89 ohm for a segment at tt, while an idle plate sits on VSS through its pull-down of 58 ohm. The source resistance of the array seen from the top plate therefore rises with the code, and the output falls short of the line at the top of the range. The model shows it with the array's own capacitances and no mismatch (`signoff sim signoff/scpa.toml model --corner tt`, model_inl_lsb 4.72 LSB), and with a pull-up as strong as the pull-down the same model gives 0.6 LSB. The transistors show the same bow: in array_rf at tt, |V(512)|/|V(1023)| lies 4.8 LSB above the line (495.9 mV against 981.6 mV), and in the model bench 5.2 LSB (3.908 against 9.839 dBm).
+The bow came from the switches. A selected bottom plate spends half of each period on either rail, so its switch is the mean of the pull-up and the pull-down, 89 ohm for a segment at tt, while an idle plate sits on VSS through its pull-down, which was 58 ohm. The source resistance of the array seen from the top plate therefore rose with the code, and the output fell short of the line at the top of the range. The transistors showed the same bow: in array_rf at tt, |V(512)|/|V(1023)| lay 4.8 LSB above the line.
 
-Fix, not made here: the pull-up of every slice would have to match its pull-down within a few percent, which needs a PMOS about twice as wide as now and more driver power, or the baseband has to predistort the code. The row envelope_inl stays in signoff/pending until one of them is done.
+Fix: the final inverter of every slice now has its pull-up equal to its pull-down (segment switch 88 ohm each way at tt, `signoff sim signoff/scpa.toml slice_delay --corner tt`), with the PMOS 1.35 times and the NMOS 0.66 times its former width, so that a selected plate and an idle one see the same switch. The mean switch of a selected plate is unchanged, and so are the output power and the efficiency at peak code. The fall edge of every slice is about 20 ps later, by the same amount for the segments and the sub-array bits, so the delay match between them holds (skew_sub_ps 4.3 against 3.6 before). After the change, linearity at tt gives inl_lsb of 1.09 to 1.24 LSB over the six samples, the model bench gives 0.93 LSB on the nominal extracted array, and tx at ss_hot gives 7.84 dBm and 26.2 % at peak code (schematic slices, extracted array). The 6 dB back-off efficiency at ss_hot fell from 13.6 to 12.9 %, because an idle plate now returns through 88 ohm instead of 58.
