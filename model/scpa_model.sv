@@ -44,12 +44,12 @@ module scpa_model;
   real c_bit_plate_typical [BITS] = '{52.3e-15, 60.7e-15, 72.1e-15, 113.8e-15, 156.6e-15, 161.5e-15};
 
   // switches and output capacitance of the slices
-  real r_up_segment = 119.05;
-  real r_down_segment = 58.34;
-  real c_driver_segment = 31.48e-15;
-  real r_up_bit [BITS] = '{1551.8, 1124.9, 564.8, 517.1, 281.0, 171.75};
-  real r_down_bit [BITS] = '{793.8, 553.5, 282.0, 257.2, 138.9, 84.15};
-  real c_driver_bit [BITS] = '{2.72e-15, 3.68e-15, 6.99e-15, 7.65e-15, 14.09e-15, 21.79e-15};
+  real r_up_segment = 88.13;
+  real r_down_segment = 88.40;
+  real c_driver_segment = 34.37e-15;
+  real r_up_bit [BITS] = '{1170.2, 821.4, 418.1, 382.7, 208.4, 127.3};
+  real r_down_bit [BITS] = '{1132.4, 816.0, 420.6, 383.8, 210.3, 128.1};
+  real c_driver_bit [BITS] = '{2.87e-15, 3.96e-15, 7.58e-15, 8.31e-15, 14.95e-15, 21.00e-15};
 
   // loads on TOP and SUB outside the array, in transmit and at sort
   real g_sub_switch [HALVES] = '{37.4e-6, 37.4e-6};
