@@ -83,13 +83,89 @@ ILEAKP 0 top_p 100p
 ILEAKN 0 top_n 100p
 CTESTOUT testout 0 52p
 
+* switch probes for the model: every slice enabled with its output 10 mV off the rail it drives
+* The INL step of the post takes each switch's pull-up and pull-down from these, at the run's corner.
+VPROBE_EN probe_en 0 {vdd}
+XUP_msb probe_en probe_en up_msb vdd 0 slice_msb
+VUP_msb up_msb 0 {vdd - 0.01}
+XDOWN_msb probe_en 0 down_msb vdd 0 slice_msb
+VDOWN_msb down_msb 0 0.01
+XUP_lsb0 probe_en probe_en up_lsb0 vdd 0 slice_lsb0
+VUP_lsb0 up_lsb0 0 {vdd - 0.01}
+XDOWN_lsb0 probe_en 0 down_lsb0 vdd 0 slice_lsb0
+VDOWN_lsb0 down_lsb0 0 0.01
+XUP_lsb1 probe_en probe_en up_lsb1 vdd 0 slice_lsb1
+VUP_lsb1 up_lsb1 0 {vdd - 0.01}
+XDOWN_lsb1 probe_en 0 down_lsb1 vdd 0 slice_lsb1
+VDOWN_lsb1 down_lsb1 0 0.01
+XUP_lsb2 probe_en probe_en up_lsb2 vdd 0 slice_lsb2
+VUP_lsb2 up_lsb2 0 {vdd - 0.01}
+XDOWN_lsb2 probe_en 0 down_lsb2 vdd 0 slice_lsb2
+VDOWN_lsb2 down_lsb2 0 0.01
+XUP_lsb3 probe_en probe_en up_lsb3 vdd 0 slice_lsb3
+VUP_lsb3 up_lsb3 0 {vdd - 0.01}
+XDOWN_lsb3 probe_en 0 down_lsb3 vdd 0 slice_lsb3
+VDOWN_lsb3 down_lsb3 0 0.01
+XUP_lsb4 probe_en probe_en up_lsb4 vdd 0 slice_lsb4
+VUP_lsb4 up_lsb4 0 {vdd - 0.01}
+XDOWN_lsb4 probe_en 0 down_lsb4 vdd 0 slice_lsb4
+VDOWN_lsb4 down_lsb4 0 0.01
+XUP_lsb5 probe_en probe_en up_lsb5 vdd 0 slice_lsb5
+VUP_lsb5 up_lsb5 0 {vdd - 0.01}
+XDOWN_lsb5 probe_en 0 down_lsb5 vdd 0 slice_lsb5
+VDOWN_lsb5 down_lsb5 0 0.01
+
 .save v(testout)
+.save i(vup_msb) i(vdown_msb) i(vup_lsb0) i(vdown_lsb0) i(vup_lsb1) i(vdown_lsb1) i(vup_lsb2) i(vdown_lsb2) i(vup_lsb3) i(vdown_lsb3) i(vup_lsb4) i(vdown_lsb4) i(vup_lsb5) i(vdown_lsb5)
 * Gear integration, because the trapezoidal rule rings point to point on the slow test-pin tail.
 .option method=gear
 
 .control
 set num_threads=1
 tran 50n 2650u 0 2u
+* switch resistance at 100 us, 10 mV over the current
+meas tran i_up_msb find i(vup_msb) at=100u
+let switch_up_msb_ohm = 0.01/abs(i_up_msb)
+echo "switch_up_msb_ohm = $&switch_up_msb_ohm"
+meas tran i_down_msb find i(vdown_msb) at=100u
+let switch_down_msb_ohm = 0.01/abs(i_down_msb)
+echo "switch_down_msb_ohm = $&switch_down_msb_ohm"
+meas tran i_up_lsb0 find i(vup_lsb0) at=100u
+let switch_up_lsb0_ohm = 0.01/abs(i_up_lsb0)
+echo "switch_up_lsb0_ohm = $&switch_up_lsb0_ohm"
+meas tran i_down_lsb0 find i(vdown_lsb0) at=100u
+let switch_down_lsb0_ohm = 0.01/abs(i_down_lsb0)
+echo "switch_down_lsb0_ohm = $&switch_down_lsb0_ohm"
+meas tran i_up_lsb1 find i(vup_lsb1) at=100u
+let switch_up_lsb1_ohm = 0.01/abs(i_up_lsb1)
+echo "switch_up_lsb1_ohm = $&switch_up_lsb1_ohm"
+meas tran i_down_lsb1 find i(vdown_lsb1) at=100u
+let switch_down_lsb1_ohm = 0.01/abs(i_down_lsb1)
+echo "switch_down_lsb1_ohm = $&switch_down_lsb1_ohm"
+meas tran i_up_lsb2 find i(vup_lsb2) at=100u
+let switch_up_lsb2_ohm = 0.01/abs(i_up_lsb2)
+echo "switch_up_lsb2_ohm = $&switch_up_lsb2_ohm"
+meas tran i_down_lsb2 find i(vdown_lsb2) at=100u
+let switch_down_lsb2_ohm = 0.01/abs(i_down_lsb2)
+echo "switch_down_lsb2_ohm = $&switch_down_lsb2_ohm"
+meas tran i_up_lsb3 find i(vup_lsb3) at=100u
+let switch_up_lsb3_ohm = 0.01/abs(i_up_lsb3)
+echo "switch_up_lsb3_ohm = $&switch_up_lsb3_ohm"
+meas tran i_down_lsb3 find i(vdown_lsb3) at=100u
+let switch_down_lsb3_ohm = 0.01/abs(i_down_lsb3)
+echo "switch_down_lsb3_ohm = $&switch_down_lsb3_ohm"
+meas tran i_up_lsb4 find i(vup_lsb4) at=100u
+let switch_up_lsb4_ohm = 0.01/abs(i_up_lsb4)
+echo "switch_up_lsb4_ohm = $&switch_up_lsb4_ohm"
+meas tran i_down_lsb4 find i(vdown_lsb4) at=100u
+let switch_down_lsb4_ohm = 0.01/abs(i_down_lsb4)
+echo "switch_down_lsb4_ohm = $&switch_down_lsb4_ohm"
+meas tran i_up_lsb5 find i(vup_lsb5) at=100u
+let switch_up_lsb5_ohm = 0.01/abs(i_up_lsb5)
+echo "switch_up_lsb5_ohm = $&switch_up_lsb5_ohm"
+meas tran i_down_lsb5 find i(vdown_lsb5) at=100u
+let switch_down_lsb5_ohm = 0.01/abs(i_down_lsb5)
+echo "switch_down_lsb5_ohm = $&switch_down_lsb5_ohm"
 set wr_singlescale
 set wr_vecnames
 wrdata testout.dat v(testout)

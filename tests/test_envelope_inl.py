@@ -21,7 +21,26 @@ def write_weights(path, change=None):
                 handle.write(f"{side},{name},{value:.9e}\n")
 
 
+# switches of the symmetric case file, as the linearity deck prints them
+SWITCHES = {"msb": 58.34, "lsb0": 793.8, "lsb1": 553.5, "lsb2": 282.0, "lsb3": 257.2, "lsb4": 138.9, "lsb5": 84.15}
+
+
+def write_log(path, up_scale=1.0, down_scale=1.0, drop=None, text=None):
+    """A deck log with the switch probes; drop leaves one figure out, text replaces one value."""
+    with open(path, "w") as handle:
+        handle.write("Circuit: SCPA weights read at the test pin\n")
+        for name, ohms in SWITCHES.items():
+            for state, scale in (("up", up_scale), ("down", down_scale)):
+                key = f"switch_{state}_{name}_ohm"
+                if key == drop:
+                    continue
+                value = text if text and key == "switch_down_lsb3_ohm" else f"{ohms * scale:.6g}"
+                handle.write(f"{key} = {value}\n")
+
+
 def run(tmp_path, monkeypatch, capsys, *extra):
+    if not (tmp_path / "run.log").exists():
+        write_log(tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     envelope_inl.main(["--base", BASE, *extra])
@@ -80,3 +99,38 @@ def test_missing_base_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit):
         envelope_inl.main(["--base", str(tmp_path / "none.txt")])
+
+
+def test_weak_pull_up_bows_the_envelope_up(tmp_path, monkeypatch, capsys):
+    # A selected plate then sees a weaker switch than an idle one, so the gain falls with the code and the
+    # middle codes lie above the endpoint line.
+    write_weights(tmp_path / "weights.csv")
+    write_log(tmp_path / "run.log", up_scale=2.0)
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["inl_p_lsb"] > 1.0
+    assert result["inl_n_lsb"] == pytest.approx(result["inl_p_lsb"], abs=1e-3)
+    assert result["array_inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_weak_pull_down_bows_the_envelope_down(tmp_path, monkeypatch, capsys):
+    write_weights(tmp_path / "weights.csv")
+    write_log(tmp_path / "run.log", down_scale=2.0)
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["inl_p_lsb"] < -1.0
+    assert result["inl_lsb"] == pytest.approx(-result["inl_p_lsb"], abs=1e-3)
+
+
+def test_missing_or_garbled_switch_fails(tmp_path, monkeypatch, capsys):
+    write_weights(tmp_path / "weights.csv")
+    write_log(tmp_path / "run.log", drop="switch_up_lsb2_ohm")
+    with pytest.raises(SystemExit):
+        run(tmp_path, monkeypatch, capsys)
+    write_log(tmp_path / "run.log", text="nan")
+    with pytest.raises(SystemExit):
+        run(tmp_path, monkeypatch, capsys)
+    write_log(tmp_path / "run.log", text="0.0")
+    with pytest.raises(SystemExit):
+        run(tmp_path, monkeypatch, capsys)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(SystemExit):
+        envelope_inl.main(["--base", BASE])
