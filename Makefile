@@ -82,9 +82,9 @@ logic: rtl netlists layout
 flow: rtl netlists layout
 	signoff sim signoff/scpa.toml flow
 
-# datasheet plots from the last signoff run
-plots:
-	python3 doc/plots/make_plots.py
+# datasheet plots from the last signoff run, and the layout plot
+plots: layout-plot
+	python3 doc/plots/make_plots.py $(PLOTS)
 
 clean:
 	rm -rf build

@@ -1,15 +1,23 @@
 # Split-array SCPA for 915 MHz on SKY130
 
-This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers about 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through DC blocks, a lumped balun and an L-match outside the core, and its top-plate pins carry their own diode protection on the pad ring's supply. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin.
+This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers about 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through DC blocks, a lumped balun and an L-match outside the core, and its top-plate pins carry their own diode protection on the pad ring's supply. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin, and the test sequencer scpa_ctrl steps through the weights on the tester's clock and passes the baseband code through in transmit.
 
 ## Block diagram
 
 ```
- CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> network (off-core) --> 50 ohm
- MSB[14:0], LSB[5:0] --EN--------^                    |  SUB_P/N          +--> top_pin (to VSS and VDDIO)
- TEST ------> rx (forces CKP, CKN high)             testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
- RST, SEL_P, SEL_N --> testsw      VCM (mid-rail)      IBIAS (10 uA) --^
+                          baseband code, TCK, test_mode, reset_n
+                                       |
+                                       v
+                                   scpa_ctrl --> step_side, step_weight, step_phase, done
+                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
+                                        v  v
+ CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> network (off-core) --> RFOUT, 50 ohm
+                                                       |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
+                                                     testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
+                                       VCM (mid-rail)        IBIAS (10 uA) --^
 ```
+
+TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N drive the reset and select taps of testsw.
 
 | Block | Source | Content |
 | --- | --- | --- |
@@ -21,10 +29,11 @@ This is a differential 10-bit split-array switched-capacitor power amplifier (SC
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
 | top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, three diode banks in series to VSS and to VDDIO |
 | network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15, DC feed from VDD (off-core) |
+| scpa_ctrl | rtl/scpa_ctrl.sv | test sequencer in SystemVerilog on sky130_fd_sc_hd, through the stock OpenROAD flow |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps). The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps). The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. The sequencer landed after that run, so its five rows come from `signoff sim signoff/scpa.toml logic` and `signoff sim signoff/scpa.toml flow` at commit f70f31f. The whole-circuit testbench of that run drove the core pins directly. With the sequencer in it, `signoff sim signoff/scpa.toml whole` at commit f70f31f gives a power-step error of 0.0794 dB at tt and 0.0811 dB at worst (ff_cold), and test steps of 83.40 mV (P) and 83.34 mV (N) at worst (ff_hot). doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -41,11 +50,11 @@ Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a cl
 | Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0738 dB | tt | met |
 | Whole circuit at every corner, the same step | at most 0.5 dB | 0.1065 dB | ss_hot | met |
 | Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.428 ns | ss_cold | met |
-| Sequencer bench | at most 0 | not built |  | not built |
-| Sequencer reset test | at most 0 | not built |  | not built |
-| Sequencer routing | at most 0 | not built |  | not built |
-| Sequencer setup slack | at least 0 ns | not built |  | not built |
-| Sequencer hold slack | at least 0 ns | not built |  | not built |
+| Sequencer bench | at most 0 | 0 | logic | met |
+| Sequencer reset test | at most 0 | 0 | logic | met |
+| Sequencer routing | at most 0 | 0 | flow | met |
+| Sequencer setup slack | at least 0 ns | 9.379 ns | flow, slow and fast | met |
+| Sequencer hold slack | at least 0 ns | 0.3313 ns | flow, slow and fast | met |
 | Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 793.18 uV | ss_cold sample 1 | met |
 | Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 794.37 uV | ss_cold sample 3 | met |
 | Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.57873 V | ss_cold | met |
@@ -80,7 +89,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | Bench | Deck | Figures |
 | --- | --- | --- |
 | tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection |
-| whole | benches/whole.sp | supply start-up, the first test step on each side, then transmit at codes 1023 and 64 |
+| whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim at TCK 100 kHz up to the first test step of the N side, then transmit at codes 1023 and 64 |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
 | buffer_ac | benches/buffer_ac.sp | loop gain and phase margin of the test buffer at both ends of its input range |
@@ -88,6 +97,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | array_rf | benches/array_rf.sp | output phasors at codes 63 to 1023 in transmit, carry DNL and phase step at the carries |
 | array_dnl | benches/array_dnl.sp | weights of the drawn array read statically at its top plates (signoff/cap_array.toml) |
 | slice_delay | benches/slice_delay.sp | delay from CK to BP of every slice, alone and with the whole sub-array toggling (design bench, no row) |
+| testpin_noise | benches/testpin_noise.sp | noise at TESTOUT at sort from .noise, integrated over the tester's band, and the kT/C that RST freezes on the top plate (design bench, no row) |
 | logic | benches/logic/run_logic.sh | the test sequencer's testbench around the test-pin model and its reset test, RTL and gates in Icarus |
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 
@@ -95,10 +105,10 @@ The scripts in benches/post turn the waveforms that the decks write into figures
 
 ## Documents
 
-- doc/datasheet.md: pins, operating conditions, transmit and test-mode figures.
+- doc/datasheet.md: pins, operating conditions, transmit, the sort procedure with its timing and noise, and every row by corner.
 - doc/design_review.rst: the findings of the design review and what covers each.
 - doc/layout.md: placement, routing, bridge trim and extracted figures of the array.
 - doc/pin_protection.md: the protection of the top-plate pins, its window, capacitance and leakage.
 - doc/crossed_corners.md: the blocks at the crossed corners.
-- doc/sequencer.md: the test sequencer, its pins, sequence, timing and verification.
+- doc/sequencer.md: how the test sequencer is built, constrained and verified.
 - doc/failures/: one note for each design failure, with its cause and fix.

@@ -1,41 +1,89 @@
 # Split-array SCPA datasheet
 
-The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. The amplitude code sets how many unit capacitors of each half switch with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm.
+The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. You set the output amplitude with a 10-bit code. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array of 63 units that joins the top plate through a bridge of 9 units. Every cell whose enable is high toggles its bottom plate with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm. For wafer sort, a DC test mode and the test sequencer scpa_ctrl let the tester read every capacitor weight at an analog test pin.
 
-Every figure on this page comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps), unless it names another run. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+```
+                          baseband code, TCK, test_mode, reset_n
+                                       |
+                                       v
+                                   scpa_ctrl --> step_side, step_weight, step_phase, done
+                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
+                                        v  v
+ CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> network (off-core) --> RFOUT, 50 ohm
+                                                       |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
+                                                     testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
+                                       VCM (mid-rail)        IBIAS (10 uA) --^
+```
+
+TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection.
+
+Unless a table names another run, the figures on this page come from `signoff run signoff/scpa.toml` in .ci/run on a clean clone, the run of commit ebd0047, whose circuits are unchanged since. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
+### Core
+
 | Pin | Direction | Function |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| VDDIO | supply | pad ring, 3.0 to 3.6 V, feeds the protection of TOP_P and TOP_N |
-| CKIN_P, CKIN_N | in | carrier, 915 MHz, AC-coupled, 0.4 V peak on each pin from a 50 ohm differential source |
-| MSB0 to MSB14 | in | thermometer code of the 15 unary segments, from the baseband |
+| VDD, VSS | supply | core supply |
+| VDDIO | supply | pad ring supply, feeds the protection of TOP_P and TOP_N |
+| CKIN_P, CKIN_N | in | carrier at 915 MHz, AC-coupled inside the receiver |
+| MSB0 to MSB14 | in | thermometer code of the 15 segments |
 | LSB0 to LSB5 | in | binary code of the sub-array |
-| TEST | in | test mode: holds the carrier clocks high and enables the test buffer |
-| RST | in | resets the top plates (through 200 kohm) and the sub-array nodes to mid-rail; keep it high in transmit |
-| SEL_P, SEL_N | in | connect the buffer to the P or N top plate; keep both low in transmit |
-| IBIAS | in | 10 uA into the pin for the test buffer |
-| TESTOUT | out | analog test pin, drives 50 pF |
-| TOP_P, TOP_N | inout | top plates to the off-core network; each protected by three diode banks in series to VSS and three to VDDIO (0.145 pF at 0.9 V) |
+| TEST | in | sort mode, holds the carrier clocks high and enables the test buffer |
+| RST | in | resets the top plates (through 200 kohm) and the sub-array nodes to VCM, high in transmit |
+| SEL_P, SEL_N | in | connect the test buffer to the P or the N top plate, both low in transmit |
+| IBIAS | in | bias current of the test buffer, into the pin |
+| TESTOUT | out | analog test pin |
+| TOP_P, TOP_N | inout | top plates, to the off-core network |
+
+### Test sequencer
+
+Connect the outputs msb, lsb, test, rst, sel_p and sel_n of scpa_ctrl to the core pins of the same names. In transmit the sequencer passes the baseband code through without a register.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| tck | in | tester clock, one phase for each rising edge |
+| reset_n | in | chip reset, asynchronous, active low |
+| test_mode | in | sort mode, from the tester |
+| msb_code[14:0] | in | thermometer code from the baseband |
+| lsb_code[5:0] | in | binary code from the baseband |
+| msb[14:0], lsb[5:0] | out | to MSB0 to MSB14 and LSB0 to LSB5 |
+| test, rst, sel_p, sel_n | out | to TEST, RST, SEL_P and SEL_N |
+| step_side | out | side of the current phase, 0 for P and 1 for N |
+| step_weight[4:0] | out | weight of the current phase |
+| step_phase[1:0] | out | 0 reset, 1 code zero, 2 weight |
+| done | out | high once both sides have run |
 
 ## Operating conditions
 
-| Condition | Min | Max | Unit |
-| --- | --- | --- | --- |
-| VDD | 1.62 | 1.98 | V |
-| VDDIO | 3.0 | 3.6 | V |
-| Temperature | -40 | 125 | C |
-| TOP_P, TOP_N DC level in transmit, set by the network | 0 | VDD | V |
-| TOP_P, TOP_N voltage without conduction in the protection, 125 C | -0.88 | VDDIO + 1.07 | V |
-| TOP_P, TOP_N voltage without conduction in the protection, 25 C | -1.37 | over VDDIO + 2 | V |
+| Condition | Min | Typical | Max | Unit |
+| --- | --- | --- | --- | --- |
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| VDDIO | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | | 125 | C |
+| Carrier on each of CKIN_P and CKIN_N, from a 50 ohm differential source | | 0.4 | | V peak |
+| IBIAS while TEST is high | | 10 | | uA |
+| TCK | 50 | | 100 | kHz |
+| Load on TESTOUT, pad included | | 52 | | pF |
+| DC level of TOP_P and TOP_N in transmit | 0 | | VDD | V |
+| Leakage into TOP_P or TOP_N besides the protection | | | 100 | pA |
+| TOP_P, TOP_N without conduction in the protection, 125 C | -0.88 | | VDDIO + 1.07 | V |
+| TOP_P, TOP_N without conduction in the protection, 25 C | -1.37 | | above VDDIO + 2 | V |
 
-The network must give the top plates a DC level between 0 and VDD, because the test taps and the select switches sit on them. The network below feeds them from VDD through 50 kohm behind 20 pF DC blocks, which holds them at about 0.91 VDD. A protection bank counts as conducting when it passes 1 uA. doc/pin_protection.md describes the protection, its window at each temperature and its ESD trade-off.
+Each of TOP_P and TOP_N is protected by three diode banks in series to VSS and three to VDDIO, which adds 0.145 pF at 0.9 V. No junction of the core touches a top plate, so the pin may swing by up to three diode drops beyond either rail before the protection conducts. A bank counts as conducting once it passes 1 uA. doc/pin_protection.md gives the window at each temperature and the ESD trade-off.
+
+The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. The network below feeds each top plate from VDD through 50 kohm behind a 20 pF DC block, which holds it at about 0.91 VDD, near the middle of the protection's window at 125 C. The reset taps then pull VCM up to about 0.54 VDD in transmit.
+
+The test buffer draws about 145 uA while TEST is high. While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
 
 ## Transmit
 
-The code is c = 64 m + l, where m segments of the thermometer code are on and l is the binary LSB code. Both halves take the same code, the N half on the opposite carrier phase.
+### Code and carrier
+
+Hold TEST low, RST high and SEL_P and SEL_N low. The sequencer does this while test_mode is low. The code is c = 64 m + l, where m is the number of segments on (MSB0 to MSB(m-1) high) and l is the binary code on LSB0 to LSB5. Both halves take the same code, the N half on the opposite carrier phase. Drive the carrier differentially, 0.4 V peak on each pin from a 50 ohm differential source. The receiver is self-biased and reaches a clean clock at the slices within 94 ns of the supply ramp at every corner.
+
+Start every burst from code zero with the carrier running. The figures below are taken from such a burst, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -45,13 +93,19 @@ The code is c = 64 m + l, where m segments of the thermometer code are on and l 
 | Second harmonic at code 1023 | -64.7 | -43.7 | -46.4 | -51.6 | -47.2 | dBc |
 | Output power at code 512 | 3.91 | 1.91 | 2.09 | 4.45 | 4.32 | dBm |
 | System efficiency at code 512 | 16.70 | 13.56 | 14.98 | 15.89 | 13.98 | % |
-| Power step from code 1023 to 64, error against 24.07 dB | 0.07 | 0.11 | 0.02 | 0.07 | 0.02 | dB |
+| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.08 | 0.05 | 0.02 | 0.08 | 0.04 | dB |
 | Receiver and clock distribution, slices idle | 0.97 | 0.80 | 0.72 | 1.22 | 1.82 | mW |
 | Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
-Start every burst from code zero with the carrier running. The transmit figures are taken from such a burst, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only. The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 5.95 mW a half at tt beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay --corner tt`, schematic).
+The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim before it transmits (`signoff sim signoff/scpa.toml whole` at commit f70f31f, extracted array, other blocks schematic). The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 5.95 mW a half at tt beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay --corner tt`, schematic).
 
 ![Output at code 1023, then 512](plots/transmit.png)
+
+The model gives output power, efficiency and phase at every code. The curves below come from the model, drawn by `make model-curves`.
+
+![Output power and efficiency against code, model](plots/model_am_am.png)
+
+![Output phase against code, model](plots/model_am_pm.png)
 
 ### Network
 
@@ -64,9 +118,11 @@ Start every burst from code zero with the carrier running. The transmit figures 
 | L-match, 72 ohm to 50 ohm | 1.60 pF shunt, 5.77 nH series (Q 15) |
 | Load at the top plates after resonance | 72 ohm differential |
 
-### Swing at the pins and inner nodes
+The series coils resonate with about 2.0 pF at each top plate, which counts the array, its extracted wiring, the pin and its protection.
 
-The top plates swing beyond both rails around their DC level of about 0.91 VDD. The table gives the extremes of either top plate over a whole burst, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. No junction of the core touches a top plate, and the test taps reach it through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA: 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
+### Swing at the pins
+
+The top plates swing beyond both rails around their DC level. The table gives the extremes of either top plate over a whole burst, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -79,7 +135,7 @@ The top plates swing beyond both rails around their DC level of about 0.91 VDD. 
 
 ### Transmit carry
 
-The bench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in one burst and takes the output phasor at each code. The carry DNL is the step of the output magnitude across each carry, less one LSB of |V(1023)|/1023. The phase step is the phase at code 64 less that at code 63, so a negative value means that the sub-array leads a segment. The project holds the worst carry within 0.5 LSB (row array_rf_carry, listed in signoff/pending while it misses) and the phase step within 2 deg (stretch row array_rf_phase).
+The testbench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in one burst and takes the output phasor at each code. The carry DNL is the step of the output magnitude across each carry, less one LSB of abs(V(1023))/1023. The phase step is the phase at code 64 less that at code 63, so a negative value means that the sub-array leads a segment. The project holds the worst carry within 0.5 LSB (row array_rf_carry, listed as open while it misses) and the phase step within 2 deg (stretch row array_rf_phase).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -88,15 +144,62 @@ The bench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 63 in
 | Carry DNL 511 to 512 | 0.53 | 1.12 | 1.25 | 0.33 | 0.42 | LSB |
 | Phase step from code 63 to 64 | 0.30 | -0.63 | -0.16 | 0.23 | 0.23 | deg |
 
-## Test mode
+Note that the transmit carry misses 0.5 LSB at every corner, worst at ss_cold, while the carry read statically at the test pin meets it. The static test therefore does not screen the transmit carry.
 
-At wafer sort the network is not attached. Each top plate then sees its array, its wiring, its two test taps and its pin with the protection, about 2.1 pF. With TEST high, the tester steps through three phases for each weight, one phase a period of its clock TCK (50 to 100 kHz):
+## Wafer sort
 
-1. Reset: RST high, every enable low. The top plates go to mid-rail through 200 kohm and the sub-array nodes through their own switches.
-2. Code zero: RST low. Read V0 at TESTOUT.
-3. Weight: the one enable of the weight under test high. Read V1. The weight is V1 - V0.
+At sort the network is not attached. Each top plate then sees its array, its wiring, its two test taps and its pin with the protection, about 2.2 pF. The tester reads each weight in three phases of TCK. A reset phase sets the top plates to VCM through 200 kohm and the sub-array nodes through their own switches. A code-zero phase releases RST, and you read V0. A weight phase raises the one enable of the weight under test, and you read V1. The weight is V1 - V0. Both readings follow the same reset, so the kT/C noise that RST leaves on the top plate and the offset of the test buffer cancel in the difference.
 
-Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 and then a null step, in which no enable rises. Subtract the null step's V1 - V0 from every weight of that side, because it holds the shift that leakage into the top plate adds to every phase. The major-carry DNL of segment k is then (W_k - (W_lsb0 + ... + W_lsb5)) / LSB - 1, with the LSB taken as the sum of all 21 weights over 1023.
+### Running the sequence
+
+1. Hold reset_n high and TCK low, and raise test_mode. TEST rises at once, RST stays high, and no enable or select is high until the first TCK rising edge.
+2. Apply TCK at 50 to 100 kHz. Each rising edge starts the next phase. The P side runs first with SEL_P high, then the N side with SEL_N high.
+3. Read TESTOUT at the end of every code-zero phase (V0) and of the weight phase that follows it (V1), just before the next rising edge.
+4. After the 132nd phase, the next rising edge sets done, with TEST and RST high and no enable or select. The sequencer stays there whatever TCK does.
+5. Lower test_mode to return to transmit. The sequence state clears at once, without a TCK edge.
+
+Change reset_n and test_mode away from a rising TCK edge, because their release is a recovery check against the next edge. A low reset_n or a low test_mode in mid-sequence returns the core pins to transmit.
+
+On each side the weights run in this order.
+
+| step_weight | Weight | Enable in the weight phase |
+| --- | --- | --- |
+| 0 to 14 | segment 1 to 15 | MSB0 to MSB14 |
+| 15 to 20 | LSB 0 to 5 | LSB0 to LSB5 |
+| 21 | null step | none |
+
+Each weight takes three phases.
+
+| step_phase | Phase | RST | Enables | You read |
+| --- | --- | --- | --- | --- |
+| 0 | reset | high | none | |
+| 1 | code zero | low | none | V0 at the end |
+| 2 | weight | low | the one of the weight, none on the null step | V1 at the end |
+
+### Timing
+
+The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
+
+### Weights and carry DNL
+
+For each side, compute the weights as follows.
+
+1. Take V1 - V0 of each of the 22 steps.
+2. Subtract the null step's V1 - V0 from each of the other 21. The null step holds the rise that leakage into the top plate adds to every phase, up to 2.6 mV at 125 C.
+3. Take the LSB as the sum of the 21 weights over 1023.
+4. The major-carry DNL of segment k is (W_seg k - (W_lsb 0 + ... + W_lsb 5)) / LSB - 1, for k = 1 to 15.
+
+The row major_carry_dnl takes the largest magnitude over both sides and all 15 carries. To draw the static transfer, take the level of code c = 64 m + l as the sum of the first m segment weights and the LSB weights of the bits set in l. The DNL and INL then follow from the endpoint line through codes 0 and 1023.
+
+![Static test-pin transfer](plots/linearity.png)
+
+The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt (`signoff sim signoff/scpa.toml linearity` at commit f70f31f, extracted array, other blocks schematic). It is not the transmit transfer, whose carries the testbench array_rf reads.
+
+The model turns the same weights into the envelope INL, endpoint fit, which the row envelope_inl holds within 2 LSB.
+
+![Envelope INL against code, model](plots/model_inl.png)
+
+### Test-pin levels
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -104,15 +207,102 @@ Select the side with SEL_P or SEL_N. Each side runs the 15 segments, LSB 0 to 5 
 | LSB 0 step at TESTOUT | 1.23 | 1.15 | 1.15 | 1.30 | 1.30 | mV |
 | Major-carry DNL, worst of six mismatch samples | 0.34 | 0.29 | 0.29 | 0.39 | 0.39 | LSB |
 | Leakage rise on the null step (P side) | 0.91 | 1.95 | 0.79 | 1.06 | 2.58 | mV |
-| Settling error 10 us after a step, 50 pF | 0.28 | 0.61 | 0.24 | 0.30 | 1.10 | uV |
+| Settling error 10 us after a step, 52 pF | 0.28 | 0.61 | 0.24 | 0.30 | 1.10 | uV |
 | Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
-| First segment step in the whole circuit, P side | 78.5 | 74.3 | 73.4 | 82.9 | 84.2 | mV |
+| First segment step in the whole circuit, P side | 78.5 | 73.8 | 73.4 | 82.9 | 83.4 | mV |
 
 ![Test sequence at the test pin](plots/test_sequence.png)
 
-The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it, the most that the rest of the pad ring may add. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes. The test buffer draws about 145 uA while TEST is high, and nothing from VDD while TEST is low, when its IBIAS pin is held at VSS (the bench's 10 uA then flows to VSS).
+The whole-circuit step comes from the sequencer at TCK 100 kHz (`signoff sim signoff/scpa.toml whole` at commit f70f31f). The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
 
-The drawn array alone is held by signoff/cap_array.toml, whose row array_dnl reads the 42 weights statically at the top plates of the extracted array, with 6 fixed-seed mismatch samples at tt, ss_hot and ff_cold. doc/layout.md gives its figures.
+### Noise at the test pin
+
+The transient testbenches are noiseless, so the carry DNL above holds for a noiseless reading. ngspice has no periodic noise analysis, so the figures below are an estimate from .noise on the test path held in its code-zero state (TEST high, SEL_P high, RST low, every enable low). The testbench testpin_noise contains the whole core with the extracted array, the pin protection, 0.2 pF of pad on each top plate, the buffer with its 10 uA and 52 pF at TESTOUT. It leaves out the 100 pA of pad leakage, because an ideal source makes no noise. The figures come from `signoff sim signoff/scpa.toml testpin_noise` at every corner, with the testbench as committed with this page on the circuits of commit f70f31f (extracted array, other blocks schematic).
+
+The output noise is integrated from 1 kHz, below which the difference of two readings 20 us apart cancels most of it. Two upper bounds are given. An instantaneous sample takes everything the buffer passes, so that band runs to 100 MHz, well past the buffer's closed-loop bandwidth into 52 pF. A reading averaged over the last 10 us of a 20 us phase has a noise bandwidth of 50 kHz.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Closed-loop bandwidth of the buffer into 52 pF | 1640 | 1177 | 1357 | 2249 | 1886 | kHz |
+| Noise density at TESTOUT at 10 kHz | 97 | 129 | 207 | 85 | 124 | nV/rtHz |
+| Noise at TESTOUT, 1 kHz to 100 MHz (instantaneous sample) | 119 | 137 | 187 | 107 | 137 | uV rms |
+| Noise at TESTOUT, 1 kHz to 50 kHz (reading averaged over 10 us) | 19.5 | 29.7 | 42.7 | 16.9 | 31.3 | uV rms |
+| Share of the select tap's 200 kohm in the instantaneous noise | 75 | 81 | 42 | 70 | 87 | uV rms |
+| Top-plate capacitance at sort | 2.24 | 2.58 | 2.57 | 1.94 | 1.95 | pF |
+| kT/C frozen on the top plate by RST, from that capacitance | 42.9 | 46.2 | 35.4 | 40.7 | 53.1 | uV rms |
+| The same from .noise in the reset state, 10 Hz to 100 MHz | 44.4 | 47.4 | 32.0 | 42.6 | 55.7 | uV rms |
+| Carry DNL noise, instantaneous readings | 0.77 | 0.95 | 1.31 | 0.66 | 0.85 | LSB rms |
+| Carry DNL noise, readings averaged over 10 us | 0.13 | 0.21 | 0.30 | 0.10 | 0.19 | LSB rms |
+
+Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_cold, so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
+
+The kT/C noise that RST freezes on the top plate does not reach the weights, because V0 and V1 follow the same reset and the sequencer never resets between them. The null step has its own reset, whose kT/C cancels in its own difference.
+
+The select tap's 200 kohm is the largest single source at every corner but ss_cold, and the bias reference and the input pair of the buffer come next. At ss_cold the transmission gates of the select and reset taps sit in weak inversion at mid-rail of 1.62 V, and their channels take over. In a scratch deck that the project does not keep, the pair of one tap measured 3.7 Mohm there (gates at 1.62 V and 0 V, channel at 0.81 V). The kit's MOS noise model also reads below 4kT/R at zero drain voltage in that state. Integrated on 1 pF, the tap NMOS gave 48.9 uV and the tap PMOS 47.3 uV, against the 56.7 uV of kT/C. This is why the .noise figure of the reset state lies under kT/C at ss_cold. Take the capacitance row as the kT/C at that corner, and the reading noise at ss_cold as a lower estimate. A copy of the testbench printed every device's share at each corner, and every poly resistor made noise and no share was negative.
+
+### Direct drive
+
+The linearity and settle testbenches drive the core pins directly with the same sequence at 50 kHz, from sources behind 1 kohm. You can do the same if the chip brings the core pins out, with the timing above.
+
+## Results by corner
+
+The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures now in place come from `signoff sim` runs of each bench at commit f70f31f on one machine, not from a clean CI run, which will replace them. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement will come from the model, which is not built yet, so they stand empty. To write the tables again after a run, give doc/rows.py its spec folders:
+
+    python3 doc/rows.py build/signoff/scpa/spec build/signoff/cap_array/spec
+
+<!-- rows: begin, written by doc/rows.py -->
+
+Rows of signoff/scpa.toml, with the tree at commit f70f31f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+
+- `signoff sim signoff/scpa.toml tx settle rx_startup buffer_ac`
+- `signoff sim signoff/scpa.toml linearity`
+- `signoff sim signoff/scpa.toml array_rf`
+- `signoff sim signoff/scpa.toml whole`
+- `signoff sim signoff/scpa.toml logic`
+- `signoff sim signoff/scpa.toml flow`
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Peak output power into 50 ohm through the lumped network | at least 7 | 9.838 | 7.869 | 8.005 | 10.4 | 10.29 | dBm | schematic | met on the schematic |
+| System efficiency at peak code, drivers and receiver counted | at least 20 | 30.07 | 26.74 | 29.33 | 28.07 | 25.18 | % | schematic | met on the schematic |
+| DC power at peak code | at most 40 | 32.04 |  |  |  |  | mW | schematic | met on the schematic |
+| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2767 to 0.3351 | 0.2369 to 0.2934 | 0.2303 to 0.2888 | 0.3268 to 0.3875 | 0.3256 to 0.3855 | LSB | schematic | met on the schematic |
+| Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.276 | 0.607 | 0.238 | 0.301 | 1.099 | uV | schematic | met on the schematic |
+| Test buffer phase margin in unity gain, 50 pF load | at least 55 | 78.64 | 82.52 | 86.85 | 73.91 | 70.48 | deg | schematic | met on the schematic |
+| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 |  |  |  |  |  | LSB |  | not measured |
+| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 |  |  |  |  |  |  |  |  | not in this run |
+| Second harmonic at peak code (stretch) | at most -40 | -64.68 | -43.73 | -46.44 | -51.59 | -47.24 | dBc | schematic | met on the schematic (stretch) |
+| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 16.7 | 13.56 | 14.98 | 15.89 | 13.98 | % | schematic | missed on the schematic (stretch) |
+| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0794 |  |  |  |  | dB | schematic | met on the schematic |
+| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0794 | 0.0451 | 0.0189 | 0.0811 | 0.04 | dB | schematic | met on the schematic |
+| Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.08 | 77.61 | 94.43 | 66.01 | 52 | ns | schematic | met on the schematic |
+| Self-checking bench of the control logic around the model | at most 0 | 0 |  |  |  |  |  | configured | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  |  | configured | met |
+| Routing violations of the control logic after the stock flow | at most 0 | 0 |  |  |  |  |  | configured | met |
+| Worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 9.379 |  |  |  |  | ns | configured | met |
+| Worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.3313 |  |  |  |  | ns | configured | met |
+| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 911.8 to 912.5 | 1947 to 1948 | 793.2 to 794 | 1055 to 1055 | 2582 to 2583 | uV | schematic | met on the schematic |
+| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 913.3 to 913.9 | 1950 to 1951 | 794.4 to 794.9 | 1057 to 1057 | 2587 to 2588 | uV | schematic | met on the schematic |
+| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.5996 | 0.5834 | 0.5787 | 0.6234 | 0.6238 | V | schematic | met on the schematic |
+| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.664 | 2.403 | 2.401 | 2.905 | 2.892 | V | schematic | met on the schematic |
+| Most that a test tap node goes beyond either rail in a burst (project) | at most 0.1 | 0 | 0 | 0 | 0 | 0 | V | schematic | met on the schematic |
+| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.7455 | 1.343 | 1.54 | 0.5031 | 0.5498 | LSB | schematic | missed on the schematic |
+| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.297 | -0.632 | -0.163 | 0.233 | 0.229 | deg | schematic | met on the schematic (stretch) |
+| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.54 | 73.76 | 73.42 | 82.91 | 83.4 | mV | schematic | met on the schematic |
+| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.5 | 73.71 | 73.39 | 82.85 | 83.34 | mV | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1783 |  |  | 0.2256 | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2626 |  |  |  |  | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1981 | 0.2487 |  | V | schematic | met on the schematic |
+
+Rows of signoff/cap_array.toml, with the tree at commit f70f31f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+
+- `signoff sim signoff/cap_array.toml array_dnl`
+
+| Row | Limit | tt | ss_hot | ff_cold | Unit | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Major-carry DNL of the drawn array, read statically at its top plates, both halves | at most 0.5 | 0.2816 to 0.3291 | 0.2414 to 0.2907 | 0.3337 to 0.3785 | LSB | layout | met |
+
+<!-- rows: end -->
 
 ## Layout
 
@@ -122,4 +312,8 @@ The array is 237.2 by 125.7 um, drawn by layout/cap_array.tcl in Magic. doc/layo
 
 ## Plots
 
-The transmit and test-sequence plots are made by doc/plots/make_plots.py (`make plots`) from the waveforms of the last `signoff run signoff/scpa.toml`, at tt with the extracted array, and the layout plot by doc/plots/layout_plot.py (`make layout-plot`). All three are committed as generated files.
+`make plots` draws the layout plot with doc/plots/layout_plot.py and the others with doc/plots/make_plots.py, from the waveforms and weights of the last `signoff run signoff/scpa.toml`. To draw them from other runs, pass the options --tx and --linearity in PLOTS, as was done for the plots committed with this page:
+
+    make plots PLOTS="--tx build/signoff/scpa.sim.tx+settle+rx_startup+buffer_ac/spec/tx --linearity build/signoff/scpa.sim.linearity/spec/linearity"
+
+Those runs are the `signoff sim` runs named under Results by corner, at commit f70f31f. The model plots come from `make model-curves`. Every plot is committed as a generated file together with its generator.

@@ -1,54 +1,22 @@
 # Test sequencer
 
-The test sequencer scpa_ctrl (rtl/scpa_ctrl.sv) sits between the chip's baseband and tester on one side and the core's code and test pins on the other. In transmit it passes the baseband code to the MSB and LSB pins. At wafer sort it runs the weight sequence of the datasheet's Test mode section on the tester clock TCK and shows the current step on pins, so you can read every weight at TESTOUT without driving the core pins yourself. It is written in SystemVerilog for sky130_fd_sc_hd and goes through the stock OpenROAD flow.
+The test sequencer scpa_ctrl (rtl/scpa_ctrl.sv) sits between the chip's baseband and tester on one side and the core's code and test pins on the other. In transmit it passes the baseband code to the MSB and LSB pins. At wafer sort it runs the weight sequence of the datasheet's Wafer sort section on the tester clock TCK and shows the current step on pins, so you can read every weight at TESTOUT without driving the core pins yourself. It is written in SystemVerilog for sky130_fd_sc_hd and goes through the stock OpenROAD flow.
 
-## Pins
-
-| Pin | Direction | Function |
-| --- | --- | --- |
-| tck | in | tester clock, 50 to 100 kHz, one phase a rising edge |
-| reset_n | in | chip reset, asynchronous, active low |
-| test_mode | in | sort mode from the tester |
-| msb_code[14:0] | in | thermometer code from the baseband |
-| lsb_code[5:0] | in | binary code from the baseband |
-| msb[14:0], lsb[5:0] | out | enables to the core's MSB and LSB pins |
-| test, rst, sel_p, sel_n | out | to the core's TEST, RST, SEL_P and SEL_N |
-| step_side | out | side of the current phase, 0 for P and 1 for N |
-| step_weight[4:0] | out | weight of the current phase (table below) |
-| step_phase[1:0] | out | 0 reset, 1 code zero, 2 weight |
-| done | out | high once both sides have run |
+The datasheet (doc/datasheet.md) gives its pins, the sort sequence, the timing that the tester must keep and how to turn the readings into weights. This note covers how the block is built and verified.
 
 ## Transmit
 
-While test_mode is low, msb and lsb follow msb_code and lsb_code through a multiplexer, with no register and no dependence on TCK. TEST is low, RST is high so that the reset taps stay closed, SEL_P and SEL_N are low, and the step pins and done are low. The sequence state is cleared asynchronously while test_mode is low, so you can leave sort mode at any point without a TCK edge. A low reset_n gives the same outputs in either mode.
+While test_mode is low, msb and lsb follow msb_code and lsb_code through a multiplexer, with no register and no dependence on TCK. TEST is low, RST is high so that the reset taps stay closed, SEL_P and SEL_N are low, and the step pins and done are low. The sequence state is cleared asynchronously while test_mode is low, so sort mode can end at any point without a TCK edge. A low reset_n gives the same outputs in either mode.
 
-## Test sequence
+## Sequence
 
-When test_mode rises, TEST rises with it, RST stays high, and no enable or select is high until the first TCK rising edge. Each rising edge then advances one phase. The P side runs first with SEL_P high, then the N side with SEL_N high. On each side the weights run in this order:
-
-| step_weight | Weight | Enable in the weight phase |
-| --- | --- | --- |
-| 0 to 14 | segment 1 to 15 | msb[0] to msb[14] |
-| 15 to 20 | LSB 0 to 5 | lsb[0] to lsb[5] |
-| 21 | null step | none |
-
-Each weight takes three phases:
-
-| step_phase | Phase | RST | Enables |
-| --- | --- | --- | --- |
-| 0 | reset | high | none |
-| 1 | code zero | low | none |
-| 2 | weight | low | exactly the one of the weight, none on the null step |
-
-The sequence has 2 x 22 x 3 = 132 phases. The edge after the last phase of the N side sets done, with TEST and RST high and no enable or select. The sequencer stays there, whatever TCK does, until test_mode falls.
-
-Read V0 at TESTOUT at the end of each code-zero phase and V1 at the end of the following weight phase, just before the next TCK edge. The weight is V1 - V0 less the V1 - V0 of the same side's null step, which removes the leakage rise that every phase shares.
+A running flag, the side, the weight (0 to 21) and the phase (0 to 2) are registers. The first TCK edge after test_mode rises sets the running flag and starts phase 0 of weight 0 on the P side. Each later edge advances the phase, then the weight, then the side. The edge after the last phase of the N side sets done and clears the running flag. Weights 0 to 14 enable msb[0] to msb[14], weights 15 to 20 enable lsb[0] to lsb[5], and weight 21 is the null step, which enables nothing.
 
 ## Timing
 
-At TCK 50 kHz with the first rising edge at 10 us, phase n (counted from 0) begins at 10 + 20 n us and done is set at 2650 us. This is the timing of the linearity testbench. Every output in sort mode except TEST comes from a register that is loaded on the TCK rising edge from the decoded next step, so the core pins change once a phase and do not glitch. TEST is the AND of reset_n and test_mode, because it must rise before the first edge.
+Every output in sort mode except TEST comes from a register that is loaded on the TCK rising edge from the decoded next step, so the core pins change once a phase and do not glitch. TEST is the AND of reset_n and test_mode, because it must rise before the first edge.
 
-The rising edges of reset_n and test_mode release the registers' asynchronous clear, and that release is a recovery check against the next TCK edge. Change both inputs away from a rising TCK edge.
+The rising edges of reset_n and test_mode release the registers' asynchronous clear, and that release is a recovery check against the next TCK edge, so the tester must change both away from a rising edge.
 
 The flow constrains tck to a 20 ns period. At the tester's 10 us the slack would be almost the whole period whatever the logic did, so a 20 ns clock keeps the slack a measure of the logic itself. The inputs and outputs have 4 ns of external delay against tck, the outputs drive 20 fF, and every delay is derated by 5 % (early 0.95, late 1.05). The slow corner is sky130_fd_sc_hd ss at 100 C and 1.60 V, and the fast corner ff at -40 C and 1.95 V, the kit's Liberty files nearest to the block's own corners.
 
@@ -81,4 +49,4 @@ The routed block has 254 instances (34 registers) in a die of 5480 um^2. The flo
 
 The planted fault tests/faults/ctrl_null_step_skipped.patch makes each side wrap after LSB 5, so the null step is never run. Applied to a scratch copy, it gave bench_failures = 298 from benches/logic/run_logic.sh, against 0 on the clean copy. `signoff run` applies it as the fault sequencer_null_step against the row logic_bench.
 
-The whole-circuit testbench still drives the core's test pins directly, and the sequencer has not yet been simulated with the transistor-level core through d_cosim.
+The whole-circuit testbench (benches/whole.sp) runs the sequencer in Icarus through d_cosim, with TCK at 100 kHz and sky130_fd_sc_hd__buf_2 cells between its outputs and the transistor-level core. It runs the P side and the first weight of the N side, then leaves sort mode and transmits at codes 1023 and 64, and the rows test_step_p and test_step_n read the first segment step of each side at TESTOUT.
