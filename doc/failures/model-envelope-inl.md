@@ -10,4 +10,6 @@ Fix: the final inverter of every slice now has its pull-up equal to its pull-dow
 
 The INL step of the linearity bench takes each slice's pull-up and pull-down from switch probes in the same run, so the model sees the switches of the run's corner. The balance holds at tt only. At ss the pull-up is about 23 % weaker than at tt at both temperatures, while the pull-down is as at tt at -40 C and 52 % weaker at 125 C, so at ss_hot a selected plate sees 121 ohm and an idle one 135 ohm. `signoff sim signoff/scpa.toml linearity --corner ss_hot` gives inl_lsb of 3.09 to 3.29 LSB over the six samples, and the model bench gives -2.29 LSB at ss_hot, 1.82 at ss_cold, -2.04 at ff_hot and 0.80 at ff_cold on the nominal extracted array (doc/model_curves.md). The row stays in signoff/pending.
 
-Sizing alone can't hold the balance over temperature, because the PMOS sits near its zero-temperature-coefficient point at 1.62 V and the NMOS does not. Two fixes remain to be tried. A poly resistor in series with a wider pull-down NMOS carries part of the pull-down with the resistor's small temperature coefficient and its res corner, which follows the PMOS at ss, and a hand estimate cuts the worst imbalance from 26 ohm to about 17 ohm. A separate hold device for idle plates, gated by EN and sized to the mean of the pull-up and the pull-down, would remove the imbalance at its source at the cost of one more static driver in every slice.
+Sizing alone can't hold the balance over temperature, because the PMOS sits near its zero-temperature-coefficient point at 1.62 V and the NMOS does not.
+
+A second attempt put two thirds of every pull-down in a res_generic_po resistor, in series with an NMOS three times as wide, so that the pull-down drifts less with temperature and follows the PMOS through the res corner. It held the segment switch at 89 ohm up and 85 ohm down at tt, but linearity gave inl_lsb of 1.81 to 2.04 LSB at ss_hot and 2.10 to 2.33 LSB at ss_cold, and the wider NMOS raised the DC power at tt from 32 to 37.1 mW and left 20.5 % of system efficiency at ff_hot (`signoff sim` of tx and linearity on a scratch copy with the resistors in the slice schematics). It was not kept. A separate hold device for idle plates, gated by EN and sized to the mean of the pull-up and the pull-down, would remove the imbalance at its source at the cost of one more static driver in every slice, and is the next fix to try.
