@@ -34,22 +34,22 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a clean clone (the run of commit ebd0047, whose circuits this landing keeps). The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. The sequencer landed after that run, so its five rows come from `signoff sim signoff/scpa.toml logic` and `signoff sim signoff/scpa.toml flow` at commit f70f31f. The whole-circuit testbench of that run drove the core pins directly. With the sequencer in it, `signoff sim signoff/scpa.toml whole` at commit f70f31f gives a power-step error of 0.0794 dB at tt and 0.0811 dB at worst (ff_cold), and test steps of 83.40 mV (P) and 83.34 mV (N) at worst (ff_hot). doc/datasheet.md gives each corner.
+Every figure below comes from the CI run of commit edeb3a4, in which .ci/run ran `make test` on a clean clone, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| Peak output power into 50 ohm | at least 7 dBm | 7.8694 dBm | ss_hot | met |
-| System efficiency at peak code | at least 20 % | 25.176 % | ff_hot | met |
-| DC power at peak code (typical) | at most 40 mW | 32.045 mW | tt | met |
-| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.3875 LSB | ff_cold sample 2 | met |
+| Peak output power into 50 ohm | at least 7 dBm | 7.8417 dBm | ss_hot | met |
+| System efficiency at peak code | at least 20 % | 24.346 % | ff_hot | met |
+| DC power at peak code (typical) | at most 40 mW | 33.093 mW | tt | met |
+| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.3872 LSB | ff_cold sample 2 | met |
 | Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.099 uV | ff_hot | met |
 | Test buffer phase margin | at least 55 deg | 70.483 deg | ff_hot | met |
-| Envelope INL on the model | at most 2 LSB | not built |  | not built |
-| Model against transistors | at most 0.3 dB | not built |  | not built |
-| Second harmonic (stretch) | at most -40 dBc | -43.729 dBc | ss_hot | met |
-| Efficiency at 6 dB back-off (stretch) | at least 15 % | 13.558 % | ss_hot | missed |
-| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0738 dB | tt | met |
-| Whole circuit at every corner, the same step | at most 0.5 dB | 0.1065 dB | ss_hot | met |
+| Envelope INL on the model | at most 2 LSB | 3.2898 LSB | ss_hot sample 1 | missed |
+| Model against transistors, output power | at most 0.3 dB | 0.2081 dB | ss_hot | met |
+| Second harmonic (stretch) | at most -40 dBc | -39.054 dBc | ss_hot | missed |
+| Efficiency at 6 dB back-off (stretch) | at least 15 % | 12.701 % | ss_hot | missed |
+| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0511 dB | tt | met |
+| Whole circuit at every corner, the same step | at most 0.5 dB | 0.155 dB | ss_hot | met |
 | Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.428 ns | ss_cold | met |
 | Sequencer bench | at most 0 | 0 | logic | met |
 | Sequencer reset test | at most 0 | 0 | logic | met |
@@ -58,20 +58,26 @@ Every figure below comes from `signoff run signoff/scpa.toml` in .ci/run on a cl
 | Sequencer hold slack | at least 0 ns | 0.3313 ns | flow, slow and fast | met |
 | Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 793.18 uV | ss_cold sample 1 | met |
 | Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 794.37 uV | ss_cold sample 3 | met |
-| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.57873 V | ss_cold | met |
-| Highest SUB voltage in a burst (project) | at most 5 V | 2.9051 V | ff_cold | met |
+| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.58511 V | ss_cold | met |
+| Highest SUB voltage in a burst (project) | at most 5 V | 2.9292 V | ff_cold | met |
 | Test taps beyond a rail (project) | at most 0.1 V | 0 V | tt | met |
-| Transmit carry DNL (project) | at most 0.5 LSB | 1.5396 LSB | ss_cold | missed |
-| Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | -0.632 deg | ss_hot | met |
-| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 84.171 mV | ff_hot | met |
-| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 84.41 mV | ff_hot | met |
-| Protection bias at 125 C (project) | at most 0.29 V | 0.22563 V | ff_hot | met |
-| Protection bias at 25 C (project) | at most 0.46 V | 0.26258 V | tt | met |
-| Protection bias at -40 C (project) | at most 0.56 V | 0.24872 V | ff_cold | met |
+| Transmit carry DNL (project) | at most 0.5 LSB | 0.9359 LSB | ss_cold | missed |
+| Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | 0.509 deg | tt | met |
+| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 83.381 mV | ff_hot | met |
+| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 83.323 mV | ff_hot | met |
+| Protection bias at 125 C (project) | at most 0.29 V | 0.22362 V | ff_hot | met |
+| Protection bias at 25 C (project) | at most 0.46 V | 0.25986 V | tt | met |
+| Protection bias at -40 C (project) | at most 0.56 V | 0.24976 V | ff_cold | met |
+| Major-carry DNL of the drawn array, read at its top plates (signoff/cap_array.toml) | at most 0.5 LSB | 0.3785 LSB | ff_cold sample 6 | met |
 
-The model bench and the envelope INL landed after that run, so their two rows read "not built" above. The model meets its row at all five corners, worst 0.207 dB at ss_cold (`make model-curves` at commit e59c208, doc/model_curves.md). The envelope INL misses 2 LSB with 4.67 LSB at tt (`signoff sim signoff/scpa.toml linearity --corner tt`, six samples; the other corners were not run), because a selected switch is weaker than an idle one (doc/failures/model-envelope-inl.md).
+`signoff run signoff/scpa.toml` catches both of its planted faults and ends in SIGNOFF OPEN, because two binding rows miss and stay open in signoff/pending:
 
-The drawn array has a configuration of its own, signoff/cap_array.toml, which checks its DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (the major-carry DNL read statically at its top plates, 6 samples at tt, ss_hot and ff_cold, worst 0.38 LSB at ff_cold) and catches a planted layout fault. It ends in SIGNOFF PASS. What is not built or not met is listed in signoff/pending, which CI prints. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
+- envelope_inl: the model's envelope with the run's weights and switches misses 2 LSB at ss_hot (3.29 LSB), ff_hot (3.00) and ss_cold (2.34), and meets it at tt (1.23) and ff_cold (0.81). The slices are balanced at tt, but the balance of the pull-up and the pull-down moves with temperature (doc/failures/model-envelope-inl.md).
+- array_rf_carry: the transmit carry misses 0.5 LSB at ss_cold (0.94 LSB) and ss_hot (0.73), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
+
+signoff/pending also lists the two stretch rows that miss. The efficiency at 6 dB back-off misses 15 % at ss_hot (12.70 %), ss_cold and ff_hot, and the second harmonic misses -40 dBc at ss_hot (-39.05 dBc). CI prints signoff/pending after the runs.
+
+`signoff run signoff/cap_array.toml` checks the drawn array's DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (6 samples at tt, ss_hot and ff_cold), catches its three planted faults and ends in SIGNOFF PASS. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md, from a run made before the slices were balanced.
 
 ## Getting started
 
@@ -85,7 +91,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 23 minutes on 8 cores (162 CPU-minutes) when .ci/run last ran on a clean clone with an empty HOME. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 23 min 28 s of wall time and 160.3 CPU-minutes (159.3 user and 1.0 system) on 8 cores in the CI run of commit edeb3a4, on a clean clone with an empty HOME. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 

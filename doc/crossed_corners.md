@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow transistors with high resistance and capacitance and fast transistors with low ones, at the supply and temperature that make each slowest or fastest. The ranges also allow crossings that the locked set does not cover. These were run once, outside CI, with `make crossed`, which runs each block's shortest bench at every corner of signoff/crossed/crossed.toml and keeps the logs in build/crossed. Every figure below comes from the schematic netlists of the leaves, with the extracted array wherever a bench includes it. The buffer and receiver benches ran earlier, before the LSB slices were retimed, so the receiver's clock lines were loaded by the first-cut LSB slices.
+The locked corners pair slow transistors with high resistance and capacitance and fast transistors with low ones, at the supply and temperature that make each slowest or fastest. The ranges also allow crossings that the locked set does not cover. These were run once, outside CI, with `make crossed`, which runs each block's shortest bench at every corner of signoff/crossed/crossed.toml and keeps the logs in build/crossed. Every figure below comes from the schematic netlists of the leaves, with the extracted array wherever a bench includes it. The buffer and receiver benches ran earlier, before the LSB slices were retimed, so the receiver's clock lines were loaded by the first-cut LSB slices. The tables were committed with commit a2f37d3, before the final inverter of every slice was balanced (doc/failures/model-envelope-inl.md, doc/failures/slice-edge-balance.md), so the slice_delay and tx tables describe the earlier slices, whose segment switch was 120 ohm up and 59 ohm down at tt. The crossed corners have not been run since.
 
 | Corner | MOS | VDD | Temperature | Resistors and capacitors | vddio |
 | --- | --- | --- | --- | --- | --- |

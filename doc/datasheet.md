@@ -17,7 +17,7 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
 
 TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection.
 
-Unless a table names another run, the figures on this page come from `signoff run signoff/scpa.toml` in .ci/run on a clean clone, the run of commit ebd0047, whose circuits are unchanged since. The capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+Unless a table or paragraph names another run, the figures on this page come from the CI run of commit edeb3a4, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -75,7 +75,7 @@ Each of TOP_P and TOP_N is protected by three diode banks in series to VSS and t
 
 The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. The network below feeds each top plate from VDD through 50 kohm behind a 20 pF DC block, which holds it at about 0.91 VDD, near the middle of the protection's window at 125 C. The reset taps then pull VCM up to about 0.54 VDD in transmit.
 
-The test buffer draws about 145 uA while TEST is high. While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
+The test buffer draws about 145 uA while TEST is high (schematic). While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
 
 ## Transmit
 
@@ -83,25 +83,29 @@ The test buffer draws about 145 uA while TEST is high. While TEST is low it is o
 
 Hold TEST low, RST high and SEL_P and SEL_N low. The sequencer does this while test_mode is low. The code is c = 64 m + l, where m is the number of segments on (MSB0 to MSB(m-1) high) and l is the binary code on LSB0 to LSB5. Both halves take the same code, the N half on the opposite carrier phase. Drive the carrier differentially, 0.4 V peak on each pin from a 50 ohm differential source. The receiver is self-biased and reaches a clean clock at the slices within 94 ns of the supply ramp at every corner.
 
-Start every burst from code zero with the carrier running. The figures below are taken from such a burst, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only.
+Start every burst from code zero with the carrier running. The figures below are taken from such a burst in the tx testbench, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output power at code 1023 | 9.84 | 7.87 | 8.00 | 10.40 | 10.29 | dBm |
-| System efficiency at code 1023 | 30.1 | 26.7 | 29.3 | 28.1 | 25.2 | % |
-| DC power at code 1023 | 32.0 | 22.9 | 21.5 | 39.0 | 42.4 | mW |
-| Second harmonic at code 1023 | -64.7 | -43.7 | -46.4 | -51.6 | -47.2 | dBc |
-| Output power at code 512 | 3.91 | 1.91 | 2.09 | 4.45 | 4.32 | dBm |
-| System efficiency at code 512 | 16.70 | 13.56 | 14.98 | 15.89 | 13.98 | % |
-| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.08 | 0.05 | 0.02 | 0.08 | 0.04 | dB |
-| Receiver and clock distribution, slices idle | 0.97 | 0.80 | 0.72 | 1.22 | 1.82 | mW |
+| Output power at code 1023 | 9.84 | 7.84 | 8.03 | 10.41 | 10.27 | dBm |
+| System efficiency at code 1023 | 29.1 | 25.7 | 28.5 | 27.2 | 24.3 | % |
+| DC power at code 1023 | 33.1 | 23.7 | 22.3 | 40.4 | 43.7 | mW |
+| Second harmonic at code 1023 | -49.7 | -39.1 | -44.1 | -46.0 | -45.4 | dBc |
+| Output power at code 512 | 3.84 | 1.82 | 2.05 | 4.41 | 4.24 | dBm |
+| System efficiency at code 512 | 15.82 | 12.70 | 14.22 | 15.17 | 13.19 | % |
+| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.051 | 0.155 | 0.062 | 0.011 | 0.072 | dB |
+| Receiver and clock distribution, slices idle | 0.97 | 0.80 | 0.72 | 1.22 | 1.96 | mW |
 | Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
-The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim before it transmits (`signoff sim signoff/scpa.toml whole` at commit f70f31f, extracted array, other blocks schematic). The switch of a segment is about 90 ohm at tt (120 ohm pull-up, 59 ohm pull-down), and the driver slices take 5.95 mW a half at tt beyond the power they deliver to the array (`signoff sim signoff/scpa.toml slice_delay --corner tt`, schematic).
+The table comes from the tx, whole and rx_startup testbenches of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim at TCK 100 kHz before it transmits. Note that the DC power at code 1023 passes 40 mW at the fast corners, where the specification sets no limit.
 
-![Output at code 1023, then 512](plots/transmit.png)
+The final inverter of every slice has its pull-up equal to its pull-down at tt, and the stage before it is sized so that BP rises and falls together (doc/failures/slice-edge-balance.md). The second harmonic still misses its stretch limit of -40 dBc at ss_hot, where the pull-down is the weaker switch (see Envelope against code below). `signoff run` skips the design bench slice_delay, because no row uses it. Run `signoff sim signoff/scpa.toml slice_delay --corner tt` for the delays, edges and power of the slices.
 
-The model gives output power, efficiency and phase at every code. The curves below come from the model, drawn by `make model-curves`.
+![Output at code 1023, then 512, at tt (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/transmit.png)
+
+The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit edeb3a4.
+
+The model gives output power, efficiency and phase at every code. The curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.21 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit edeb3a4). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.5 deg at tt and by 13.3 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
 
 ![Output power and efficiency against code, model](plots/model_am_am.png)
 
@@ -122,16 +126,18 @@ The series coils resonate with about 2.0 pF at each top plate, which counts the 
 
 ### Swing at the pins
 
-The top plates swing beyond both rails around their DC level. The table gives the extremes of either top plate over a whole burst, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
+The top plates swing beyond both rails around their DC level. The table gives the extremes of either top plate over a whole burst of the tx testbench, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage in a burst | -0.59 | -0.36 | -0.31 | -0.72 | -0.67 | V |
-| Highest top-plate voltage in a burst | 4.09 | 3.53 | 3.59 | 4.35 | 4.28 | V |
-| Largest forward bias on a protection bank | 0.263 | 0.178 | 0.198 | 0.249 | 0.226 | V |
-| Lowest SUB voltage in a burst | 0.60 | 0.58 | 0.58 | 0.62 | 0.62 | V |
-| Highest SUB voltage in a burst | 2.66 | 2.40 | 2.40 | 2.91 | 2.89 | V |
+| Lowest top-plate voltage in a burst | -0.60 | -0.39 | -0.30 | -0.72 | -0.66 | V |
+| Highest top-plate voltage in a burst | 4.08 | 3.52 | 3.60 | 4.35 | 4.27 | V |
+| Largest forward bias on a protection bank | 0.260 | 0.172 | 0.199 | 0.250 | 0.224 | V |
+| Lowest SUB voltage in a burst | 0.61 | 0.59 | 0.59 | 0.64 | 0.63 | V |
+| Highest SUB voltage in a burst | 2.69 | 2.42 | 2.42 | 2.93 | 2.91 | V |
 | Most that a test tap goes beyond a rail | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | V |
+
+The figures come from the tx testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic).
 
 ### Transmit carry
 
@@ -139,16 +145,24 @@ The testbench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 6
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Carry DNL 63 to 64 | 0.16 | 0.33 | 0.29 | 0.13 | 0.15 | LSB |
-| Carry DNL 127 to 128 | 0.75 | 1.34 | 1.54 | 0.50 | 0.55 | LSB |
-| Carry DNL 511 to 512 | 0.53 | 1.12 | 1.25 | 0.33 | 0.42 | LSB |
-| Phase step from code 63 to 64 | 0.30 | -0.63 | -0.16 | 0.23 | 0.23 | deg |
+| Carry DNL 63 to 64 | 0.02 | -0.13 | 0.03 | 0.10 | 0.08 | LSB |
+| Carry DNL 127 to 128 | 0.47 | 0.73 | 0.94 | 0.34 | 0.36 | LSB |
+| Carry DNL 511 to 512 | 0.46 | 0.67 | 0.89 | 0.30 | 0.38 | LSB |
+| Phase step from code 63 to 64 | 0.51 | -0.27 | -0.04 | 0.34 | 0.32 | deg |
 
-Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it, worst at ss_cold. The static test therefore does not screen the transmit carry.
+The figures come from the array_rf testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The transmit carry misses 0.5 LSB at ss_hot and ss_cold, and the row array_rf_carry stays open in signoff/pending. doc/failures/array-bottom-plate-shields.md records the attempts to close it. Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it (0.29 LSB at ss_cold in the same run). The static test therefore does not screen the transmit carry.
 
 ### Envelope against code
 
-The output amplitude follows the code closely but not exactly. A selected switch spends half of each period on either rail, while an idle one sits on VSS through its pull-down, so the source resistance of the array changes with the code unless the pull-up equals the pull-down. The slices are balanced at tt. At the hot corners the pull-down is the weaker, and the envelope sags below the line at mid-code. doc/model_curves.md compares the real-number model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots. The specification holds the envelope INL to 2 LSB (row envelope_inl).
+The output amplitude follows the code closely but not exactly. A selected switch spends half of each period on either rail, while an idle one sits on VSS through its pull-down, so the source resistance of the array changes with the code unless the pull-up equals the pull-down. The slices are balanced at tt, with a segment switch of 88 ohm each way. The NMOS pull-down weakens with temperature much more than the PMOS pull-up, so the balance does not hold at the other corners. At the hot corners the pull-down is the weaker, and the envelope sags below the line at mid-code. At ss_cold the pull-up is the weaker, and the envelope bows above it.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Segment switch, pull-up | 88 | 108 | 109 | 74 | 77 | ohm |
+| Segment switch, pull-down | 88 | 134 | 88 | 64 | 96 | ohm |
+| Envelope INL, endpoint fit, six mismatch samples (model) | 1.11 to 1.23 | 3.09 to 3.29 | 2.17 to 2.34 | 0.67 to 0.81 | 2.80 to 3.00 | LSB |
+
+The switches come from the model bench of the CI run of commit edeb3a4, which measures them on the slices' schematics. The envelope INL comes from the model with the weights and switch probes of the linearity testbench of the same run (extracted array, other blocks schematic). The specification holds the envelope INL to 2 LSB (row envelope_inl). It misses at ss_hot, ss_cold and ff_hot and stays open in signoff/pending, and doc/failures/model-envelope-inl.md gives the cause and the attempts to close it. doc/model_curves.md compares the model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots.
 
 ## Wafer sort
 
@@ -182,7 +196,7 @@ Each weight takes three phases.
 
 ### Timing
 
-The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
+The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot in the CI run of commit edeb3a4), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
 
 ### Weights and carry DNL
 
@@ -195,11 +209,11 @@ For each side, compute the weights as follows.
 
 The row major_carry_dnl takes the largest magnitude over both sides and all 15 carries. To draw the static transfer, take the level of code c = 64 m + l as the sum of the first m segment weights and the LSB weights of the bits set in l. The DNL and INL then follow from the endpoint line through codes 0 and 1023.
 
-![Static test-pin transfer](plots/linearity.png)
+![Static test-pin transfer at tt (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/linearity.png)
 
-The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt (`signoff sim signoff/scpa.toml linearity` at commit f70f31f, extracted array, other blocks schematic). It is not the transmit transfer, whose carries the testbench array_rf reads.
+The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt in the linearity testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic), drawn by `make plots`. It is not the transmit transfer, whose carries the testbench array_rf reads.
 
-The model turns the same weights into the envelope INL, endpoint fit, which the row envelope_inl holds within 2 LSB.
+The model turns the same weights into the envelope INL, endpoint fit, which the row envelope_inl holds within 2 LSB (see Envelope against code above). The plot below is the model's INL on the nominal extracted array, without mismatch, from `make model-curves`, whose run doc/model_curves.md names.
 
 ![Envelope INL against code, model](plots/model_inl.png)
 
@@ -207,21 +221,21 @@ The model turns the same weights into the envelope INL, endpoint fit, which the 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Segment step at TESTOUT | 78.6 | 73.2 | 73.4 | 82.9 | 82.6 | mV |
-| LSB 0 step at TESTOUT | 1.23 | 1.15 | 1.15 | 1.30 | 1.30 | mV |
+| Segment step at TESTOUT, mean of six mismatch samples | 78.55 | 73.19 | 73.45 | 82.92 | 82.62 | mV |
+| LSB 0 step at TESTOUT, mean of six mismatch samples | 1.230 | 1.146 | 1.150 | 1.300 | 1.295 | mV |
 | Major-carry DNL, worst of six mismatch samples | 0.34 | 0.29 | 0.29 | 0.39 | 0.39 | LSB |
 | Leakage rise on the null step (P side) | 0.91 | 1.95 | 0.79 | 1.06 | 2.58 | mV |
 | Settling error 10 us after a step, 52 pF | 0.28 | 0.61 | 0.24 | 0.30 | 1.10 | uV |
 | Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
 | First segment step in the whole circuit, P side | 78.5 | 73.8 | 73.4 | 82.9 | 83.4 | mV |
 
-![Test sequence at the test pin](plots/test_sequence.png)
+![Test sequence at the test pin, tt, sample 1 (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/test_sequence.png)
 
-The whole-circuit step comes from the sequencer at TCK 100 kHz (`signoff sim signoff/scpa.toml whole` at commit f70f31f). The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
+The table comes from the linearity, settle, buffer_ac and whole testbenches of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
 
 ### Noise at the test pin
 
-The transient testbenches are noiseless, so the carry DNL above holds for a noiseless reading. ngspice has no periodic noise analysis, so the figures below are an estimate from .noise on the test path held in its code-zero state (TEST high, SEL_P high, RST low, every enable low). The testbench testpin_noise contains the whole core with the extracted array, the pin protection, 0.2 pF of pad on each top plate, the buffer with its 10 uA and 52 pF at TESTOUT. It leaves out the 100 pA of pad leakage, because an ideal source makes no noise. The figures come from `signoff sim signoff/scpa.toml testpin_noise` at every corner, with the testbench as committed with this page on the circuits of commit f70f31f (extracted array, other blocks schematic).
+The transient testbenches are noiseless, so the carry DNL above holds for a noiseless reading. ngspice has no periodic noise analysis, so the figures below are an estimate from .noise on the test path held in its code-zero state (TEST high, SEL_P high, RST low, every enable low). The testbench testpin_noise contains the whole core with the extracted array, the pin protection, 0.2 pF of pad on each top plate, the buffer with its 10 uA and 52 pF at TESTOUT. It leaves out the 100 pA of pad leakage, because an ideal source makes no noise. The figures come from `signoff sim signoff/scpa.toml testpin_noise` at every corner on commit 7a496cc, whose circuits are those of commit f70f31f, before the slices were balanced (extracted array, other blocks schematic). `signoff run` skips this design bench, because no row uses it, so the CI run of commit edeb3a4 did not repeat it.
 
 The output noise is integrated from 1 kHz, below which the difference of two readings 20 us apart cancels most of it. Two upper bounds are given. An instantaneous sample takes everything the buffer passes, so that band runs to 100 MHz, well past the buffer's closed-loop bandwidth into 52 pF. A reading averaged over the last 10 us of a 20 us phase has a noise bandwidth of 50 kHz.
 
@@ -238,7 +252,7 @@ The output noise is integrated from 1 kHz, below which the difference of two rea
 | Carry DNL noise, instantaneous readings | 0.77 | 0.95 | 1.31 | 0.66 | 0.85 | LSB rms |
 | Carry DNL noise, readings averaged over 10 us | 0.13 | 0.21 | 0.30 | 0.10 | 0.19 | LSB rms |
 
-Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_cold, so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
+Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_cold (0.39 LSB in the CI run of commit edeb3a4), so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
 
 The kT/C noise that RST freezes on the top plate does not reach the weights, because V0 and V1 follow the same reset and the sequencer never resets between them. The null step has its own reset, whose kT/C cancels in its own difference.
 
@@ -250,35 +264,30 @@ The linearity and settle testbenches drive the core pins directly with the same 
 
 ## Results by corner
 
-The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures now in place come from `signoff sim` runs of each bench at commit f70f31f on one machine, not from a clean CI run, which will replace them. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement will come from the model, which is not built yet, so they stand empty. To write the tables again after a run, give doc/rows.py its spec folders:
+The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures in place come from the CI run of commit edeb3a4, in which .ci/run ran `signoff run` on both configurations on a clean clone. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on those netlists. To write the tables again after a run, give doc/rows.py its spec folders:
 
     python3 doc/rows.py build/signoff/scpa/spec build/signoff/cap_array/spec
 
 <!-- rows: begin, written by doc/rows.py -->
 
-Rows of signoff/scpa.toml, with the tree at commit f70f31f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/scpa.toml, with the tree at commit edeb3a4. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
-- `signoff sim signoff/scpa.toml tx settle rx_startup buffer_ac`
-- `signoff sim signoff/scpa.toml linearity`
-- `signoff sim signoff/scpa.toml array_rf`
-- `signoff sim signoff/scpa.toml whole`
-- `signoff sim signoff/scpa.toml logic`
-- `signoff sim signoff/scpa.toml flow`
+- `signoff run signoff/scpa.toml`
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Peak output power into 50 ohm through the lumped network | at least 7 | 9.838 | 7.869 | 8.005 | 10.4 | 10.29 | dBm | schematic | met on the schematic |
-| System efficiency at peak code, drivers and receiver counted | at least 20 | 30.07 | 26.74 | 29.33 | 28.07 | 25.18 | % | schematic | met on the schematic |
-| DC power at peak code | at most 40 | 32.04 |  |  |  |  | mW | schematic | met on the schematic |
-| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2767 to 0.3351 | 0.2369 to 0.2934 | 0.2303 to 0.2888 | 0.3268 to 0.3875 | 0.3256 to 0.3855 | LSB | schematic | met on the schematic |
+| Peak output power into 50 ohm through the lumped network | at least 7 | 9.841 | 7.842 | 8.031 | 10.41 | 10.27 | dBm | schematic | met on the schematic |
+| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.13 | 25.67 | 28.48 | 27.23 | 24.35 | % | schematic | met on the schematic |
+| DC power at peak code | at most 40 | 33.09 |  |  |  |  | mW | schematic | met on the schematic |
+| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2769 to 0.3351 | 0.2364 to 0.293 | 0.2303 to 0.2888 | 0.3266 to 0.3872 | 0.3266 to 0.3856 | LSB | schematic | met on the schematic |
 | Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.276 | 0.607 | 0.238 | 0.301 | 1.099 | uV | schematic | met on the schematic |
 | Test buffer phase margin in unity gain, 50 pF load | at least 55 | 78.64 | 82.52 | 86.85 | 73.91 | 70.48 | deg | schematic | met on the schematic |
-| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 |  |  |  |  |  | LSB |  | not measured |
-| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 |  |  |  |  |  |  |  |  | not in this run |
-| Second harmonic at peak code (stretch) | at most -40 | -64.68 | -43.73 | -46.44 | -51.59 | -47.24 | dBc | schematic | met on the schematic (stretch) |
-| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 16.7 | 13.56 | 14.98 | 15.89 | 13.98 | % | schematic | missed on the schematic (stretch) |
-| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0794 |  |  |  |  | dB | schematic | met on the schematic |
-| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0794 | 0.0451 | 0.0189 | 0.0811 | 0.04 | dB | schematic | met on the schematic |
+| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.107 to 1.228 | 3.092 to 3.29 | 2.167 to 2.337 | 0.666 to 0.8123 | 2.798 to 2.999 | LSB | schematic | missed on the schematic |
+| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.0969 | 0.2081 | 0.168 | 0.0598 | 0.0877 | dB | schematic | met on the schematic |
+| Second harmonic at peak code (stretch) | at most -40 | -49.7 | -39.05 | -44.14 | -45.98 | -45.35 | dBc | schematic | missed on the schematic (stretch) |
+| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.82 | 12.7 | 14.22 | 15.17 | 13.19 | % | schematic | missed on the schematic (stretch) |
+| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0511 |  |  |  |  | dB | schematic | met on the schematic |
+| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0511 | 0.155 | 0.0615 | 0.011 | 0.0723 | dB | schematic | met on the schematic |
 | Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.08 | 77.61 | 94.43 | 66.01 | 52 | ns | schematic | met on the schematic |
 | Self-checking bench of the control logic around the model | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  |  | configured | met |
@@ -287,20 +296,20 @@ Rows of signoff/scpa.toml, with the tree at commit f70f31f. A cell with mismatch
 | Worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.3313 |  |  |  |  | ns | configured | met |
 | Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 911.8 to 912.5 | 1947 to 1948 | 793.2 to 794 | 1055 to 1055 | 2582 to 2583 | uV | schematic | met on the schematic |
 | Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 913.3 to 913.9 | 1950 to 1951 | 794.4 to 794.9 | 1057 to 1057 | 2587 to 2588 | uV | schematic | met on the schematic |
-| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.5996 | 0.5834 | 0.5787 | 0.6234 | 0.6238 | V | schematic | met on the schematic |
-| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.664 | 2.403 | 2.401 | 2.905 | 2.892 | V | schematic | met on the schematic |
+| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.6093 | 0.5935 | 0.5851 | 0.6361 | 0.6331 | V | schematic | met on the schematic |
+| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.686 | 2.419 | 2.42 | 2.929 | 2.913 | V | schematic | met on the schematic |
 | Most that a test tap node goes beyond either rail in a burst (project) | at most 0.1 | 0 | 0 | 0 | 0 | 0 | V | schematic | met on the schematic |
-| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.7455 | 1.343 | 1.54 | 0.5031 | 0.5498 | LSB | schematic | missed on the schematic |
-| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.297 | -0.632 | -0.163 | 0.233 | 0.229 | deg | schematic | met on the schematic (stretch) |
-| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.54 | 73.76 | 73.42 | 82.91 | 83.4 | mV | schematic | met on the schematic |
-| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.5 | 73.71 | 73.39 | 82.85 | 83.34 | mV | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1783 |  |  | 0.2256 | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2626 |  |  |  |  | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1981 | 0.2487 |  | V | schematic | met on the schematic |
+| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.4723 | 0.733 | 0.9359 | 0.335 | 0.3753 | LSB | schematic | missed on the schematic |
+| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.509 | -0.267 | -0.035 | 0.338 | 0.32 | deg | schematic | met on the schematic (stretch) |
+| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.54 | 73.76 | 73.42 | 82.91 | 83.38 | mV | schematic | met on the schematic |
+| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.5 | 73.71 | 73.39 | 82.85 | 83.32 | mV | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1718 |  |  | 0.2236 | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2599 |  |  |  |  | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1986 | 0.2498 |  | V | schematic | met on the schematic |
 
-Rows of signoff/cap_array.toml, with the tree at commit f70f31f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/cap_array.toml, with the tree at commit edeb3a4. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
-- `signoff sim signoff/cap_array.toml array_dnl`
+- `signoff run signoff/cap_array.toml`
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -310,14 +319,14 @@ Rows of signoff/cap_array.toml, with the tree at commit f70f31f. A cell with mis
 
 ## Layout
 
-The array is 237.2 by 125.7 um, drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
+The array is 237.2 by 125.7 um (29816 um^2 in the CI run of commit edeb3a4), drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
 
 ![Capacitor array](plots/layout.png)
 
 ## Plots
 
-`make plots` draws the layout plot with doc/plots/layout_plot.py and the others with doc/plots/make_plots.py, from the waveforms and weights of the last `signoff run signoff/scpa.toml`. To draw them from other runs, pass the options --tx and --linearity in PLOTS, as was done for the plots committed with this page:
+`make plots` draws the layout plot with doc/plots/layout_plot.py and the others with doc/plots/make_plots.py, from the waveforms and weights of the last `signoff run signoff/scpa.toml`. To draw them from another run, pass its spec folder with --run in PLOTS, or single bench folders with --tx and --linearity. The plots committed with this page were drawn from the CI run of commit edeb3a4 as below, where CLONE is the clean clone that .ci/run used:
 
-    make plots PLOTS="--tx build/signoff/scpa.sim.tx+settle+rx_startup+buffer_ac/spec/tx --linearity build/signoff/scpa.sim.linearity/spec/linearity"
+    make plots PLOTS="--run CLONE/build/signoff/scpa/spec"
 
-Those runs are the `signoff sim` runs named under Results by corner, at commit f70f31f. The model plots come from `make model-curves`. Every plot is committed as a generated file together with its generator.
+The layout plot comes from the layout of the same commit. The model plots come from `make model-curves`, whose run doc/model_curves.md names. Every plot is committed as a generated file together with its generator.

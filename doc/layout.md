@@ -89,7 +89,7 @@ Cp is larger than the 10 fF that the schematic assumed. Most of it is the SUB tr
 
 Every sample reads the sub-array heavy, so the DNL is negative. Part of this is the price of setting the trim for transmit: the reset switch loads SUB with about 0.8 fF more in transmit than at sort, worth about 0.06 LSB, and the SUB of the other half adds about 0.09 LSB (P) and 0.07 LSB (N) of sub-array weight at sort, where it steps with the same enable, and takes as much away in transmit, where it swings the other way.
 
-With the extracted array in the whole test path, `signoff sim signoff/scpa.toml linearity --corner tt` (every other block from its schematic) gives a major-carry DNL of 0.28 to 0.33 LSB at the test pin over the 6 samples, with a segment step of 84.0 mV and an LSB 0 step of 1.32 mV. At ff_cold the same run gives 0.33 to 0.39 LSB. The other corners of that row were not run with the extracted array.
+With the extracted array in the whole test path and every other block from its schematic, the linearity testbench of the CI run of commit edeb3a4 gives a major-carry DNL of 0.28 to 0.34 LSB at the test pin over the 6 samples at tt, with a segment step of 78.5 mV and an LSB 0 step of 1.23 mV, both with the pin protection on the top plates. Over all five corners the same run gives 0.23 to 0.39 LSB, worst at ff_cold (row major_carry_dnl).
 
 ## Building
 

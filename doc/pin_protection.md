@@ -6,7 +6,7 @@ A stack of three is allowed because no MOS gate or junction of the core touches 
 
 ## Operating window
 
-The top plates swing up to about 2.4 V around their DC level at code 1023, so the network sets that level near VDD (see Network and DC level below). A bank counts as conducting once it passes 1 uA, which is under 1e-4 of the top plate's RF current. The table gives the pin voltage at which a whole stack passes 1 uA and 10 nA, from DC sweeps of `top_pin` alone on the kit's typical models, in decks that the project does not keep. The capacitance and leakage below come from the same decks.
+The top plates swing up to about 2.5 V around their DC level at code 1023 (tx testbench of the CI run of commit edeb3a4), so the network sets that level near VDD (see Network and DC level below). A bank counts as conducting once it passes 1 uA, which is under 1e-4 of the top plate's RF current. The table gives the pin voltage at which a whole stack passes 1 uA and 10 nA, from DC sweeps of `top_pin` alone on the kit's typical models, in decks that the project does not keep. The capacitance and leakage below come from the same decks.
 
 | Temperature | vddio | 1 uA to VSS | 10 nA to VSS | 10 nA to vddio | 1 uA to vddio | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -23,9 +23,9 @@ The transmit testbenches print the extremes of both top plates (top_min_v, top_m
 | 25 C | 0.46 | 0.68 | V |
 | 125 C | 0.29 | 0.36 | V |
 
-The extremes above are taken over ten periods at code 1023. At the start of a burst the envelope overshoots, and in a scratch copy of the tx testbench at ss_hot the top plates reached -0.66 V in the first 5 ns, still inside the 1 uA window. doc/failures/top-pin-burst-start.md describes what that does to SUB.
+The tx testbench takes these extremes over the whole burst, from the step to code 1023 onwards, so the overshoot of the envelope at the start of a burst is included. doc/failures/top-pin-burst-start.md describes what that overshoot did to SUB before bursts started from code zero.
 
-The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, 2.7 to 3.3 mA at code 1023, and says nothing about conduction.
+The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, 2.6 to 3.4 mA at code 1023 over the five corners (tx testbench of the CI run of commit edeb3a4), and says nothing about conduction.
 
 ## Capacitance and leakage
 
