@@ -70,6 +70,32 @@ def test_transistor_phasors_known_answer(tmp_path):
         assert math.degrees(cmath.phase(phasors[code])) == pytest.approx(phases[code], abs=0.05)
 
 
+def test_transistor_supply_known_answer(tmp_path):
+    print("supply power in each window")
+    time = np.arange(0, (model.HOLD * len(model.ORDER) + 0.5) * PERIOD, PERIOD / 200)
+    current = np.zeros_like(time)
+    draw = {64: 4e-3, 128: 6e-3, 256: 9e-3, 512: 12e-3, 1023: 18e-3}
+    for index, code in enumerate(model.ORDER):
+        inside = (time >= index * model.HOLD * PERIOD) & (time < (index + 1) * model.HOLD * PERIOD)
+        # a ripple at the carrier averages out over whole periods
+        current[inside] = -draw[code] * (1 + 0.5 * np.sin(2 * math.pi * 915e6 * time[inside]))
+    path = tmp_path / "model_tx.dat"
+    write(path, {"time": time, "v(rfout)": np.zeros_like(time), "i(vdd)": current})
+    supply = model.transistor_supply(str(path), 1.8)
+    for code in model.CODES:
+        assert supply[code] == pytest.approx(1.8 * draw[code] * 1e3, rel=1e-3)
+
+
+def test_supply_into_the_source_or_missing_fails(tmp_path):
+    time = np.arange(0, (model.HOLD * len(model.ORDER) + 0.5) * PERIOD, PERIOD / 100)
+    write(tmp_path / "model_tx.dat", {"time": time, "v(rfout)": np.zeros_like(time), "i(vdd)": 1e-3 + 0 * time})
+    with pytest.raises(wavefile.WaveError):
+        model.transistor_supply(str(tmp_path / "model_tx.dat"), 1.8)
+    write(tmp_path / "model_tx.dat", {"time": time, "v(rfout)": np.zeros_like(time)})
+    with pytest.raises(wavefile.WaveError):
+        model.transistor_supply(str(tmp_path / "model_tx.dat"), 1.8)
+
+
 def test_compare_takes_the_worst_error_in_either_direction():
     print("worst power error")
     tx = {code: cmath.rect(0.98 / (1023 / code), math.radians(-52 - (1023 - code) / 100)) for code in model.CODES}

@@ -81,12 +81,12 @@ def transistor_deck(header, netlist):
               "XNET top_p top_n rfout 0 network", "XBIAS top_p top_n vdd 0 network_bias",
               f"RLOAD rfout 0 {LOAD:g}",
               "XPINP top_p vddio 0 top_pin", "XPINN top_n vddio 0 top_pin",
-              ".save v(rfout)",
+              ".save v(rfout) i(vdd)",
               ".control",
               "set num_threads=1",
               f"tran 5p {(HOLD * len(ORDER) + 0.5) * PERIOD:.6e}",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata model_tx.dat v(rfout)",
+              "wrdata model_tx.dat v(rfout) i(vdd)",
               'echo "figure tran_done 1"',
               ".endc", ".end"]
     return lines
@@ -100,6 +100,18 @@ def transistor_phasors(path):
         if abs(phasors[code]) <= 0:
             raise wavefile.WaveError(f"no output at code {code}")
     return phasors
+
+
+def transistor_supply(path, vdd):
+    """DC power from VDD in each code's window, in mW."""
+    table = wavefile.read(path, ["time", "i(vdd)"])
+    supply = {}
+    for code, (start, stop) in windows().items():
+        # Current into the source's positive node is negative while it delivers power.
+        supply[code] = -vdd * spectrum.average(table["time"], table["i(vdd)"], start, stop, blocks.FREQUENCY) * 1e3
+        if supply[code] <= 0:
+            raise wavefile.WaveError(f"VDD delivers no power at code {code} ({supply[code]:.4g} mW)")
+    return supply
 
 
 def compare(model, transistors):
@@ -181,6 +193,7 @@ def main(argv=None):
         lines = transistor_deck(header, netlist)
         blocks.run_deck(folder, "model_tx", lines, ["tran_done"])
         phasors = transistor_phasors(os.path.join(folder, "model_tx.dat"))
+        supply = transistor_supply(os.path.join(folder, "model_tx.dat"), vdd)
         rows, worst = compare(curve, phasors)
     except (blocks.BlockError, runner.ModelError, wavefile.WaveError, ValueError, OSError,
             subprocess.SubprocessError) as error:
@@ -188,15 +201,19 @@ def main(argv=None):
 
     # points for the plots
     with open(os.path.join(folder, "model_points.csv"), "w") as handle:
-        handle.write("code,model_dbm,tx_dbm,model_deg,tx_deg\n")
+        handle.write("code,model_dbm,tx_dbm,model_deg,tx_deg,tx_pdc_mw,tx_efficiency_pct\n")
         for code in CODES:
             row = rows[code]
-            handle.write(f"{code},{row['model_dbm']:.6f},{row['tx_dbm']:.6f},{row['model_deg']:.4f},{row['tx_deg']:.4f}\n")
+            efficiency = 100 * 10 ** (row["tx_dbm"] / 10) / supply[code]
+            handle.write(f"{code},{row['model_dbm']:.6f},{row['tx_dbm']:.6f},{row['model_deg']:.4f},{row['tx_deg']:.4f},"
+                         f"{supply[code]:.4f},{efficiency:.4f}\n")
 
     # report
     for code in CODES:
         print(f"model_power_{code}_dbm = {rows[code]['model_dbm']:.4f}")
         print(f"tx_power_{code}_dbm = {rows[code]['tx_dbm']:.4f}")
+        print(f"tx_pdc_{code}_mw = {supply[code]:.4f}")
+        print(f"tx_efficiency_{code}_pct = {100 * 10 ** (rows[code]['tx_dbm'] / 10) / supply[code]:.4f}")
     for code in CODES:
         if code != REFERENCE:
             print(f"model_phase_{code}_deg = {rows[code]['model_deg']:.3f}")

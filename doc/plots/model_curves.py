@@ -113,6 +113,24 @@ def plot(results, out):
                  "tx_deg", "output phase from code 1023 (deg)", f"AM-PM: {SOURCE} (circles)",
                  os.path.join(out, "model_am_pm.png"))
 
+    # system efficiency of the transistors at the five codes; the model has no DC power
+    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
+    for result in made:
+        if "points" in result and "tx_efficiency_pct" in next(iter(result["points"].values())):
+            codes = sorted(result["points"])
+            axis.plot(codes, [float(result["points"][code]["tx_efficiency_pct"]) for code in codes], "o-",
+                      linewidth=0.8, markersize=4, fillstyle="none", label=result["corner"])
+    axis.set_xscale("log")
+    axis.set_xlabel("code")
+    axis.set_ylabel("system efficiency (%)")
+    axis.set_title("System efficiency against code: transistors of the model bench (the model has no DC power)",
+                   fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "model_efficiency.png"))
+    plt.close(figure)
+
     # envelope INL against code
     figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
     for result in made:
@@ -125,7 +143,7 @@ def plot(results, out):
     figure.tight_layout()
     figure.savefig(os.path.join(out, "model_inl.png"))
     plt.close(figure)
-    return ["model_am_am.png", "model_am_pm.png", "model_inl.png"]
+    return ["model_am_am.png", "model_am_pm.png", "model_efficiency.png", "model_inl.png"]
 
 
 def record(results, plots, path):
@@ -164,7 +182,20 @@ def record(results, plots, path):
             cells += [f"{values.get(f'model_power_{code}_dbm', float('nan')):.3f}",
                       f"{values.get(f'tx_power_{code}_dbm', float('nan')):.3f}"]
         lines.append(f"| {result['corner']} | " + " | ".join(cells) + " |")
-    lines += ["", "Powers are in dBm into 50 ohm.", ""]
+    lines += ["", "Powers are in dBm into 50 ohm.", "",
+              "## System efficiency", "",
+              "The model gives no DC power, so the efficiency comes from the transistors alone: output power over "
+              "the power from VDD (receiver, slices and switches) in each code's window of the same transient.", "",
+              "| Corner | " + " | ".join(f"{code} (%)" for code in CODES) + " |",
+              "| --- |" + " --- |" * len(CODES)]
+    for result in results:
+        if "error" in result:
+            continue
+        values = result["figures"]
+        lines.append(f"| {result['corner']} | "
+                     + " | ".join(f"{values.get(f'tx_efficiency_{code}_pct', float('nan')):.2f}" for code in CODES)
+                     + " |")
+    lines.append("")
     if plots:
         lines += ["## Plots", ""]
         lines += [f"![{name[:-4]}](plots/{name})" for name in plots]
