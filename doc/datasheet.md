@@ -105,11 +105,13 @@ The final inverter of every slice has its pull-up equal to its pull-down at tt, 
 
 The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit edeb3a4.
 
-The model gives output power, efficiency and phase at every code. The curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.21 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit edeb3a4). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.5 deg at tt and by 13.3 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
+The model gives output power and phase at every code, but no DC power, so the system efficiency against code comes from the transistors of the model bench at its five codes. The power and phase curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.21 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit edeb3a4). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.5 deg at tt and by 13.3 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
 
-![Output power and efficiency against code, model](plots/model_am_am.png)
+![Output power against code, model with the transistors at five codes](plots/model_am_am.png)
 
-![Output phase against code, model](plots/model_am_pm.png)
+![System efficiency against code, transistors at five codes](plots/model_efficiency.png)
+
+![Output phase against code, model with the transistors at five codes](plots/model_am_pm.png)
 
 ### Network
 

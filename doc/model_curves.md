@@ -2,7 +2,7 @@
 
 The real-number model (model/scpa_model.sv) gives the envelope amplitude, output power and output phase at every code. Its parameters come from the blocks at each corner: the array from its extracted layout, the slices, testsw and top_pin from their schematics, and the network from its netlist. The model bench compares it with one transient of the transistors (core, pins with protection and network, the array extracted) at codes 1023, 512, 256, 128 and 64. The row model_agreement holds the worst power error to 0.3 dB.
 
-This page and its plots are written by doc/plots/model_curves.py from `make model-curves`, which ran `signoff sim signoff/scpa.toml model --corner C` at each corner below on commit edeb3a4. Every curve comes from the model and every point from the transistors of the same run.
+This page and its plots are written by doc/plots/model_curves.py from runs of `signoff sim signoff/scpa.toml model --corner C` at each corner below on commit e0c6f5f, the runs that `make model-curves` makes, here started side by side. Every curve comes from the model and every point from the transistors of the same run.
 
 ## Agreement
 
@@ -26,8 +26,21 @@ This page and its plots are written by doc/plots/model_curves.py from `make mode
 
 Powers are in dBm into 50 ohm.
 
+## System efficiency
+
+The model gives no DC power, so the efficiency comes from the transistors alone: output power over the power from VDD (receiver, slices and switches) in each code's window of the same transient.
+
+| Corner | 1023 (%) | 512 (%) | 256 (%) | 128 (%) | 64 (%) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 29.13 | 15.82 | 7.51 | 3.17 | 1.19 |
+| ss_hot | 25.67 | 12.70 | 5.70 | 2.35 | 0.87 |
+| ss_cold | 28.47 | 14.22 | 6.39 | 2.64 | 0.98 |
+| ff_cold | 27.24 | 15.17 | 7.30 | 3.09 | 1.15 |
+| ff_hot | 24.35 | 13.20 | 6.14 | 2.50 | 0.89 |
+
 ## Plots
 
 ![model_am_am](plots/model_am_am.png)
 ![model_am_pm](plots/model_am_pm.png)
+![model_efficiency](plots/model_efficiency.png)
 ![model_inl](plots/model_inl.png)
