@@ -77,7 +77,7 @@ Every figure below comes from the CI run of commit edeb3a4, in which .ci/run ran
 
 signoff/pending also lists the two stretch rows that miss. The efficiency at 6 dB back-off misses 15 % at ss_hot (12.70 %), ss_cold and ff_hot, and the second harmonic misses -40 dBc at ss_hot (-39.05 dBc). CI prints signoff/pending after the runs.
 
-`signoff run signoff/cap_array.toml` checks the drawn array's DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (6 samples at tt, ss_hot and ff_cold), catches its three planted faults and ends in SIGNOFF PASS. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md, from a run made before the slices were balanced.
+`signoff run signoff/cap_array.toml` checks the drawn array's DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (6 samples at tt, ss_hot and ff_cold), catches its three planted faults and ends in SIGNOFF PASS. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
 
 ## Getting started
 
