@@ -107,31 +107,31 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_weight_fails(tmp_path):
     lines = [line for line in case_lines() if line != "p,lsb4,1.600000000e-02"]
-    with pytest.raises(transfer.TransferError, match="side p has no lsb4"):
+    with pytest.raises(transfer.TransferError, match="lacks the weights p:lsb4"):
         transfer.read_weights(write_case(tmp_path, lines))
 
 
 def test_garbled_value_fails(tmp_path):
     lines = [line.replace("6.400000000e-02", "6.4e-02x", 1) if line.startswith("n,seg9,") else line
              for line in case_lines()]
-    with pytest.raises(transfer.TransferError, match="not side,weight,volts"):
+    with pytest.raises(transfer.TransferError, match="not a number"):
         transfer.read_weights(write_case(tmp_path, lines))
 
 
 def test_duplicate_header_and_short_rows_fail(tmp_path):
     lines = case_lines()
-    with pytest.raises(transfer.TransferError, match="not side,weight,volts"):
+    with pytest.raises(transfer.TransferError, match="has 2 fields"):
         transfer.read_weights(write_case(tmp_path, lines[:3] + ["p,lsb0"] + lines[4:]))
     with pytest.raises(transfer.TransferError, match="appears twice"):
         transfer.read_weights(write_case(tmp_path, lines + [lines[5]]))
-    with pytest.raises(transfer.TransferError, match="header"):
+    with pytest.raises(transfer.TransferError, match="does not start with side,weight,volts"):
         transfer.read_weights(write_case(tmp_path, ["side,name,volts"] + lines[1:]))
-    with pytest.raises(transfer.TransferError, match="not finite"):
+    with pytest.raises(transfer.TransferError, match="is nan"):
         transfer.read_weights(write_case(tmp_path, lines[:1] + ["p,lsb0,nan"] + lines[2:]))
 
 
 def test_flat_transfer_fails():
-    with pytest.raises(ValueError, match="not positive"):
-        transfer.levels([0.0] * 15, [0.0] * 6)
+    with pytest.raises(transfer.TransferError, match="does not rise"):
+        transfer.endpoint_dnl_inl(transfer.levels([0.0] * 15, [0.0] * 6))
     with pytest.raises(transfer.TransferError, match="need 1024"):
         transfer.endpoint_dnl_inl(np.arange(1000.0))

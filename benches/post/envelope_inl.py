@@ -35,6 +35,8 @@ def read_weights(path):
                 raise wavefile.WaveError(f"{path} line {number}: not a number: {fields[2]!r}") from None
             if not math.isfinite(value) or value <= 0:
                 raise wavefile.WaveError(f"{path} line {number}: weight {fields[1]} of side {fields[0]} is {value}")
+            if (fields[0], fields[1]) in weights:
+                raise wavefile.WaveError(f"{path} line {number}: weight {fields[1]} of side {fields[0]} appears twice")
             weights[(fields[0], fields[1])] = value
     missing = [f"{side}:{name}" for side in SIDES for name in names() if (side, name) not in weights]
     if missing:
