@@ -124,47 +124,48 @@ VDOWN_lsb5 down_lsb5 0 0.01
 set num_threads=1
 tran 50n 2650u 0 2u
 * switch resistance at 100 us, 10 mV over the current
+* The sign is kept: a slice that drives the wrong way reads negative, which the post rejects.
 meas tran i_up_msb find i(vup_msb) at=100u
-let switch_up_msb_ohm = 0.01/abs(i_up_msb)
+let switch_up_msb_ohm = 0.01/i_up_msb
 echo "switch_up_msb_ohm = $&switch_up_msb_ohm"
 meas tran i_down_msb find i(vdown_msb) at=100u
-let switch_down_msb_ohm = 0.01/abs(i_down_msb)
+let switch_down_msb_ohm = -0.01/i_down_msb
 echo "switch_down_msb_ohm = $&switch_down_msb_ohm"
 meas tran i_up_lsb0 find i(vup_lsb0) at=100u
-let switch_up_lsb0_ohm = 0.01/abs(i_up_lsb0)
+let switch_up_lsb0_ohm = 0.01/i_up_lsb0
 echo "switch_up_lsb0_ohm = $&switch_up_lsb0_ohm"
 meas tran i_down_lsb0 find i(vdown_lsb0) at=100u
-let switch_down_lsb0_ohm = 0.01/abs(i_down_lsb0)
+let switch_down_lsb0_ohm = -0.01/i_down_lsb0
 echo "switch_down_lsb0_ohm = $&switch_down_lsb0_ohm"
 meas tran i_up_lsb1 find i(vup_lsb1) at=100u
-let switch_up_lsb1_ohm = 0.01/abs(i_up_lsb1)
+let switch_up_lsb1_ohm = 0.01/i_up_lsb1
 echo "switch_up_lsb1_ohm = $&switch_up_lsb1_ohm"
 meas tran i_down_lsb1 find i(vdown_lsb1) at=100u
-let switch_down_lsb1_ohm = 0.01/abs(i_down_lsb1)
+let switch_down_lsb1_ohm = -0.01/i_down_lsb1
 echo "switch_down_lsb1_ohm = $&switch_down_lsb1_ohm"
 meas tran i_up_lsb2 find i(vup_lsb2) at=100u
-let switch_up_lsb2_ohm = 0.01/abs(i_up_lsb2)
+let switch_up_lsb2_ohm = 0.01/i_up_lsb2
 echo "switch_up_lsb2_ohm = $&switch_up_lsb2_ohm"
 meas tran i_down_lsb2 find i(vdown_lsb2) at=100u
-let switch_down_lsb2_ohm = 0.01/abs(i_down_lsb2)
+let switch_down_lsb2_ohm = -0.01/i_down_lsb2
 echo "switch_down_lsb2_ohm = $&switch_down_lsb2_ohm"
 meas tran i_up_lsb3 find i(vup_lsb3) at=100u
-let switch_up_lsb3_ohm = 0.01/abs(i_up_lsb3)
+let switch_up_lsb3_ohm = 0.01/i_up_lsb3
 echo "switch_up_lsb3_ohm = $&switch_up_lsb3_ohm"
 meas tran i_down_lsb3 find i(vdown_lsb3) at=100u
-let switch_down_lsb3_ohm = 0.01/abs(i_down_lsb3)
+let switch_down_lsb3_ohm = -0.01/i_down_lsb3
 echo "switch_down_lsb3_ohm = $&switch_down_lsb3_ohm"
 meas tran i_up_lsb4 find i(vup_lsb4) at=100u
-let switch_up_lsb4_ohm = 0.01/abs(i_up_lsb4)
+let switch_up_lsb4_ohm = 0.01/i_up_lsb4
 echo "switch_up_lsb4_ohm = $&switch_up_lsb4_ohm"
 meas tran i_down_lsb4 find i(vdown_lsb4) at=100u
-let switch_down_lsb4_ohm = 0.01/abs(i_down_lsb4)
+let switch_down_lsb4_ohm = -0.01/i_down_lsb4
 echo "switch_down_lsb4_ohm = $&switch_down_lsb4_ohm"
 meas tran i_up_lsb5 find i(vup_lsb5) at=100u
-let switch_up_lsb5_ohm = 0.01/abs(i_up_lsb5)
+let switch_up_lsb5_ohm = 0.01/i_up_lsb5
 echo "switch_up_lsb5_ohm = $&switch_up_lsb5_ohm"
 meas tran i_down_lsb5 find i(vdown_lsb5) at=100u
-let switch_down_lsb5_ohm = 0.01/abs(i_down_lsb5)
+let switch_down_lsb5_ohm = -0.01/i_down_lsb5
 echo "switch_down_lsb5_ohm = $&switch_down_lsb5_ohm"
 set wr_singlescale
 set wr_vecnames

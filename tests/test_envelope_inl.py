@@ -131,6 +131,10 @@ def test_missing_or_garbled_switch_fails(tmp_path, monkeypatch, capsys):
     write_log(tmp_path / "run.log", text="0.0")
     with pytest.raises(SystemExit):
         run(tmp_path, monkeypatch, capsys)
+    # a slice that drives the wrong way reads negative
+    write_log(tmp_path / "run.log", text="-383.8")
+    with pytest.raises(SystemExit):
+        run(tmp_path, monkeypatch, capsys)
     (tmp_path / "run.log").unlink()
     with pytest.raises(SystemExit):
         envelope_inl.main(["--base", BASE])
