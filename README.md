@@ -34,7 +34,7 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 
 ## Results
 
-Every figure below comes from the CI run of commit edeb3a4, in which .ci/run ran `make test` on a clean clone, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. The CI run of commit 2a1e6af, whose circuits and benches are the same apart from two more printed figures of the model bench, gave every figure again unchanged. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from the CI run of commit edeb3a4, in which .ci/run ran `make test` on a clean clone, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. The CI runs of commits 2a1e6af and 6dfbc98, whose circuits are the same and whose benches print a few more figures, gave every row's figure again unchanged. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -91,7 +91,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 19 min 25 s of wall time and 136.0 CPU-minutes (135.1 user and 0.9 system) on 8 cores in the CI run of commit 2a1e6af, on a clean clone with an empty HOME (23 min 28 s for commit edeb3a4). While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 19 min 55 s of wall time and 142.3 CPU-minutes (141.5 user and 0.8 system) on 8 cores in the CI run of commit 6dfbc98, on a clean clone with an empty HOME (23 min 28 s for commit edeb3a4). While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
