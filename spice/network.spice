@@ -33,10 +33,11 @@ XLM MID RFOUT coil l=5.77n
 .ends network
 
 * DC reference of the top plates
-* Each top plate is fed from VDD through 50 kohm of poly. With the core's reset taps to VCM this holds
-* TOP at about 0.91 VDD, near the middle of the protection's window on vddio, and costs under 1 % of the
-* output power.
+* Each top plate is fed from VDD through 200 kohm of poly, the same device as a reset tap. With the taps to
+* VCM this holds TOP at 0.756 VDD (1.50 V at 1.98 V), the middle of the window in which no protection bank
+* passes 1 uA at 125 C and vddio 3.0 V. The ratio holds over the resistor corners, and the DC level stays
+* below VDD as the test taps and select switches require.
 .subckt network_bias TOP_P TOP_N VDD VSS
-XRFP VDD TOP_P VSS sky130_fd_pr__res_high_po W=0.35 L=53.5 mult=1 m=1
-XRFN VDD TOP_N VSS sky130_fd_pr__res_high_po W=0.35 L=53.5 mult=1 m=1
+XRFP VDD TOP_P VSS sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
+XRFN VDD TOP_N VSS sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
 .ends network_bias
