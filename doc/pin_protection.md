@@ -1,21 +1,23 @@
 # Top-plate pin protection
 
-TOP_P and TOP_N carry the array's top plates off the core, so each pin has ESD protection of its own (subcircuit `top_pin` in spice/top_pin.spice). It is built from the same banks as the kit's analog pad, where one bank is five 50 um^2 diodes. Three banks in series run from the pin to VSS (n+ to pwell diodes) and three to the pad ring's supply vddio (p+ to nwell diodes). The upper two banks to VSS sit in isolated pwells over deep nwell tied to vddio, and the lower two banks to vddio sit in floating nwells.
+TOP_P and TOP_N carry the array's top plates off the die, so each pin has ESD protection of its own (subcircuit `top_pin` in spice/top_pin.spice). It is built from the same banks as the kit's analog pad, where one bank is five 50 um^2 diodes. Four banks in series run from the pin to VSS (n+ to pwell diodes) and four to the pad ring's supply vddio (p+ to nwell diodes). The upper three banks to VSS sit in isolated pwells over deep nwell tied to vddio, and the lower three banks to vddio sit in floating nwells.
 
-A stack of three is allowed because no MOS gate or junction of the core touches a top plate. Only MIM plates and the 200 kohm poly test taps do. The stack widens the window in which the pin does not clamp to three diode drops on each side, and it cuts the pin's capacitance to about 40 % of the kit's pad.
+A stack of four is allowed because no MOS gate or junction of the core touches a top plate. Only MIM plates and the 200 kohm poly test taps do. The stack widens the window in which the pin does not clamp to four diode drops on each side, and it cuts the pin's capacitance to about 30 % of the kit's pad.
+
+VDD and vddio are independent supplies, so the window must hold at every pairing of the two. The narrowest case is vddio at 3.0 V with VDD at 1.98 V and 125 C, where the top plates swing furthest and the stack to vddio has the least room. Every extreme corner of the sign-off takes vddio at 3.0 V for this reason.
 
 ## Operating window
 
-The top plates swing up to about 2.5 V around their DC level at code 1023 (tx testbench of the CI run of commit edeb3a4), so the network sets that level near VDD (see Network and DC level below). A bank counts as conducting once it passes 1 uA, which is under 1e-4 of the top plate's RF current. The table gives the pin voltage at which a whole stack passes 1 uA and 10 nA, from DC sweeps of `top_pin` alone on the kit's typical models, in decks that the project does not keep. The capacitance and leakage below come from the same decks.
+A bank counts as conducting once it passes 1 uA, which is under 1e-4 of the top plate's RF current. The design testbench pin_window sweeps `top_pin` alone and gives the pin voltage at which a whole stack passes 1 uA and 10 nA. The diode models have no process corners, so the window depends on temperature and vddio alone. The figures come from `signoff sim signoff/scpa.toml pin_window` at tt, ss_cold and ff_hot, and at ff_hot with vddio at 3.6 V (`--at vddio=3.6`), on commit 86e14ef.
 
 | Temperature | vddio | 1 uA to VSS | 10 nA to VSS | 10 nA to vddio | 1 uA to vddio | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| -40 C | 3.0 to 3.6 | -1.69 | -1.39 | above vddio + 2 | above vddio + 2 | V |
-| 25 C | 3.3 | -1.37 | -0.99 | 4.85 | above vddio + 2 | V |
-| 125 C | 3.0 | -0.88 | -0.37 | 3.42 | 4.07 | V |
-| 125 C | 3.6 | -0.88 | -0.37 | 4.02 | 4.67 | V |
+| -40 C | 3.0 | -2.25 | -1.85 | 5.76 | 6.27 | V |
+| 25 C | 3.3 | -1.83 | -1.32 | 5.37 | 6.02 | V |
+| 125 C | 3.0 | -1.18 | -0.55 | 3.53 | 4.42 | V |
+| 125 C | 3.6 | -1.18 | -0.49 | 4.16 | 5.02 | V |
 
-The transmit testbenches print the extremes of both top plates (top_min_v, top_max_v) and the largest forward bias on any bank of either pin (protection_forward_v). That bias must stay below the bias at which one bank passes 1 uA:
+One bank passes 1 uA at these forward biases (pin_window, same runs):
 
 | Temperature | Bank to VSS | Bank to vddio | Unit |
 | --- | --- | --- | --- |
@@ -23,30 +25,38 @@ The transmit testbenches print the extremes of both top plates (top_min_v, top_m
 | 25 C | 0.46 | 0.68 | V |
 | 125 C | 0.29 | 0.36 | V |
 
-The tx testbench takes these extremes over the whole burst, from the step to code 1023 onwards, so the overshoot of the envelope at the start of a burst is included. doc/failures/top-pin-burst-start.md describes what that overshoot did to SUB before bursts started from code zero.
-
-The testbenches also print the peak current in the protection's supply legs (protection_peak_ua, from 0 V probes in the testbench). That peak is almost all displacement current of the junctions, 2.6 to 3.4 mA at code 1023 over the five corners (tx testbench of the CI run of commit edeb3a4), and says nothing about conduction.
-
-## Capacitance and leakage
-
-| Figure | Value | Unit |
-| --- | --- | --- |
-| Capacitance of one pin at 0.9 V, both stacks | 0.145 | pF |
-| Same for the kit's analog pad (one bank each way) | 0.36 | pF |
-| Leakage into the top plate at 0.9 V, 125 C, vddio 3.0 to 3.6 V | 0.16 | nA |
-| Leakage into the top plate at 0.9 V, 25 C | about 2 | pA |
-
-The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort the linearity and settle testbenches carry the protection and add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner. The null step then rises by 0.91 mV a phase at tt and 1.95 mV at ss_hot (`signoff sim signoff/scpa.toml linearity`, schematic netlists with the extracted array), and the major-carry DNL stays at 0.34 LSB or less over the six samples at both corners.
+The rows protection_off_hot, protection_off_typical and protection_off_cold hold the largest forward bias on any bank of either pin (protection_forward_v in the transmit testbenches) below the lower of the two figures at each temperature. At 125 C and vddio 3.0 V this leaves the top plates a window of -1.16 V to 4.16 V, 5.32 V wide. At ff_hot they swing about 4.8 V peak to peak at code 1023, so their DC level must sit near the middle of that window.
 
 ## Network and DC level
 
-The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 50 kohm of res_high_po. Together with the core's reset taps to VCM, this holds the top plates at about 0.91 VDD, near the middle of the window at 125 C. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps then pull VCM up to about 0.54 VDD in transmit.
+The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 200 kohm of res_high_po, the same device as the core's reset taps. Together with the reset taps to VCM, this holds the top plates at 0.756 VDD, which is 1.50 V at 1.98 V and the middle of the window above. Because both resistors are the same device, the ratio holds over the resistor corners and temperature. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps pull VCM up to 0.512 VDD in transmit.
 
-The load at the top plates is 72 ohm differential. This raises the network's quality factor to recover what the protection (0.145 pF) and the extracted wiring of the array (about 0.18 pF) take from the switched share of each top plate, about 1.5 dB together.
+The DC level settles through 100 kohm and the DC block, with a time constant of about 2.2 us. A burst starts from code zero with every bottom plate at VSS, so its first edges lift the average of the top plates by up to 0.1 V, and that lift decays over the next few microseconds. The highest top-plate voltage therefore falls at the start of a burst, and the lowest at steady state.
 
-## ESD
+## Swing in transmit
 
-Every bank in a stack carries the full discharge current, so a stack clamps at about three times the voltage of one bank. On the kit's models the stack holds +10.7 V towards vddio and -11.9 V towards VSS at 1 A, against +3.6 V and -4.0 V for one bank. The diode models are not characterised at these currents, so take those figures as a guide only. During a discharge the clamp voltage appears across the array's MIM dielectric and the poly taps to the substrate. The HBM rating of TOP_P and TOP_N has not been simulated or measured, and it must be qualified on silicon with those two devices as the weakest.
+TRANSMIT-TABLE
+
+## Capacitance, leakage and ESD
+
+A fourth bank in each stack lowers the pin's capacitance and raises the voltage at which the stack clamps a discharge, both by about a third. The table compares the two stacks at the same bias, from pin_window at tt with the pin at 0.9 V (`--at top_level=0.9`) on commit 86e14ef and, for three banks, on the protection of the commit before it.
+
+| Figure | Three banks | Four banks | Unit |
+| --- | --- | --- | --- |
+| Capacitance of one pin at 0.9 V, 915 MHz | 144 | 112 | fF |
+| Clamp voltage at 1 A towards vddio, supplies at 0 V | 10.7 | 14.3 | V |
+| Clamp voltage at 1 A towards VSS | -11.9 | -15.8 | V |
+| Window at 125 C, vddio 3.0 V, 1 uA a stack | -0.88 to 4.07 | -1.18 to 4.42 | V |
+
+The 32 fF saved on each pin is about 1.5 % of the 2 pF that the series coils resonate with. Together with the lighter DC feed of 200 kohm it raised the output power from 10.25 to 10.37 dBm at ff_hot and from 7.84 to 8.04 dBm at ss_hot (tx at those corners on commit 86e14ef, before the package and the wiring resistance were added, extracted array and schematic blocks). During a discharge the clamp voltage appears across the array's MIM dielectric and the poly taps to the substrate, so the fourth bank costs ESD robustness. The diode models are not characterised at these currents, so take the clamp voltages as a guide only. The HBM rating of TOP_P and TOP_N has not been simulated or measured, and it must be qualified on silicon with the MIM dielectric and the poly taps as the weakest devices.
+
+| Figure | Value | Unit |
+| --- | --- | --- |
+| Capacitance of one pin at its DC level in transmit, 125 C | 108 to 129 | fF |
+| Leakage into the top plate at its DC level, 125 C, vddio 3.0 to 3.6 V | 0.11 to 0.15 | nA |
+| Leakage into the top plate at its DC level, 25 C | under 1 | pA |
+
+The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort the linearity and settle testbenches carry the protection and add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner. The null step removes the rise that this leakage causes in each phase.
 
 ## Model caveats
 
