@@ -16,8 +16,18 @@ set pitch_y 4.2
 set pad_height 3.8
 set bus_gap [expr {$pad_height + 1.12}]
 set shield_gap 1.2
-set slot_pitch 0.42
-set bus_pitch 0.44
+set slot_pitch 0.5
+set track_half 0.18
+# Bottom-plate buses. The width of each sets its share of the wiring resistance, wide for the segments that
+# reach the outer columns and narrow for those in the middle, so that every segment sees about the same
+# (layout/wiring.py prints the result). The spacing keeps the coupling between neighbours low.
+set bus_space 0.4
+set bus_widths {PM13 0.61 PM14 0.61 PM15 0.61 NM13 0.45 NM14 0.62 NM15 0.50
+    M1 1.45 M2 1.62 M3 1.90 M4 1.91 M5 1.90 M6 1.94 M7 2.00 M8 2.01 M9 1.68 M10 1.80 M11 1.80 M12 1.89
+    L0 0.30 L1 0.30 L2 0.40 L3 0.62 L4 0.80 L5 1.20}
+# Each bus is fed near its middle by a met1 riser to its port at the edge of the cell.
+set riser_width 2.0
+set riser_space 0.4
 set grid_columns [llength $halves]
 set grid_rows [llength $floorplan]
 # the SUB_P bus runs under the sub-array block, the SUB_N bus over it
@@ -69,6 +79,10 @@ proc token {column row} {
 
 proc side_of {column} {
     return [string toupper [lindex $::halves $column]]
+}
+
+proc side_of_net {net} {
+    return [string index [lindex [split $net _] 1] 0]
 }
 
 # bottom-plate net of a unit, as its port name
@@ -128,7 +142,7 @@ proc via_down {x y} {
 }
 
 proc slot_x {column slot} {
-    return [expr {[unit_x $column] - 2.0 - $slot * $::slot_pitch}]
+    return [expr {[unit_x $column] - 1.7 - $slot * $::slot_pitch}]
 }
 
 # collect the bottom-plate nets of each column for its channel
@@ -147,6 +161,7 @@ for {set column 1} {$column < $grid_columns - 1} {incr column} {
     dict set slots $column $nets
 }
 set last_slot [expr {[tcl::mathfunc::max {*}[lmap nets [dict values $slots] {llength $nets}]] - 1}]
+puts "channel slots: [expr {$last_slot + 1}]"
 
 # Edges of the drawing. A VSS plane on met3 covers the bottom-plate buses above and below the array and
 # screens them from the TOP tracks, which cross over it to the TOP buses outside.
@@ -154,13 +169,33 @@ set left [expr {[unit_x 0] - 2.5}]
 set right [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 2.5}]
 set plane_low [expr {[unit_y 0] - 1.6}]
 set plane_high [expr {[unit_y [expr {$grid_rows - 1}]] + 2.24 + 1.6}]
-set bus_count [llength $ports_p]
-set ring_bottom [expr {$plane_low - 3.5 - ($bus_count - 1) * $bus_pitch}]
-set ring_top [expr {$plane_high + 3.5 + ($bus_count - 1) * $bus_pitch}]
-set top_bus_low(P) [expr {$ring_bottom - 2.5}]
-set top_bus_low(N) [expr {$ring_bottom - 6.0}]
-set top_bus_high(N) [expr {$ring_top + 2.0}]
-set top_bus_high(P) [expr {$ring_top + 5.5}]
+proc bus_width {net} {
+    regexp {^BP([ML])_([PN])(\d+)$} $net -> kind side index
+    if {[dict exists $::bus_widths $side$kind$index]} {
+        return [dict get $::bus_widths $side$kind$index]
+    }
+    return [dict get $::bus_widths $kind$index]
+}
+
+# stack the buses outward from the array, the same order on both halves
+set band_depth 0.0
+foreach nets [list $ports_p $ports_n] {
+    set edge 0.0
+    foreach net $nets {
+        set bus_depth($net) [expr {$edge + [bus_width $net] / 2}]
+        set edge [expr {$edge + [bus_width $net] + $bus_space}]
+    }
+    set band_depth [expr {max($band_depth, $edge - $bus_space)}]
+}
+# The TOP buses run between the array and the bottom-plate buses, so that no TOP track crosses a
+# bottom-plate bus or riser.
+set top_bus_low(P) [expr {$plane_low - 2.0}]
+set top_bus_low(N) [expr {$plane_low - 3.0}]
+set top_bus_high(N) [expr {$plane_high + 1.5}]
+set top_bus_high(P) [expr {$plane_high + 2.5}]
+set band_offset 3.7
+set ring_bottom [expr {$plane_low - $band_offset - $band_depth - 2.0}]
+set ring_top [expr {$plane_high + $band_offset + $band_depth + 2.0}]
 set sub_bus(P) [expr {[unit_y $lower_gap] + 2.24 + 1.74}]
 set sub_bus(N) [expr {[unit_y [expr {$upper_gap + 1}]] - 1.74 - 0.8}]
 # trim pads widen the SUB bus under the trim fingers toward the bridge rows, up to the capm rule
@@ -168,16 +203,18 @@ set pad_y(P) $sub_bus(P)
 set pad_y(N) [expr {$sub_bus(N) + 0.8 - $pad_height}]
 
 proc bus_y {net} {
-    set index [lsearch $::ports_p $net]
-    if {$index >= 0} {
-        return [expr {$::plane_low - 1.5 - $index * $::bus_pitch}]
+    if {[lsearch $::ports_p $net] >= 0} {
+        return [expr {$::plane_low - $::band_offset - $::bus_depth($net)}]
     }
-    set index [lsearch $::ports_n $net]
-    if {$index >= 0} {
-        return [expr {$::plane_high + 1.5 + $index * $::bus_pitch}]
+    if {[lsearch $::ports_n $net] >= 0} {
+        return [expr {$::plane_high + $::band_offset + $::bus_depth($net)}]
     }
     error "no bus for $net"
 }
+
+# ports at the edge of the cell, below the array for P and above it for N
+set port_y(P) $ring_bottom
+set port_y(N) $ring_top
 
 cellname rename (UNNAMED) cap_array
 snap internal
@@ -223,17 +260,18 @@ for {set row 0} {$row < $grid_rows} {incr row} {
         set net [bottom_net $column $row]
         set xs [slot_x $column [lsearch [dict get $slots $column] $net]]
         rect via2 $x [expr {$y - 0.52}] [expr {$x + 0.28}] [expr {$y - 0.24}]
-        rect m2 [expr {$xs - 0.19}] [expr {$y - 0.55}] [expr {$x + 0.33}] [expr {$y - 0.21}]
-        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.51}] [expr {$xs + 0.13}] [expr {$y - 0.25}]
-        dict lappend stubs "$column $net" [expr {$y - 0.38}]
+        rect m2 [expr {$xs - 0.19}] [expr {$y - 0.87}] [expr {$x + 0.33}] [expr {$y - 0.21}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.84}] [expr {$xs + 0.13}] [expr {$y - 0.24}]
+        dict lappend stubs "$column $net" [expr {$y - 0.54}]
     }
 }
 
 # tie the dummy ring to the VSS planes and side strips
 set ring_left_edge [expr {[unit_x 0] - 1.5}]
 set ring_right_edge [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 1.5}]
-rect m3 $left $ring_bottom $right $plane_low
-rect m3 $left $plane_high $right $ring_top
+# VSS rails along the array's edges; strips under the TOP tracks cover the buses further down
+rect m3 $left [expr {$plane_low - 1.0}] $right $plane_low
+rect m3 $left $plane_high $right [expr {$plane_high + 1.0}]
 rect m3 $left $ring_bottom $ring_left_edge $ring_top
 rect m3 $ring_right_edge $ring_bottom $right $ring_top
 for {set column 0} {$column < $grid_columns} {incr column} {
@@ -411,8 +449,8 @@ foreach side {P N} {
 
 # VSS shields on met3 over every channel, over the SUB buses too
 for {set column 1} {$column < $grid_columns} {incr column} {
-    set x1 [expr {[slot_x $column $last_slot] - 0.25}]
-    set x2 [expr {[slot_x $column 0] + 0.25}]
+    set x1 [expr {[slot_x $column $last_slot] - 0.28}]
+    set x2 [expr {[slot_x $column 0] + 0.28}]
     set xm [expr {($x1 + $x2) / 2}]
     rect m3 $x1 $plane_low $x2 $plane_high
 
@@ -430,8 +468,8 @@ for {set column 1} {$column < $grid_columns} {incr column} {
 
 # VSS lines between the bridge rows and the LSB rows, joined to the channel shields at their ends
 set block_columns [lsort -integer [dict keys $sub_rows]]
-set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.25}]
-set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.25}]
+set x1 [expr {[slot_x [lindex $block_columns 0] $last_slot] - 0.28}]
+set x2 [expr {[slot_x [expr {[lindex $block_columns end] + 1}] 0] + 0.28}]
 foreach row [list [expr {$lower_gap + 1}] [expr {$upper_gap - 1}]] {
     set y [expr {[unit_y $row] + 2.24 + 1.34}]
     rect m3 $x1 $y $x2 [expr {$y + 0.3}]
@@ -442,23 +480,73 @@ dict for {key ys} $stubs {
     lassign $key column net
     set side [side_of $column]
     set xs [slot_x $column [lsearch [dict get $slots $column] $net]]
-    set x1 [expr {$xs - 0.13}]
-    set x2 [expr {$xs + 0.13}]
+    set x1 [expr {$xs - $track_half}]
+    set x2 [expr {$xs + $track_half}]
     set yb [bus_y $net]
-    rect via1 $x1 [expr {$yb - 0.13}] $x2 [expr {$yb + 0.13}]
+
+    # two cuts where the bus is wide enough
+    set half [expr {[bus_width $net] >= 0.62 ? 0.29 : 0.13}]
+    set reach [expr {$half + 0.06}]
+    rect via1 [expr {$xs - 0.13}] [expr {$yb - $half}] [expr {$xs + 0.13}] [expr {$yb + $half}]
     if {$side eq "P"} {
-        rect m1 $x1 [expr {$yb - 0.19}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+        rect m1 $x1 [expr {$yb - $reach}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.36}]
     } else {
-        rect m1 $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] $x2 [expr {$yb + 0.19}]
+        rect m1 $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.36}] $x2 [expr {$yb + $reach}]
     }
-    lappend track_extent($net) $x2
+    lappend track_extent($net) $x1 $x2
 }
 
-# bottom-plate buses on met2, each labelled at its left end
+# Riser places: the gaps between the channel tracks of the half, nearest the centre first. The nets whose
+# units sit in the central columns take the nearest, because the segments of the outer columns see the same
+# resistance wherever their riser stands between them.
+set riser_order {L5 L4 M13 M14 M15 L3 L2 L1 L0 M9 M10 M11 M12 M5 M6 M7 M8 M1 M2 M3 M4}
+foreach side {P N} {
+    set blocked {}
+    dict for {column nets} $slots {
+        if {[side_of $column] ne $side} {
+            continue
+        }
+        foreach net $nets {
+            set xs [slot_x $column [lsearch $nets $net]]
+            lappend blocked [list [expr {$xs - $track_half - $riser_space}] [expr {$xs + $track_half + $riser_space}]]
+        }
+    }
+    set blocked [lsort -real -index 0 $blocked]
+    set places {}
+    set from [expr {$left + 3.0}]
+    foreach span [concat $blocked [list [list [expr {$right - 3.0}] [expr {$right - 3.0}]]]] {
+        lassign $span low high
+        for {set x $from} {$x + $riser_width <= $low} {set x [expr {$x + $riser_width + $riser_space}]} {
+            lappend places $x
+        }
+        set from [expr {max($from, $high)}]
+    }
+    set places [lsort -real -command [list apply {{centre a b} {
+        expr {abs($a + $::riser_width / 2 - $centre) < abs($b + $::riser_width / 2 - $centre) ? -1 : 1}
+    }} $centre] $places]
+    foreach key $riser_order place [lrange $places 0 [expr {[llength $riser_order] - 1}]] {
+        regexp {^([ML])(\d+)$} $key -> kind index
+        set riser_x(BP${kind}_$side$index) $place
+    }
+}
+
+# bottom-plate buses on met2, each fed by its riser and labelled at the riser's end
 foreach net [concat $ports_p $ports_n] {
+    set side [side_of_net $net]
     set y [bus_y $net]
-    rect m2 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$track_extent($net)] + 0.08}] [expr {$y + 0.15}]
-    pin $net m2 $left [expr {$y - 0.15}] [expr {$left + 0.5}] [expr {$y + 0.15}]
+    set half [expr {[bus_width $net] / 2}]
+    set xr $riser_x($net)
+    set extent [concat $track_extent($net) $xr [expr {$xr + $riser_width}]]
+    rect m2 [expr {[tcl::mathfunc::min {*}$extent] - 0.08}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$extent] + 0.08}] [expr {$y + $half}]
+    if {$side eq "P"} {
+        rect m1 $xr $port_y(P) [expr {$xr + $riser_width}] [expr {$y + $half}]
+        pin $net m1 $xr $port_y(P) [expr {$xr + $riser_width}] [expr {$port_y(P) + 0.5}]
+    } else {
+        rect m1 $xr [expr {$y - $half}] [expr {$xr + $riser_width}] $port_y(N)
+        pin $net m1 $xr [expr {$port_y(N) - 0.5}] [expr {$xr + $riser_width}] $port_y(N)
+    }
+    rect via1 [expr {$xr + 0.02}] [expr {$y - $half + 0.02}] [expr {$xr + $riser_width - 0.02}] [expr {$y + $half - 0.02}]
 }
 
 file mkdir [file dirname $gds_out]
