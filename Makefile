@@ -2,10 +2,12 @@
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Python with the klayout module
+PYTHON_EXE ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout sequencer trim layout-plot tests signoff test tx plots clean crossed rtl logic flow \
+.PHONY: all netlists layout sequencer trim wiring layout-plot tests signoff test tx plots clean crossed rtl logic flow \
         model-curves model-typical model-inl-check
 
 all: netlists layout sequencer
@@ -45,14 +47,18 @@ trim: layout netlists
 	signoff extract signoff/cap_array.toml
 	python3 layout/trim.py
 
+# bottom-plate wiring resistance from the drawing, into spice/array_wiring.spice
+wiring: layout
+	$(PYTHON_EXE) layout/wiring.py
+
 # picture of the array for the datasheet
 layout-plot: doc/plots/layout.png
 
 doc/plots/layout.png: build/gds/cap_array.gds doc/plots/layout_plot.py
 	klayout -zz -r doc/plots/layout_plot.py -rd gds=build/gds/cap_array.gds -rd png=$@
 
-# own tests of the measurement scripts
-tests:
+# own tests of the measurement scripts; the wiring test reads the drawing
+tests: layout
 	python3 -m pytest -v tests
 
 # every configuration, whole
