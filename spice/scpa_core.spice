@@ -54,12 +54,24 @@ XSNL3 CKN LSB3 BPL_N3 VDD VSS slice_lsb3
 XSNL4 CKN LSB4 BPL_N4 VDD VSS slice_lsb4
 XSNL5 CKN LSB5 BPL_N5 VDD VSS slice_lsb5
 
-* capacitor array
-XARRAY TOP_P TOP_N SUB_P SUB_N
+* bottom-plate wiring of the array, computed from its drawing by layout/wiring.py
+XWIRING
 + BPM_P1 BPM_P2 BPM_P3 BPM_P4 BPM_P5 BPM_P6 BPM_P7 BPM_P8 BPM_P9 BPM_P10 BPM_P11 BPM_P12 BPM_P13 BPM_P14 BPM_P15
 + BPL_P0 BPL_P1 BPL_P2 BPL_P3 BPL_P4 BPL_P5
 + BPM_N1 BPM_N2 BPM_N3 BPM_N4 BPM_N5 BPM_N6 BPM_N7 BPM_N8 BPM_N9 BPM_N10 BPM_N11 BPM_N12 BPM_N13 BPM_N14 BPM_N15
-+ BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5 VSS cap_array
++ BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5
++ BPM_P1_ARRAY BPM_P2_ARRAY BPM_P3_ARRAY BPM_P4_ARRAY BPM_P5_ARRAY BPM_P6_ARRAY BPM_P7_ARRAY BPM_P8_ARRAY BPM_P9_ARRAY BPM_P10_ARRAY BPM_P11_ARRAY BPM_P12_ARRAY BPM_P13_ARRAY BPM_P14_ARRAY BPM_P15_ARRAY
++ BPL_P0_ARRAY BPL_P1_ARRAY BPL_P2_ARRAY BPL_P3_ARRAY BPL_P4_ARRAY BPL_P5_ARRAY
++ BPM_N1_ARRAY BPM_N2_ARRAY BPM_N3_ARRAY BPM_N4_ARRAY BPM_N5_ARRAY BPM_N6_ARRAY BPM_N7_ARRAY BPM_N8_ARRAY BPM_N9_ARRAY BPM_N10_ARRAY BPM_N11_ARRAY BPM_N12_ARRAY BPM_N13_ARRAY BPM_N14_ARRAY BPM_N15_ARRAY
++ BPL_N0_ARRAY BPL_N1_ARRAY BPL_N2_ARRAY BPL_N3_ARRAY BPL_N4_ARRAY BPL_N5_ARRAY
++ array_wiring
+
+* capacitor array
+XARRAY TOP_P TOP_N SUB_P SUB_N
++ BPM_P1_ARRAY BPM_P2_ARRAY BPM_P3_ARRAY BPM_P4_ARRAY BPM_P5_ARRAY BPM_P6_ARRAY BPM_P7_ARRAY BPM_P8_ARRAY BPM_P9_ARRAY BPM_P10_ARRAY BPM_P11_ARRAY BPM_P12_ARRAY BPM_P13_ARRAY BPM_P14_ARRAY BPM_P15_ARRAY
++ BPL_P0_ARRAY BPL_P1_ARRAY BPL_P2_ARRAY BPL_P3_ARRAY BPL_P4_ARRAY BPL_P5_ARRAY
++ BPM_N1_ARRAY BPM_N2_ARRAY BPM_N3_ARRAY BPM_N4_ARRAY BPM_N5_ARRAY BPM_N6_ARRAY BPM_N7_ARRAY BPM_N8_ARRAY BPM_N9_ARRAY BPM_N10_ARRAY BPM_N11_ARRAY BPM_N12_ARRAY BPM_N13_ARRAY BPM_N14_ARRAY BPM_N15_ARRAY
++ BPL_N0_ARRAY BPL_N1_ARRAY BPL_N2_ARRAY BPL_N3_ARRAY BPL_N4_ARRAY BPL_N5_ARRAY VSS cap_array
 
 * test path
 XSW TOP_P TOP_N SUB_P SUB_N BUFIN RST SEL_P SEL_N VDD VSS testsw
@@ -92,3 +104,5 @@ CWLSB3 LSB3 VSS 10f
 CWLSB4 LSB4 VSS 10f
 CWLSB5 LSB5 VSS 10f
 .ends scpa_core
+
+.include array_wiring.spice
