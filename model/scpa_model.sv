@@ -51,6 +51,12 @@ module scpa_model;
   real r_down_bit [BITS] = '{1132.4, 816.0, 420.6, 383.8, 210.3, 128.1};
   real c_driver_bit [BITS] = '{2.87e-15, 3.96e-15, 7.58e-15, 8.31e-15, 14.95e-15, 21.00e-15};
 
+  // bottom-plate wiring of the array in series with each switch, from spice/array_wiring.spice
+  real r_wiring_segment [HALVES][1:SEGMENTS];
+  real r_wiring_bit [HALVES][BITS];
+  real r_wiring_segment_typical = 9.6;
+  real r_wiring_bit_typical [BITS] = '{55.0, 31.5, 24.0, 11.5, 8.3, 6.9};
+
   // loads on TOP and SUB outside the array, in transmit and at sort
   real g_sub_switch [HALVES] = '{37.4e-6, 37.4e-6};
   real c_sub_switch [HALVES] = '{0.64e-15, 0.64e-15};
@@ -118,11 +124,13 @@ module scpa_model;
       for (int k = 1; k <= SEGMENTS; k++) begin
         c_segment[h][k] = 96.9e-15;
         c_segment_plate[h][k] = 128.0e-15;
+        r_wiring_segment[h][k] = r_wiring_segment_typical;
         weight_segment[h][k] = 0.0;
       end
       for (int b = 0; b < BITS; b++) begin
         c_bit[h][b] = c_bit_typical[b];
         c_bit_plate[h][b] = c_bit_plate_typical[b];
+        r_wiring_bit[h][b] = r_wiring_bit_typical[b];
         weight_bit[h][b] = 0.0;
       end
       for (int a = 0; a < NETS; a++) for (int b = 0; b < NETS; b++) c_coupling[h][a][b] = 0.0;
@@ -307,8 +315,9 @@ module scpa_model;
     for (int k = 1; k <= SEGMENTS; k++) begin
       capacitor(k, TOP, c_segment[h][k]);
       capacitor(k, GROUND, c_segment_plate[h][k] + c_driver_segment);
-      if (k <= segments_on) switch_plate(k, 0.5 * (r_up_segment + r_down_segment), fundamental);
-      else switch_plate(k, r_down_segment, 0.0);
+      if (k <= segments_on)
+        switch_plate(k, 0.5 * (r_up_segment + r_down_segment) + r_wiring_segment[h][k], fundamental);
+      else switch_plate(k, r_down_segment + r_wiring_segment[h][k], 0.0);
     end
 
     // binary bits on SUB, their switches come with the code
@@ -365,8 +374,9 @@ module scpa_model;
 
     // bit switches of this code
     for (int b = 0; b < BITS; b++) begin
-      if (((code >> b) & 1) == 1) switch_plate(FIRST_BIT + b, 0.5 * (r_up_bit[b] + r_down_bit[b]), fundamental);
-      else switch_plate(FIRST_BIT + b, r_down_bit[b], 0.0);
+      if (((code >> b) & 1) == 1)
+        switch_plate(FIRST_BIT + b, 0.5 * (r_up_bit[b] + r_down_bit[b]) + r_wiring_bit[h][b], fundamental);
+      else switch_plate(FIRST_BIT + b, r_down_bit[b] + r_wiring_bit[h][b], 0.0);
     end
 
     // the half as seen from the network
@@ -470,11 +480,11 @@ module scpa_model;
     bit known;
     known = 1;
     prepared = 0;
-    if ((name == "c_segment" || name == "c_segment_plate" || name == "weight_segment") &&
+    if ((name == "c_segment" || name == "c_segment_plate" || name == "weight_segment" || name == "r_wiring_segment") &&
         (index < 1 || index > SEGMENTS))
       $fatal(1, "scpa_model: segment %0d of %s does not exist", index, name);
     if ((name == "c_bit" || name == "c_bit_plate" || name == "weight_bit" || name == "r_up_bit" ||
-         name == "r_down_bit" || name == "c_driver_bit") && (index < 0 || index >= BITS))
+         name == "r_down_bit" || name == "c_driver_bit" || name == "r_wiring_bit") && (index < 0 || index >= BITS))
       $fatal(1, "scpa_model: bit %0d of %s does not exist", index, name);
     if (name == "vdd") vdd = value;
     else if (name == "frequency") frequency = value;
@@ -496,6 +506,8 @@ module scpa_model;
     else if (name == "r_down_segment") r_down_segment = value;
     else if (name == "r_up_bit") r_up_bit[index] = value;
     else if (name == "r_down_bit") r_down_bit[index] = value;
+    else if (name == "r_wiring_segment") r_wiring_segment[h][index] = value;
+    else if (name == "r_wiring_bit") r_wiring_bit[h][index] = value;
     else if (name == "c_driver_segment") c_driver_segment = value;
     else if (name == "c_driver_bit") c_driver_bit[index] = value;
     else if (name == "c_taps_sort") c_taps_sort[h] = value;

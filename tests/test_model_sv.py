@@ -32,11 +32,13 @@ def parameters(n_segment_1=97e-15):
     rows += [(name, "-", 0, value) for name, value in PER_HALF.items()]
     for k in range(1, 16):
         rows += [("c_segment", "p", k, 97e-15), ("c_segment", "n", k, n_segment_1 if k == 1 else 97e-15),
-                 ("c_segment_plate", "-", k, 100e-15)]
+                 ("c_segment_plate", "-", k, 100e-15),
+                 ("r_wiring_segment", "p", k, 5.0 + 0.5 * k), ("r_wiring_segment", "n", k, 12.0 - 0.3 * k)]
     for b in range(6):
         rows += [("c_bit", "-", b, BITS[b]), ("c_bit_plate", "-", b, 10e-15 * (b + 1)),
                  ("r_up_bit", "-", b, 1600.0 / 2 ** (b * 0.5)), ("r_down_bit", "-", b, 800.0 / 2 ** (b * 0.5)),
-                 ("c_driver_bit", "-", b, 3e-15 * (b + 1))]
+                 ("c_driver_bit", "-", b, 3e-15 * (b + 1)), ("r_wiring_bit", "p", b, 60.0 / (b + 1)),
+                 ("r_wiring_bit", "n", b, 45.0 / (b + 1))]
     for (first, second), value in COUPLINGS.items():
         a, b = sorted((first, second))
         rows.append(("c_coupling", "-", 100 * a + b, value))
@@ -83,6 +85,7 @@ def reference(rows, code):
             stamp(plate, None, 1j * w * (values[("c_segment_plate", h, k)] + values[("c_driver_segment", h, 0)]))
             on = k <= code >> 6
             r = (values[("r_up_segment", h, 0)] + values[("r_down_segment", h, 0)]) / 2 if on else values[("r_down_segment", h, 0)]
+            r += values[("r_wiring_segment", h, k)]
             stamp(plate, None, 1 / r)
             current[plate] += sign * source / r if on else 0
         for b in range(6):
@@ -91,6 +94,7 @@ def reference(rows, code):
             stamp(plate, None, 1j * w * (values[("c_bit_plate", h, b)] + values[("c_driver_bit", h, b)]))
             on = code >> b & 1
             r = (values[("r_up_bit", h, b)] + values[("r_down_bit", h, b)]) / 2 if on else values[("r_down_bit", h, b)]
+            r += values[("r_wiring_bit", h, b)]
             stamp(plate, None, 1 / r)
             current[plate] += sign * source / r if on else 0
         for (first, second), value in COUPLINGS.items():
@@ -165,7 +169,7 @@ def test_test_pin_weights_round_trip(tmp_path):
 
 @pytest.mark.parametrize("line", ["c_bridge q 0 1e-13", "c_segment p 16 1e-13", "c_bit p 6 1e-14",
                                   "no_such_thing - 0 1", "vdd - x 1.8", "vdd - 0 1.8 more", "vdd - 0 volts",
-                                  "c_coupling p 2201 1e-15"])
+                                  "c_coupling p 2201 1e-15", "r_wiring_segment p 0 5", "r_wiring_bit n 6 5"])
 def test_garbled_parameter_fails(tmp_path, line):
     print(f"parameter line {line!r}")
     write(tmp_path / "bad.txt", parameters())

@@ -343,6 +343,46 @@ def slice_parameters(values):
     return rows
 
 
+def wiring_nets():
+    """Bottom-plate nets in the port order of array_wiring."""
+    nets = []
+    for side in ("P", "N"):
+        nets += [f"BPM_{side}{k}" for k in range(1, SEGMENTS + 1)] + [f"BPL_{side}{b}" for b in range(BITS)]
+    return nets
+
+
+def wiring_deck(header, netlist, root):
+    """Series resistance of each bottom-plate net of the array's wiring, 1 V across it at the corner."""
+    path = os.path.join(root, "spice", "array_wiring.spice")
+    if not os.path.isfile(path):
+        raise BlockError(f"wiring netlist {path} is missing")
+    nets = wiring_nets()
+    lines = ["* Bottom-plate wiring of the array"] + header_lines(header, netlist) + [f".include {path}"]
+    for net in nets:
+        lines += [f"VS_{net} s_{net.lower()} 0 1", f"VA_{net} a_{net.lower()} 0 0"]
+    lines.append("XWIRING " + " ".join(f"s_{net.lower()}" for net in nets) + " "
+                 + " ".join(f"a_{net.lower()}" for net in nets) + " array_wiring")
+    lines += [".control", "op"]
+    figures = []
+    for net in nets:
+        lines += [f"let r = 1/i(va_{net.lower()})", f'echo "figure wiring:{net} $&r"']
+        figures.append(f"wiring:{net}")
+    lines += [".endc", ".end"]
+    return lines, figures
+
+
+def wiring_parameters(values):
+    """Wiring resistance of each segment and bit, each half, in series with its switch."""
+    rows = []
+    for net in wiring_nets():
+        resistance = values[f"wiring:{net}"]
+        if not 0 < resistance < 1e4:
+            raise BlockError(f"wiring of {net} reads {resistance:.4g} ohm")
+        half, index = net[4].lower(), int(net[5:])
+        rows.append(("r_wiring_segment" if net.startswith("BPM") else "r_wiring_bit", half, index, resistance))
+    return rows
+
+
 def load_deck(header, netlist, root, network, vdd):
     """Loads on TOP and SUB outside the array, in transmit and at sort, and the network's MIMs."""
     lines = ["* Loads of the top plates and sub-array nodes, and the network's MIMs"] + header_lines(header, netlist)

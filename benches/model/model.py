@@ -149,6 +149,9 @@ def block_parameters(folder, header, netlist, vdd):
     lines, figures = blocks.slice_deck(header, netlist)
     rows += blocks.slice_parameters(blocks.run_deck(folder, "model_slices", lines, figures))
 
+    lines, figures = blocks.wiring_deck(header, netlist, ROOT)
+    rows += blocks.wiring_parameters(blocks.run_deck(folder, "model_wiring", lines, figures))
+
     lines, figures = blocks.load_deck(header, netlist, ROOT, network, vdd)
     rows += blocks.load_parameters(blocks.run_deck(folder, "model_loads", lines, figures), network)
 
@@ -177,6 +180,18 @@ def main(argv=None):
         print(f"pin_p_ff = {values[('c_pin', 'p', 0)] * 1e15:.3f}")
         print(f"switch_up_msb_ohm = {values[('r_up_segment', '-', 0)]:.2f}")
         print(f"switch_down_msb_ohm = {values[('r_down_segment', '-', 0)]:.2f}")
+
+        # switch and wiring of every segment and bit, the wiring at this corner from spice/array_wiring.spice
+        switch = 0.5 * (values[("r_up_segment", "-", 0)] + values[("r_down_segment", "-", 0)])
+        print(f"switch_segment_ohm = {switch:.2f}")
+        for half in blocks.HALVES:
+            for k in range(1, blocks.SEGMENTS + 1):
+                print(f"wiring_segment_{half}{k}_ohm = {values[('r_wiring_segment', half, k)]:.3f}")
+        for b in range(blocks.BITS):
+            switch = 0.5 * (values[("r_up_bit", "-", b)] + values[("r_down_bit", "-", b)])
+            print(f"switch_bit{b}_ohm = {switch:.2f}")
+            for half in blocks.HALVES:
+                print(f"wiring_bit_{half}{b}_ohm = {values[('r_wiring_bit', half, b)]:.3f}")
 
         # the model over every code
         curve = runner.run(folder, parameters, "all", os.path.join(folder, "model_curve.csv"),
