@@ -193,7 +193,7 @@ set top_bus_low(P) [expr {$plane_low - 2.0}]
 set top_bus_low(N) [expr {$plane_low - 3.0}]
 set top_bus_high(N) [expr {$plane_high + 1.5}]
 set top_bus_high(P) [expr {$plane_high + 2.5}]
-set band_offset 3.7
+set band_offset 6.5
 set ring_bottom [expr {$plane_low - $band_offset - $band_depth - 2.0}]
 set ring_top [expr {$plane_high + $band_offset + $band_depth + 2.0}]
 set sub_bus(P) [expr {[unit_y $lower_gap] + 2.24 + 1.74}]
@@ -269,9 +269,12 @@ for {set row 0} {$row < $grid_rows} {incr row} {
 # tie the dummy ring to the VSS planes and side strips
 set ring_left_edge [expr {[unit_x 0] - 1.5}]
 set ring_right_edge [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 1.5}]
-# VSS rails along the array's edges; strips under the TOP tracks cover the buses further down
+# VSS rails along the array's edges, and between the TOP buses and the bottom-plate buses, where the
+# first bus would otherwise couple a few fF to the TOP bus of the other half
 rect m3 $left [expr {$plane_low - 1.0}] $right $plane_low
 rect m3 $left $plane_high $right [expr {$plane_high + 1.0}]
+rect m3 $left [expr {$plane_low - 5.0}] $right [expr {$plane_low - 3.5}]
+rect m3 $left [expr {$plane_high + 3.5}] $right [expr {$plane_high + 5.0}]
 rect m3 $left $ring_bottom $ring_left_edge $ring_top
 rect m3 $ring_right_edge $ring_bottom $right $ring_top
 for {set column 0} {$column < $grid_columns} {incr column} {
