@@ -275,6 +275,16 @@ rect m3 $left [expr {$plane_low - 1.0}] $right $plane_low
 rect m3 $left $plane_high $right [expr {$plane_high + 1.0}]
 rect m3 $left [expr {$plane_low - 5.0}] $right [expr {$plane_low - 3.5}]
 rect m3 $left [expr {$plane_high + 3.5}] $right [expr {$plane_high + 5.0}]
+
+# A VSS sheet on met2 lies between the channel tracks and the TOP buses that they cross, because a track
+# of the central columns would otherwise couple to the TOP bus of the other half, which steps with it at
+# sort and against it in transmit. Via2 ties it to the rail along the array.
+rect m2 $left [expr {$plane_low - 3.3}] $right [expr {$plane_low - 0.3}]
+rect m2 $left [expr {$plane_high + 0.3}] $right [expr {$plane_high + 3.3}]
+for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 9.2}]} {
+    rect via2 $x [expr {$plane_low - 0.8}] [expr {$x + 0.28}] [expr {$plane_low - 0.52}]
+    rect via2 $x [expr {$plane_high + 0.52}] [expr {$x + 0.28}] [expr {$plane_high + 0.8}]
+}
 rect m3 $left $ring_bottom $ring_left_edge $ring_top
 rect m3 $ring_right_edge $ring_bottom $right $ring_top
 for {set column 0} {$column < $grid_columns} {incr column} {
