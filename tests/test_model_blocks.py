@@ -154,3 +154,32 @@ def test_failed_deck_fails(tmp_path):
     print("a deck that ngspice rejects")
     with pytest.raises(blocks.BlockError):
         blocks.run_deck(str(tmp_path), "broken", ["* broken", "R1 a", ".end"], ["x"])
+
+
+def test_wiring_of_each_half_and_index():
+    print("segment 3 of N at 12 ohm, LSB 5 of P at 7 ohm")
+    values = {f"wiring:{net}": 10.0 for net in blocks.wiring_nets()}
+    values["wiring:BPM_N3"] = 12.0
+    values["wiring:BPL_P5"] = 7.0
+    rows = {(name, half, index): value for name, half, index, value in blocks.wiring_parameters(values)}
+    assert len(rows) == 42
+    assert rows[("r_wiring_segment", "n", 3)] == 12.0
+    assert rows[("r_wiring_segment", "p", 3)] == 10.0
+    assert rows[("r_wiring_bit", "p", 5)] == 7.0
+    assert rows[("r_wiring_bit", "n", 5)] == 10.0
+
+
+@pytest.mark.parametrize("value", [0.0, -3.0, 1e6])
+def test_wiring_that_reads_wrong_fails(value):
+    values = {f"wiring:{net}": 10.0 for net in blocks.wiring_nets()}
+    values["wiring:BPM_P7"] = value
+    with pytest.raises(blocks.BlockError):
+        blocks.wiring_parameters(values)
+
+
+def test_wiring_deck_without_its_netlist_fails(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.wiring_deck(str(header), str(netlist), str(tmp_path))
