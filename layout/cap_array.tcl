@@ -190,10 +190,10 @@ foreach nets [list $ports_p $ports_n] {
 # The TOP buses run between the array and the bottom-plate buses, so that no TOP track crosses a
 # bottom-plate bus or riser.
 set top_bus_low(P) [expr {$plane_low - 2.0}]
-set top_bus_low(N) [expr {$plane_low - 3.0}]
+set top_bus_low(N) [expr {$plane_low - 5.0}]
 set top_bus_high(N) [expr {$plane_high + 1.5}]
-set top_bus_high(P) [expr {$plane_high + 2.5}]
-set band_offset 6.5
+set top_bus_high(P) [expr {$plane_high + 4.5}]
+set band_offset 8.5
 set ring_bottom [expr {$plane_low - $band_offset - $band_depth - 2.0}]
 set ring_top [expr {$plane_high + $band_offset + $band_depth + 2.0}]
 set sub_bus(P) [expr {[unit_y $lower_gap] + 2.24 + 1.74}]
@@ -270,20 +270,22 @@ for {set row 0} {$row < $grid_rows} {incr row} {
 set ring_left_edge [expr {[unit_x 0] - 1.5}]
 set ring_right_edge [expr {[unit_x [expr {$grid_columns - 1}]] + 2.24 + 1.5}]
 # VSS rails along the array's edges, and between the TOP buses and the bottom-plate buses, where the
-# first bus would otherwise couple a few fF to the TOP bus of the other half
+# first bus would otherwise couple a few fF to the TOP bus of the other half. The two TOP buses of a side
+# stay 2.5 um apart, because their coupling counts twice for the differential signal.
 rect m3 $left [expr {$plane_low - 1.0}] $right $plane_low
 rect m3 $left $plane_high $right [expr {$plane_high + 1.0}]
-rect m3 $left [expr {$plane_low - 5.0}] $right [expr {$plane_low - 3.5}]
-rect m3 $left [expr {$plane_high + 3.5}] $right [expr {$plane_high + 5.0}]
+rect m3 $left [expr {$plane_low - 7.0}] $right [expr {$plane_low - 6.0}]
+rect m3 $left [expr {$plane_high + 6.0}] $right [expr {$plane_high + 7.0}]
 
-# A VSS sheet on met2 lies between the channel tracks and the TOP buses that they cross, because a track
-# of the central columns would otherwise couple to the TOP bus of the other half, which steps with it at
-# sort and against it in transmit. Via2 ties it to the rail along the array.
-rect m2 $left [expr {$plane_low - 3.3}] $right [expr {$plane_low - 0.3}]
-rect m2 $left [expr {$plane_high + 0.3}] $right [expr {$plane_high + 3.3}]
+# A VSS sheet on met2 lies under the other half's TOP bus and the TOP tracks that run to it, where the
+# channel tracks of the central columns cross them. They would couple to that TOP, which steps with them at
+# sort and against them in transmit.
+# Via2 ties it to the outer rail.
+rect m2 $left [expr {$plane_low - 6.8}] $right [expr {$plane_low - 2.2}]
+rect m2 $left [expr {$plane_high + 2.2}] $right [expr {$plane_high + 6.8}]
 for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 9.2}]} {
-    rect via2 $x [expr {$plane_low - 0.8}] [expr {$x + 0.28}] [expr {$plane_low - 0.52}]
-    rect via2 $x [expr {$plane_high + 0.52}] [expr {$x + 0.28}] [expr {$plane_high + 0.8}]
+    rect via2 $x [expr {$plane_low - 6.7}] [expr {$x + 0.28}] [expr {$plane_low - 6.42}]
+    rect via2 $x [expr {$plane_high + 6.42}] [expr {$x + 0.28}] [expr {$plane_high + 6.7}]
 }
 rect m3 $left $ring_bottom $ring_left_edge $ring_top
 rect m3 $ring_right_edge $ring_bottom $right $ring_top
