@@ -54,8 +54,8 @@ module scpa_model;
   // bottom-plate wiring of the array in series with each switch, from spice/array_wiring.spice
   real r_wiring_segment [HALVES][1:SEGMENTS];
   real r_wiring_bit [HALVES][BITS];
-  real r_wiring_segment_typical = 10.9;
-  real r_wiring_bit_typical [BITS] = '{51.9, 26.0, 24.3, 11.9, 8.6, 7.2};
+  real r_wiring_segment_typical = 11.1;
+  real r_wiring_bit_typical [BITS] = '{52.7, 26.3, 24.7, 12.1, 8.8, 7.4};
 
   // loads on TOP and SUB outside the array, in transmit and at sort
   real g_sub_switch [HALVES] = '{37.4e-6, 37.4e-6};

@@ -1,6 +1,6 @@
 # Capacitor array layout
 
-The array is drawn by a Magic Tcl script, layout/cap_array.tcl, which writes build/gds/cap_array.gds. Every capacitor is one unit of cap_mim_m3_1 with a 2.24 um square capm, one MIM device a unit. The units sit on a grid of 26 columns and 18 rows at a pitch of 9.2 um across and 4.2 um up, with wider row gaps where the SUB buses and the screening lines run. The active units fill the inner 24 by 16 positions, and a ring of 84 dummy units, both plates on VSS, surrounds them. The drawn cell is 237.2 by 176.8 um (41,939 um^2), of which the two bands of bottom-plate buses and their risers take about 51 um of the height.
+The array is drawn by a Magic Tcl script, layout/cap_array.tcl, which writes build/gds/cap_array.gds. Every capacitor is one unit of cap_mim_m3_1 with a 2.24 um square capm, one MIM device a unit. The units sit on a grid of 26 columns and 18 rows at a pitch of 9.2 um across and 4.2 um up, with wider row gaps where the SUB buses and the screening lines run. The active units fill the inner 24 by 16 positions, and a ring of 84 dummy units, both plates on VSS, surrounds them. The drawn cell is 237.2 by 180.8 um (42,888 um^2), of which the TOP buses, the two bands of bottom-plate buses and their risers take about 55 um of the height.
 
 ![Capacitor array: met3 plates and shields, capm, met4 tracks, met1 channels and met2 buses](plots/layout.png)
 
@@ -27,9 +27,9 @@ The capm of every unit faces its floating node, so each met3 bottom plate lands 
 | Bottom plates | via2 below the capm, a met2 stub with two via1 cuts and a 0.36 um met1 track in the channel left of the column, to a met2 bus (P buses below the array, N above) |
 | Bottom-plate buses | met2, 0.3 to 2.0 um wide at 0.4 um spacing, fed near the array's centre by a 2 um met1 riser that runs out to the port at the cell's edge |
 | Bridge bottom plates | a via3 in the corner of the met3 plate, to the TOP track beside it |
-| TOP_P, TOP_N | met4 track beside each column, to met3 buses between the array and the bottom-plate buses, with a 1.5 um VSS rail on met3 between them and the first bottom-plate bus |
+| TOP_P, TOP_N | met4 track beside each column, to met3 buses 2.5 um apart between the array and the bottom-plate buses, with a VSS rail on met3 between them and the first bottom-plate bus |
 | SUB_P, SUB_N | met4 track on the side of the column that faces its neighbour of the same half, to a met2 bus in the row gap below (SUB_P) or above (SUB_N) the central block |
-| VSS | met3 rails along the top and bottom edges of the array and beyond the TOP buses, a met2 sheet under the TOP buses, met3 shield over every channel, met3 lines between the bridge rows and their neighbours, met4 lines between sub-array columns of opposite halves |
+| VSS | met3 rails along the top and bottom edges of the array and beyond the TOP buses, a met2 sheet under the other half's TOP bus, met3 shield over every channel, met3 lines between the bridge rows and their neighbours, met4 lines between sub-array columns of opposite halves |
 
 Every unit has the same plate, the same via and stub, and a top-plate track along one side at the same distance, so each carries nearly the same wiring parasitic to its own bottom plate: 0.68 to 0.71 fF a unit for the segments, 0.70 to 0.72 fF for LSB 2 to 5, and up to 0.84 fF for the single units of LSB 0 and LSB 1, whose channel tracks cross a SUB bus. The screening keeps the wiring that would upset the carry small. In the final extraction the TOP to LSB plate coupling is 0.14 fF (P) and 0.16 fF (N), SUB_P to SUB_N is 0.06 fF, and SUB of one half couples 0.13 and 0.17 fF to the TOP of the other. Where a TOP track of one half crosses the SUB bus of the other, a VSS patch on met3 lies between them.
 
@@ -41,43 +41,43 @@ The buses are fed near the array's centre, where the units of a segment lie on b
 
 | Bit | Units | R_eff, P (ohm) | R_eff, N (ohm) | Farthest unit, P / N (ohm) | Before the rerouting, P / N (ohm) |
 | --- | --- | --- | --- | --- | --- |
-| Segment 1 | 8 | 10.60 | 10.49 | 52.5 / 48.1 | 33.9 / 36.2 |
-| Segment 2 | 8 | 10.29 | 10.22 | 50.5 / 51.4 | 33.9 / 36.1 |
-| Segment 3 | 8 | 9.95 | 9.93 | 42.9 / 43.3 | 33.9 / 36.2 |
-| Segment 4 | 8 | 10.01 | 9.99 | 45.3 / 46.5 | 33.9 / 36.2 |
-| Segment 5 | 8 | 10.31 | 10.75 | 43.8 / 45.2 | 33.4 / 34.7 |
-| Segment 6 | 8 | 10.26 | 10.69 | 50.1 / 50.8 | 33.3 / 34.6 |
-| Segment 7 | 8 | 10.19 | 10.62 | 49.3 / 49.5 | 33.1 / 34.5 |
-| Segment 8 | 8 | 10.16 | 10.59 | 54.6 / 54.0 | 33.3 / 34.6 |
-| Segment 9 | 8 | 10.29 | 10.41 | 51.8 / 53.7 | 38.4 / 37.8 |
-| Segment 10 | 8 | 10.24 | 10.37 | 53.8 / 52.9 | 38.4 / 37.8 |
-| Segment 11 | 8 | 10.22 | 10.35 | 53.7 / 54.3 | 38.6 / 38.0 |
-| Segment 12 | 8 | 10.18 | 10.32 | 49.9 / 50.5 | 38.6 / 38.0 |
-| Segment 13 | 8 | 9.53 | 10.29 | 58.4 / 66.4 | 45.8 / 46.1 |
-| Segment 14 | 8 | 9.68 | 9.90 | 59.6 / 60.3 | 47.2 / 45.6 |
-| Segment 15 | 8 | 9.63 | 9.77 | 62.2 / 64.8 | 45.7 / 45.9 |
-| LSB 0 | 1 | 54.86 | 40.74 | 54.9 / 40.7 | 99.1 / 81.0 |
-| LSB 1 | 2 | 23.09 | 24.83 | 49.8 / 49.9 | 65.4 / 64.2 |
-| LSB 2 | 4 | 22.89 | 22.00 | 57.3 / 51.9 | 56.4 / 59.0 |
-| LSB 3 | 8 | 10.97 | 11.16 | 53.7 / 54.4 | 48.5 / 47.0 |
-| LSB 4 | 16 | 7.92 | 8.14 | 51.0 / 52.2 | 45.8 / 46.0 |
-| LSB 5 | 32 | 6.55 | 6.83 | 48.7 / 50.9 | 45.2 / 44.5 |
+| Segment 1 | 8 | 10.77 | 10.67 | 53.2 / 48.8 | 33.9 / 36.2 |
+| Segment 2 | 8 | 10.46 | 10.40 | 51.2 / 52.1 | 33.9 / 36.1 |
+| Segment 3 | 8 | 10.12 | 10.11 | 43.6 / 44.0 | 33.9 / 36.2 |
+| Segment 4 | 8 | 10.18 | 10.17 | 46.0 / 47.2 | 33.9 / 36.2 |
+| Segment 5 | 8 | 10.48 | 10.92 | 44.5 / 45.9 | 33.4 / 34.7 |
+| Segment 6 | 8 | 10.43 | 10.87 | 50.8 / 51.5 | 33.3 / 34.6 |
+| Segment 7 | 8 | 10.37 | 10.80 | 50.0 / 50.2 | 33.1 / 34.5 |
+| Segment 8 | 8 | 10.33 | 10.77 | 55.3 / 54.7 | 33.3 / 34.6 |
+| Segment 9 | 8 | 10.47 | 10.59 | 52.5 / 54.4 | 38.4 / 37.8 |
+| Segment 10 | 8 | 10.42 | 10.54 | 54.5 / 53.6 | 38.4 / 37.8 |
+| Segment 11 | 8 | 10.40 | 10.52 | 54.4 / 55.0 | 38.6 / 38.0 |
+| Segment 12 | 8 | 10.35 | 10.49 | 50.6 / 51.2 | 38.6 / 38.0 |
+| Segment 13 | 8 | 9.66 | 10.42 | 59.1 / 67.1 | 45.8 / 46.1 |
+| Segment 14 | 8 | 9.86 | 10.08 | 60.3 / 61.0 | 47.2 / 45.6 |
+| Segment 15 | 8 | 9.76 | 9.90 | 62.9 / 65.5 | 45.7 / 45.9 |
+| LSB 0 | 1 | 55.55 | 41.43 | 55.6 / 41.4 | 99.1 / 81.0 |
+| LSB 1 | 2 | 23.44 | 25.18 | 50.5 / 50.6 | 65.4 / 64.2 |
+| LSB 2 | 4 | 23.23 | 22.34 | 58.0 / 52.6 | 56.4 / 59.0 |
+| LSB 3 | 8 | 11.14 | 11.33 | 54.4 / 55.1 | 48.5 / 47.0 |
+| LSB 4 | 16 | 8.05 | 8.27 | 51.7 / 52.9 | 45.8 / 46.0 |
+| LSB 5 | 32 | 6.67 | 6.95 | 49.4 / 51.6 | 45.2 / 44.5 |
 
-The table is layout/wiring.py on the drawing that `make layout` builds from this branch, with drawn widths and the kit's typical sheet and cut resistances. The kit's resistor models also narrow every metal line by its etch bias (0.039 um on met1 and met2 at typical), so in simulation at tt the segments read 10.3 to 11.6 ohm, 12 to 13 % of their 88 ohm switch, and the 30 segments lie within 1.3 ohm of each other. Each LSB bit's wiring stays under 6 % of its own switch (1,150 ohm for LSB 0 to 128 ohm for LSB 5). The largest resistance from a port to a single unit is 66.4 ohm (segment 13 of the N half). At ss_hot the res corner and 125 C raise every figure by about half.
+The table is layout/wiring.py on the drawing that `make layout` builds from this branch, with drawn widths and the kit's typical sheet and cut resistances. The kit's resistor models also narrow every metal line by its etch bias (0.039 um on met1 and met2 at typical), so in simulation at tt (array_wiring in ngspice with the kit's typical models at 25 C) the segments read 10.3 to 11.6 ohm, 12 to 13 % of their 88 ohm switch, and the 30 segments lie within 1.3 ohm of each other. Each LSB bit's wiring is 6 % of its own switch or less (1,150 ohm for LSB 0 to 128 ohm for LSB 5). The largest resistance from a port to a single unit is 67.1 ohm (segment 13 of the N half). At ss_hot the res corner and 125 C raise every figure by about half.
 
 The rerouting changes the capacitance of the bottom plates, which the drivers charge. The figures are from `signoff extract signoff/cap_array.toml` and `python3 layout/couplings.py`, on the drawing before the rerouting (commit b43b6fb) and on the drawing of the table above, averaged over the 15 segments and the 6 LSB bits of both halves.
 
 | Extracted, fF | Segments before | Segments after | LSB bits before | LSB bits after |
 | --- | --- | --- | --- | --- |
-| Bottom plate to VSS and the substrate | 29.1 | 32.5 | 25.3 | 23.4 |
-| Bottom plate to the other bottom plates | 99.2 | 119.8 | 78.8 | 95.7 |
-| Largest coupling between two segments | 54.4 | 58.0 | | |
+| Bottom plate to VSS and the substrate | 29.1 | 33.3 | 25.3 | 23.9 |
+| Bottom plate to the other bottom plates | 99.2 | 121.4 | 78.8 | 97.2 |
+| Largest coupling between two segments | 54.4 | 58.9 | | |
 
-The capacitance to VSS rises by about 3 fF a segment, mostly from the wider met2 over the substrate. The coupling to the neighbours rises by about 20 fF, where the risers and channel tracks cross the wider buses, and it loads a segment only while its neighbours stay idle.
+The capacitance to VSS rises by about 4 fF a segment, mostly from the wider met2 over the substrate. The coupling to the neighbours rises by about 22 fF, where the risers and channel tracks cross the wider buses, and it loads a segment only while its neighbours stay idle.
 
 ## Top-plate load
 
-The figures of this section come from the extraction of the drawing before the bottom-plate rerouting (CI run of commit edeb3a4). The TOP buses have since moved between the array and the bottom-plate buses.
+The figures of this section come from the extraction of the drawing before the bottom-plate rerouting (CI run of commit edeb3a4). The TOP buses have since moved between the array and the bottom-plate buses. In the extraction of the rerouted drawing TOP_P has 151 fF to VSS and the substrate (TOP_N 143 fF) and 14.2 fF to TOP_N, against 149 fF and 15.7 fF before.
 
 The wiring on each top plate comes to about 260 fF in the extraction. Of this, 82 fF lies between the units' own plates and switches with them, and 12 fF joins SUB through the bridge. The rest stays on the top plate in transmit: 149 fF (P) and 145 fF (N) to VSS and the substrate, and 15.7 fF between TOP_P and TOP_N, which counts twice for the differential signal. The schematic had assumed 30 fF, so the network's series coils must be tuned for the extracted load.
 
@@ -120,12 +120,12 @@ layout/trim.py reads build/extracted/cap_array.spice, measures one unit and the 
 | --- | --- | --- |
 | Unit (kit model, 2.24 um) | 11.42 fF | 11.42 fF |
 | Reset switch load on SUB at 915 MHz, RST high | 0.67 fF, 46 uS | 0.67 fF, 46 uS |
-| Cp (wiring and switch) | 47.8 fF | 52.7 fF |
-| SUB to TOP wiring (9 unit parasitics, trim and the rest) | 13.0 fF | 13.7 fF |
+| Cp (wiring and switch) | 47.7 fF | 52.6 fF |
+| SUB to TOP wiring (9 unit parasitics, trim and the rest) | 12.6 fF | 13.3 fF |
 | SUB of the other half to TOP | 0.16 fF | 0.12 fF |
-| Bridge, MIM and wiring | 115.8 fF | 116.5 fF |
-| Trim fingers | 5 of 1.269 um | 4 of 1.458 um |
-| Coupling of the fingers, from Magic's area value | about 2.7 fF | about 2.5 fF |
+| Bridge, MIM and wiring | 115.4 fF | 116.1 fF |
+| Trim fingers | 5 of 1.115 um | 4 of 1.257 um |
+| Coupling of the fingers, from Magic's area value | about 2.5 fF | about 2.2 fF |
 
 Cp is larger than the 10 fF that the schematic assumed. Most of it is the SUB tracks' and buses' coupling to the VSS shields, which the shields buy with the small couplings above.
 
@@ -135,9 +135,9 @@ Cp is larger than the 10 fF that the schematic assumed. Most of it is the SUB tr
 
 | Corner | Major-carry DNL (6 samples), rerouted array | Worst before the rerouting |
 | --- | --- | --- |
-| tt | 0.27 to 0.32 LSB | 0.33 LSB |
-| ss_hot | 0.23 to 0.29 LSB | 0.29 LSB |
-| ff_cold | 0.32 to 0.37 LSB | 0.38 LSB |
+| tt | 0.28 to 0.33 LSB | 0.33 LSB |
+| ss_hot | 0.24 to 0.29 LSB | 0.29 LSB |
+| ff_cold | 0.33 to 0.38 LSB | 0.38 LSB |
 
 The rerouted figures come from `signoff run signoff/cap_array.toml -j 2` on branch wiring, which ended in SIGNOFF PASS with its three planted faults caught.
 
