@@ -61,6 +61,9 @@ XARRAY TOP_P TOP_N SUB_P SUB_N
 + BPM_N1 BPM_N2 BPM_N3 BPM_N4 BPM_N5 BPM_N6 BPM_N7 BPM_N8 BPM_N9 BPM_N10 BPM_N11 BPM_N12 BPM_N13 BPM_N14 BPM_N15
 + BPL_N0 BPL_N1 BPL_N2 BPL_N3 BPL_N4 BPL_N5 VSS cap_array
 
+* supply decoupling
+XDECAP VDD VSS decap
+
 * test path
 XSW TOP_P TOP_N SUB_P SUB_N BUFIN RST SEL_P SEL_N VDD VSS testsw
 XBUF BUFIN TESTOUT TESTOUT IBIAS TEST VDD VSS testbuf
