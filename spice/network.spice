@@ -8,8 +8,8 @@ R1 M B {rser}
 .ends coil
 
 * DC blocks, series coils, lattice balun and L-match into 50 ohm
-* The series coils and DC blocks resonate with about 2.0 pF at each top plate (array, its extracted
-* wiring, pin and protection). The lattice turns 72 ohm differential into 72 ohm single-ended (Z0 72 ohm),
+* The series coils, each with the 1 nH bond wire of its top plate ahead of it, and the DC blocks resonate
+* with about 2.0 pF at each top plate (array, its extracted wiring, pin and protection). The lattice turns 72 ohm differential into 72 ohm single-ended (Z0 72 ohm),
 * and the L-match takes 72 ohm down to 50.
 .subckt network TOP_P TOP_N RFOUT VSS
 
@@ -17,9 +17,9 @@ R1 M B {rser}
 XCDP TOP_P DCB_P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 XCDN TOP_N DCB_N sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 
-* series coils
-XLSP DCB_P BAL_P coil l=18.4n
-XLSN DCB_N BAL_N coil l=18.4n
+* series coils, 1 nH short of 18.4 nH for the bond wire
+XLSP DCB_P BAL_P coil l=17.4n
+XLSN DCB_N BAL_N coil l=17.4n
 
 * lattice balun
 XLBA BAL_P MID coil l=12.5n

@@ -7,6 +7,7 @@ import pytest
 import blocks
 
 NETWORK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "network.spice")
+PACKAGE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "package.spice")
 
 
 def test_spice_values():
@@ -35,8 +36,8 @@ def test_network_of_the_project():
     print("reading spice/network.spice")
     elements = {(element["name"], element["half"]): element for element in blocks.read_network(NETWORK)}
     assert len(elements) == 10
-    assert elements[("series", "p")]["l"] == pytest.approx(18.4e-9)
-    assert elements[("series", "n")]["r"] == pytest.approx(7.052, abs=0.001)
+    assert elements[("series", "p")]["l"] == pytest.approx(17.4e-9)
+    assert elements[("series", "n")]["r"] == pytest.approx(6.669, abs=0.001)
     assert elements[("balun_shunt", "-")]["l"] == pytest.approx(12.5e-9)
     assert elements[("match", "-")]["l"] == pytest.approx(5.77e-9)
     assert elements[("c_block", "p")]["instance"] == "XCDP"
@@ -62,6 +63,48 @@ def test_network_that_the_model_does_not_solve_fails(tmp_path, old, new, message
 def test_missing_network_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="missing"):
         blocks.read_network(str(tmp_path / "none.spice"))
+
+
+def test_bond_wire_of_the_project():
+    print("reading the bond wire of spice/package.spice")
+    inductance, resistance = blocks.read_bond_wire(PACKAGE)
+    assert inductance == pytest.approx(1e-9)
+    assert resistance == pytest.approx(0.1)
+
+
+def test_bond_wire_joins_the_series_coils_only():
+    print("network with a 2 nH, 0.3 ohm wire ahead of each series coil")
+    plain = {(element["name"], element["half"]): element for element in blocks.read_network(NETWORK)}
+    wired = {(element["name"], element["half"]): element
+             for element in blocks.with_bond_wire(blocks.read_network(NETWORK), 2e-9, 0.3)}
+    for half in "pn":
+        assert wired[("series", half)]["l"] == pytest.approx(plain[("series", half)]["l"] + 2e-9)
+        assert wired[("series", half)]["r"] == pytest.approx(plain[("series", half)]["r"] + 0.3)
+    for key in ("balun_through", "-"), ("balun_shunt", "-"), ("match", "-"):
+        assert wired[key]["l"] == plain[key]["l"] and wired[key]["r"] == plain[key]["r"]
+    with pytest.raises(blocks.BlockError, match="series coils"):
+        blocks.with_bond_wire([element for element in blocks.read_network(NETWORK)
+                               if element["half"] != "n"], 1e-9, 0.1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("L1 DIE WIRE 1n", "L1 DIE WIRE n1", "SPICE number"),
+    ("L1 DIE WIRE 1n", "", "lacks"),
+    ("R1 WIRE BOARD 0.1", "R1 WIRE BOARD 0.1\nR2 WIRE BOARD 0.1", "two elements"),
+    ("R1 WIRE BOARD 0.1", "R1 DIE BOARD 0.1", "in series"),
+    ("R1 WIRE BOARD 0.1", "C1 WIRE BOARD 1p", "does not know"),
+    ("L1 DIE WIRE 1n", "L1 DIE WIRE -1n", "H,"),
+    (".subckt bond_wire DIE BOARD", ".subckt bond_wire_short DIE BOARD", "no subcircuit"),
+])
+def test_bond_wire_that_the_model_does_not_take_fails(tmp_path, old, new, message):
+    print(f"bond wire with {new or 'no line'} in place of {old}")
+    text = open(PACKAGE).read()
+    assert old in text
+    (tmp_path / "package.spice").write_text(text.replace(old, new))
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.read_bond_wire(str(tmp_path / "package.spice"))
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_bond_wire(str(tmp_path / "none.spice"))
 
 
 def matrix(scale=1.0):

@@ -143,6 +143,55 @@ def read_network(path):
     return list(found.values())
 
 
+def read_bond_wire(path):
+    """Inductance and resistance of one bond wire of the package, an L and an R in series."""
+    if not os.path.isfile(path):
+        raise BlockError(f"package netlist {path} is missing")
+    with open(path) as handle:
+        bodies = subcircuits(handle.read())
+    if "bond_wire" not in bodies:
+        raise BlockError(f"{path} has no subcircuit bond_wire")
+    ports = [field.upper() for field in bodies["bond_wire"][0].split()[2:]]
+    if len(ports) != 2:
+        raise BlockError(f"bond_wire in {path} should have two ports: {' '.join(ports)}")
+
+    # one L and one R, joined at a node of their own
+    elements = {}
+    for line in bodies["bond_wire"][1:]:
+        fields = line.split()
+        if fields[0].startswith("."):
+            continue
+        kind = fields[0][0].upper()
+        if kind not in "LR" or len(fields) != 4:
+            raise BlockError(f"bond wire element the model does not know: {line.strip()}")
+        if kind in elements:
+            raise BlockError(f"bond wire in {path} has two elements of kind {kind}")
+        elements[kind] = ([field.upper() for field in fields[1:3]], spice_value(fields[3]))
+    if set(elements) != {"L", "R"}:
+        raise BlockError(f"bond wire in {path} lacks an L or an R")
+    inner = set(elements["L"][0]) & set(elements["R"][0])
+    outer = sorted(set(elements["L"][0]) ^ set(elements["R"][0]))
+    if len(inner) != 1 or inner & set(ports) or outer != sorted(ports):
+        raise BlockError(f"bond wire in {path} is not an L and an R in series between its ports")
+    inductance, resistance = elements["L"][1], elements["R"][1]
+    if inductance <= 0 or resistance < 0:
+        raise BlockError(f"bond wire in {path}: {inductance:.3g} H, {resistance:.3g} ohm")
+    return inductance, resistance
+
+
+def with_bond_wire(network, inductance, resistance):
+    """The network with a top plate's bond wire added to the series coil of each half."""
+    series = [element for element in network if element["name"] == "series"]
+    if len(series) != len(HALVES):
+        raise BlockError(f"network has {len(series)} series coils, not one for each half")
+    result = []
+    for element in network:
+        if element["name"] == "series":
+            element = dict(element, l=element["l"] + inductance, r=element["r"] + resistance)
+        result.append(element)
+    return result
+
+
 def header_lines(header, netlist):
     for path in (header, netlist):
         if not path or not os.path.isfile(path):
