@@ -4,16 +4,18 @@ SCPA transmit-mode carry from output phasors at static codes
 .include ../spice/scpa_core.spice
 .include ../spice/network.spice
 .include ../spice/top_pin.spice
+.include ../spice/package.spice
+.include pins.spice
 
-* supply and buffer bias
-VDD vdd 0 {vdd}
-VDDIO vddio 0 {vddio}
-VBIAS bias_supply 0 {vdd}
+* supplies at the board end of the bond wires, buffer bias on the die
+VDD vdd_board 0 {vdd}
+VDDIO vddio_board 0 {vddio}
+VBIAS bias_supply vss {vdd}
 IBIAS bias_supply ibias 10u
 
-* carrier from a 50 ohm differential source
-VCKP ckp_source 0 sin(0 0.4 915e6 0 0 0)
-VCKN ckn_source 0 sin(0 0.4 915e6 0 0 180)
+* carrier from a 50 ohm differential source on the die
+VCKP ckp_source vss sin(0 0.4 915e6 0 0 0)
+VCKN ckn_source vss sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
@@ -30,12 +32,12 @@ RCKN ckn_source ckin_n 25
 .param t5={t1+4*hold}
 .param t6={t1+5*hold}
 .param edge=100p
-VSUB sub_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd})
-VSEG1 seg1_drive 0 pwl(0 {vdd} {t6} {vdd} {t6+edge} 0)
-VSEG2 seg2_drive 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t5} {vdd} {t5+edge} 0)
-VSEG3 seg3_drive 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t5} {vdd} {t5+edge} 0)
-VSEG8 seg8_drive 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t4} {vdd} {t4+edge} 0)
-VSEG9 seg9_drive 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+VSUB sub_drive vss pwl(0 0 {t3} 0 {t3+edge} {vdd})
+VSEG1 seg1_drive vss pwl(0 {vdd} {t6} {vdd} {t6+edge} 0)
+VSEG2 seg2_drive vss pwl(0 0 {t1} 0 {t1+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+VSEG3 seg3_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+VSEG8 seg8_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+VSEG9 seg9_drive vss pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 RM0 seg1_drive msb0 1k
 RM1 seg2_drive msb1 1k
 RM2 seg3_drive msb2 1k
@@ -59,42 +61,39 @@ RL4 sub_drive lsb4 1k
 RL5 sub_drive lsb5 1k
 
 * transmit mode: top plates biased through the reset taps, buffer off
-RTEST 0 test 1k
+RTEST vss test 1k
 RRST vdd rst 1k
-RSELP 0 sel_p 1k
-RSELN 0 sel_n 1k
+RSELP vss sel_p 1k
+RSELN vss sel_n 1k
 
-* core and network
-XDUT vdd 0 ckin_p ckin_n
+* core, pins, package and network
+* The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
+XDUT vdd vss ckin_p ckin_n
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
 + test rst sel_p sel_n ibias testout top_p top_n scpa_core
-XNET top_p top_n rfout 0 network
-XBIAS top_p top_n vdd 0 network_bias
-RLOAD rfout 0 50
+CTESTOUT testout vss 52p
+XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
-* pins and their protection
-CPADP top_p 0 0.2p
-CPADN top_n 0 0.2p
-XPINP top_p vddio 0 top_pin
-XPINN top_n vddio 0 top_pin
-CTESTOUT testout 0 52p
-
-.save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n)
+.save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n) v(vss)
 .control
 set num_threads=1
 tran 5p 115n
 
-* print the extremes of the nodes that swing past the rails
+* print the extremes of the nodes that swing past the rails, against the die's VSS
 let settled = 9/915e6
-meas tran top_p_max_v max v(top_p) from=$&settled to=115n
-meas tran top_p_min_v min v(top_p) from=$&settled to=115n
-meas tran top_n_max_v max v(top_n) from=$&settled to=115n
-meas tran top_n_min_v min v(top_n) from=$&settled to=115n
-meas tran sub_p_max_v max v(xdut.sub_p) from=$&settled to=115n
-meas tran sub_p_min_v min v(xdut.sub_p) from=$&settled to=115n
-meas tran sub_n_max_v max v(xdut.sub_n) from=$&settled to=115n
-meas tran sub_n_min_v min v(xdut.sub_n) from=$&settled to=115n
+let top_die_p = v(top_p) - v(vss)
+let top_die_n = v(top_n) - v(vss)
+let sub_die_p = v(xdut.sub_p) - v(vss)
+let sub_die_n = v(xdut.sub_n) - v(vss)
+meas tran top_p_max_v max top_die_p from=$&settled to=115n
+meas tran top_p_min_v min top_die_p from=$&settled to=115n
+meas tran top_n_max_v max top_die_n from=$&settled to=115n
+meas tran top_n_min_v min top_die_n from=$&settled to=115n
+meas tran sub_p_max_v max sub_die_p from=$&settled to=115n
+meas tran sub_p_min_v min sub_die_p from=$&settled to=115n
+meas tran sub_n_max_v max sub_die_n from=$&settled to=115n
+meas tran sub_n_min_v min sub_die_n from=$&settled to=115n
 
 set wr_singlescale
 set wr_vecnames

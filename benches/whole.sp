@@ -3,16 +3,18 @@ SCPA whole circuit with its sequencer, from supply start-up through test steps t
 .include ../spice/scpa_core.spice
 .include ../spice/network.spice
 .include ../spice/top_pin.spice
+.include ../spice/package.spice
+.include pins.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply start-up, pad ring and buffer bias
-VDD vdd 0 pwl(0 0 10n 0 110n {vdd})
-VDDIO vddio 0 {vddio}
+* supply start-up and pad ring at the board end of the bond wires, buffer bias on the die
+VDD vdd_board 0 pwl(0 0 10n 0 110n {vdd})
+VDDIO vddio_board 0 {vddio}
 IBIAS vdd ibias 10u
 
-* carrier from a 50 ohm differential source, on from 700 us
-VCKP ckp_source 0 sin(0 0.4 915e6 700u 0 0)
-VCKN ckn_source 0 sin(0 0.4 915e6 700u 0 180)
+* carrier from a 50 ohm differential source on the die, on from 700 us
+VCKP ckp_source vss sin(0 0.4 915e6 700u 0 0)
+VCKN ckn_source vss sin(0 0.4 915e6 700u 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
@@ -42,67 +44,58 @@ ACTRL [tck reset_n test_mode msb_code14 msb_code13 msb_code12 msb_code11 msb_cod
 + step_side step_weight4 step_weight3 step_weight2 step_weight1 step_weight0 step_phase1 step_phase0 done] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scpa_ctrl.vvp"]
 
-* sequencer outputs into the standard cells that drive the core pins
+* sequencer outputs into the standard cells that drive the core pins, on the die's rails
 ACELLIN [en_msb0 en_msb1 en_msb2 en_msb3 en_msb4 en_msb5 en_msb6 en_msb7 en_msb8 en_msb9 en_msb10 en_msb11 en_msb12
 + en_msb13 en_msb14 en_lsb0 en_lsb1 en_lsb2 en_lsb3 en_lsb4 en_lsb5 en_test en_rst en_sel_p en_sel_n]
 + [cell_msb0 cell_msb1 cell_msb2 cell_msb3 cell_msb4 cell_msb5 cell_msb6 cell_msb7 cell_msb8 cell_msb9 cell_msb10
 + cell_msb11 cell_msb12 cell_msb13 cell_msb14 cell_lsb0 cell_lsb1 cell_lsb2 cell_lsb3 cell_lsb4 cell_lsb5
 + cell_test cell_rst cell_sel_p cell_sel_n] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-XBM0 cell_msb0 0 0 vdd vdd msb0 sky130_fd_sc_hd__buf_2
-XBM1 cell_msb1 0 0 vdd vdd msb1 sky130_fd_sc_hd__buf_2
-XBM2 cell_msb2 0 0 vdd vdd msb2 sky130_fd_sc_hd__buf_2
-XBM3 cell_msb3 0 0 vdd vdd msb3 sky130_fd_sc_hd__buf_2
-XBM4 cell_msb4 0 0 vdd vdd msb4 sky130_fd_sc_hd__buf_2
-XBM5 cell_msb5 0 0 vdd vdd msb5 sky130_fd_sc_hd__buf_2
-XBM6 cell_msb6 0 0 vdd vdd msb6 sky130_fd_sc_hd__buf_2
-XBM7 cell_msb7 0 0 vdd vdd msb7 sky130_fd_sc_hd__buf_2
-XBM8 cell_msb8 0 0 vdd vdd msb8 sky130_fd_sc_hd__buf_2
-XBM9 cell_msb9 0 0 vdd vdd msb9 sky130_fd_sc_hd__buf_2
-XBM10 cell_msb10 0 0 vdd vdd msb10 sky130_fd_sc_hd__buf_2
-XBM11 cell_msb11 0 0 vdd vdd msb11 sky130_fd_sc_hd__buf_2
-XBM12 cell_msb12 0 0 vdd vdd msb12 sky130_fd_sc_hd__buf_2
-XBM13 cell_msb13 0 0 vdd vdd msb13 sky130_fd_sc_hd__buf_2
-XBM14 cell_msb14 0 0 vdd vdd msb14 sky130_fd_sc_hd__buf_2
-XBL0 cell_lsb0 0 0 vdd vdd lsb0 sky130_fd_sc_hd__buf_2
-XBL1 cell_lsb1 0 0 vdd vdd lsb1 sky130_fd_sc_hd__buf_2
-XBL2 cell_lsb2 0 0 vdd vdd lsb2 sky130_fd_sc_hd__buf_2
-XBL3 cell_lsb3 0 0 vdd vdd lsb3 sky130_fd_sc_hd__buf_2
-XBL4 cell_lsb4 0 0 vdd vdd lsb4 sky130_fd_sc_hd__buf_2
-XBL5 cell_lsb5 0 0 vdd vdd lsb5 sky130_fd_sc_hd__buf_2
-XBTEST cell_test 0 0 vdd vdd test sky130_fd_sc_hd__buf_2
-XBRST cell_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-XBSELP cell_sel_p 0 0 vdd vdd sel_p sky130_fd_sc_hd__buf_2
-XBSELN cell_sel_n 0 0 vdd vdd sel_n sky130_fd_sc_hd__buf_2
+XBM0 cell_msb0 vss vss vdd vdd msb0 sky130_fd_sc_hd__buf_2
+XBM1 cell_msb1 vss vss vdd vdd msb1 sky130_fd_sc_hd__buf_2
+XBM2 cell_msb2 vss vss vdd vdd msb2 sky130_fd_sc_hd__buf_2
+XBM3 cell_msb3 vss vss vdd vdd msb3 sky130_fd_sc_hd__buf_2
+XBM4 cell_msb4 vss vss vdd vdd msb4 sky130_fd_sc_hd__buf_2
+XBM5 cell_msb5 vss vss vdd vdd msb5 sky130_fd_sc_hd__buf_2
+XBM6 cell_msb6 vss vss vdd vdd msb6 sky130_fd_sc_hd__buf_2
+XBM7 cell_msb7 vss vss vdd vdd msb7 sky130_fd_sc_hd__buf_2
+XBM8 cell_msb8 vss vss vdd vdd msb8 sky130_fd_sc_hd__buf_2
+XBM9 cell_msb9 vss vss vdd vdd msb9 sky130_fd_sc_hd__buf_2
+XBM10 cell_msb10 vss vss vdd vdd msb10 sky130_fd_sc_hd__buf_2
+XBM11 cell_msb11 vss vss vdd vdd msb11 sky130_fd_sc_hd__buf_2
+XBM12 cell_msb12 vss vss vdd vdd msb12 sky130_fd_sc_hd__buf_2
+XBM13 cell_msb13 vss vss vdd vdd msb13 sky130_fd_sc_hd__buf_2
+XBM14 cell_msb14 vss vss vdd vdd msb14 sky130_fd_sc_hd__buf_2
+XBL0 cell_lsb0 vss vss vdd vdd lsb0 sky130_fd_sc_hd__buf_2
+XBL1 cell_lsb1 vss vss vdd vdd lsb1 sky130_fd_sc_hd__buf_2
+XBL2 cell_lsb2 vss vss vdd vdd lsb2 sky130_fd_sc_hd__buf_2
+XBL3 cell_lsb3 vss vss vdd vdd lsb3 sky130_fd_sc_hd__buf_2
+XBL4 cell_lsb4 vss vss vdd vdd lsb4 sky130_fd_sc_hd__buf_2
+XBL5 cell_lsb5 vss vss vdd vdd lsb5 sky130_fd_sc_hd__buf_2
+XBTEST cell_test vss vss vdd vdd test sky130_fd_sc_hd__buf_2
+XBRST cell_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+XBSELP cell_sel_p vss vss vdd vdd sel_p sky130_fd_sc_hd__buf_2
+XBSELN cell_sel_n vss vss vdd vdd sel_n sky130_fd_sc_hd__buf_2
 
-* core, pins, their protection and test load
-XDUT vdd 0 ckin_p ckin_n
+* core, pins, package, network and test load
+* The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
+XDUT vdd vss ckin_p ckin_n
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
 + test rst sel_p sel_n ibias testout top_p top_n scpa_core
-CPADP top_p 0 0.2p
-CPADN top_n 0 0.2p
-CTESTOUT testout 0 52p
-XNET board_p board_n rfout 0 network
-XBIAS board_p board_n vdd 0 network_bias
-RLOAD rfout 0 50
+CTESTOUT testout vss 52p
+XPINS vdd vss vddio top_p top_n feed_p feed_n vdd_board vddio_board rfout pins
 
-* protection probes: forward conduction of either stack reads negative
-XPINP top_p pin_io_p pin_ss_p top_pin
-XPINN top_n pin_io_n pin_ss_n top_pin
-VPIOP vddio pin_io_p 0
-VPSSP pin_ss_p 0 0
-VPION vddio pin_io_n 0
-VPSSN pin_ss_n 0 0
-
-* board attach: the network is off at sort and on for transmit
+* board attach: the feed and the network are off at sort and on for transmit
+* The feed's 50 kohm to VDD would pull a floating top plate to VDD within a test phase.
 VATTACH attach 0 pwl(0 0 699u 0 699.001u 1)
-SBOARDP top_p board_p attach 0 board_switch
-SBOARDN top_n board_n attach 0 board_switch
+SBOARDP top_p feed_p attach 0 board_switch
+SBOARDN top_n feed_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
-.save v(rfout) v(testout) v(top_p) v(top_n) i(vpiop) i(vpssp) i(vpion) i(vpssn)
-.save v(vddio) v(xpinp.well_p1) v(xpinp.well_p2) v(xpinp.well_n1) v(xpinp.well_n2) v(xpinn.well_p1) v(xpinn.well_p2) v(xpinn.well_n1) v(xpinn.well_n2)
+.save v(rfout) v(testout) v(top_p) v(top_n) i(v.xpins.vpiop) i(v.xpins.vpssp) i(v.xpins.vpion) i(v.xpins.vpssn)
+.save v(vss) v(vddio) v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2)
+.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2)
 .control
 set num_threads=1
 * A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
@@ -117,51 +110,55 @@ echo "test_step_p_mv = $&test_step_p_mv"
 echo "test_step_n_mv = $&test_step_n_mv"
 
 * top-plate extremes and protection current over 22 periods at code 1023
-meas tran top_max_p max v(top_p) from=700.025u to=700.04904u
-meas tran top_min_p min v(top_p) from=700.025u to=700.04904u
-meas tran top_max_n max v(top_n) from=700.025u to=700.04904u
-meas tran top_min_n min v(top_n) from=700.025u to=700.04904u
+let top_die_p = v(top_p) - v(vss)
+let top_die_n = v(top_n) - v(vss)
+meas tran top_max_p max top_die_p from=700.025u to=700.04904u
+meas tran top_min_p min top_die_p from=700.025u to=700.04904u
+meas tran top_max_n max top_die_n from=700.025u to=700.04904u
+meas tran top_min_n min top_die_n from=700.025u to=700.04904u
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(vpiop) from=700.025u to=700.04904u
-meas tran low_io_p min i(vpiop) from=700.025u to=700.04904u
-meas tran high_ss_p max i(vpssp) from=700.025u to=700.04904u
-meas tran low_ss_p min i(vpssp) from=700.025u to=700.04904u
-meas tran high_io_n max i(vpion) from=700.025u to=700.04904u
-meas tran low_io_n min i(vpion) from=700.025u to=700.04904u
-meas tran high_ss_n max i(vpssn) from=700.025u to=700.04904u
-meas tran low_ss_n min i(vpssn) from=700.025u to=700.04904u
+meas tran high_io_p max i(v.xpins.vpiop) from=700.025u to=700.04904u
+meas tran low_io_p min i(v.xpins.vpiop) from=700.025u to=700.04904u
+meas tran high_ss_p max i(v.xpins.vpssp) from=700.025u to=700.04904u
+meas tran low_ss_p min i(v.xpins.vpssp) from=700.025u to=700.04904u
+meas tran high_io_n max i(v.xpins.vpion) from=700.025u to=700.04904u
+meas tran low_io_n min i(v.xpins.vpion) from=700.025u to=700.04904u
+meas tran high_ss_n max i(v.xpins.vpssn) from=700.025u to=700.04904u
+meas tran low_ss_n min i(v.xpins.vpssn) from=700.025u to=700.04904u
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
 echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
-let bank_vss1_p = v(xpinp.well_p1) - v(top_p)
+let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
 meas tran vss1_p max bank_vss1_p from=700.025u to=700.04904u
-let bank_vss2_p = v(xpinp.well_p2) - v(xpinp.well_p1)
+let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
 meas tran vss2_p max bank_vss2_p from=700.025u to=700.04904u
-meas tran vss3_p min v(xpinp.well_p2) from=700.025u to=700.04904u
-let bank_io1_p = v(top_p) - v(xpinp.well_n1)
+let bank_vss3_p = v(xpins.xpinp.well_p2) - v(vss)
+meas tran vss3_p min bank_vss3_p from=700.025u to=700.04904u
+let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
 meas tran io1_p max bank_io1_p from=700.025u to=700.04904u
-let bank_io2_p = v(xpinp.well_n1) - v(xpinp.well_n2)
+let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
 meas tran io2_p max bank_io2_p from=700.025u to=700.04904u
-let bank_io3_p = v(xpinp.well_n2) - v(vddio)
+let bank_io3_p = v(xpins.xpinp.well_n2) - v(vddio)
 meas tran io3_p max bank_io3_p from=700.025u to=700.04904u
 let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
 let forward_io_p = max(max(io1_p, io2_p), io3_p)
-let bank_vss1_n = v(xpinn.well_p1) - v(top_n)
+let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
 meas tran vss1_n max bank_vss1_n from=700.025u to=700.04904u
-let bank_vss2_n = v(xpinn.well_p2) - v(xpinn.well_p1)
+let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
 meas tran vss2_n max bank_vss2_n from=700.025u to=700.04904u
-meas tran vss3_n min v(xpinn.well_p2) from=700.025u to=700.04904u
-let bank_io1_n = v(top_n) - v(xpinn.well_n1)
+let bank_vss3_n = v(xpins.xpinn.well_p2) - v(vss)
+meas tran vss3_n min bank_vss3_n from=700.025u to=700.04904u
+let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
 meas tran io1_n max bank_io1_n from=700.025u to=700.04904u
-let bank_io2_n = v(xpinn.well_n1) - v(xpinn.well_n2)
+let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
 meas tran io2_n max bank_io2_n from=700.025u to=700.04904u
-let bank_io3_n = v(xpinn.well_n2) - v(vddio)
+let bank_io3_n = v(xpins.xpinn.well_n2) - v(vddio)
 meas tran io3_n max bank_io3_n from=700.025u to=700.04904u
 let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
 let forward_io_n = max(max(io1_n, io2_n), io3_n)

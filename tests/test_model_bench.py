@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+import blocks
 import model
 import wavefile
 from wavetools import write
@@ -125,3 +126,27 @@ def test_bench_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         model.main([])
+
+
+def test_the_deck_carries_the_shared_pins_and_package(tmp_path):
+    print("pins, package and supplies of the transistor deck")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    lines = model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    assert f".include {model.PINS}" in lines
+    assert f".include {model.PACKAGE}" in lines
+    assert "VDD vdd_board 0 {vdd}" in lines
+    assert any(line.startswith("XPINS vdd vss vddio top_p top_n top_p top_n vdd_board") for line in lines)
+    assert not any(line.startswith(("CPAD", "RLOAD", "XNET")) for line in lines)
+
+
+def test_pad_and_load_of_the_model_match_the_shared_pins():
+    print("pad and load in benches/pins.spice against the model's")
+    values = {}
+    for line in open(model.PINS):
+        fields = line.split()
+        if fields and fields[0] in ("CPADP", "CPADN", "RLOAD"):
+            values[fields[0]] = blocks.spice_value(fields[3])
+    assert values["CPADP"] == pytest.approx(model.PAD)
+    assert values["CPADN"] == pytest.approx(model.PAD)
+    assert values["RLOAD"] == pytest.approx(model.LOAD)

@@ -25,6 +25,10 @@ PERIOD = 1 / blocks.FREQUENCY
 HOLD = 15
 SETTLE = 9
 ORDER = (64, 128, 256, 512, 1023)
+# Pads, protection, package, network and load, shared with the transmit testbenches. The pad and load
+# below must match it.
+PINS = os.path.join(ROOT, "benches", "pins.spice")
+PACKAGE = os.path.join(ROOT, "spice", "package.spice")
 PAD = 0.2e-12
 LOAD = 50.0
 
@@ -48,10 +52,14 @@ def transistor_deck(header, netlist):
     """Core, pins with protection and network in one burst through the codes."""
     lines = ["* SCPA model bench: the transistors at codes 64 to 1023"] + blocks.header_lines(header, netlist)
     lines += [f".include {os.path.join(ROOT, 'spice', name)}" for name in ("scpa_core.spice", "network.spice",
-                                                                            "top_pin.spice")]
-    lines += ["VDD vdd 0 {vdd}", "VDDIO vddio 0 {vddio}", "VBIAS bias_supply 0 {vdd}", "IBIAS bias_supply ibias 10u",
-              f"VCKP ckp_source 0 sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 0)",
-              f"VCKN ckn_source 0 sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 180)",
+                                                                            "top_pin.spice", "package.spice")]
+    lines += [f".include {PINS}"]
+
+    # supplies at the board end of the bond wires; carrier, bias and code on the die
+    lines += ["VDD vdd_board 0 {vdd}", "VDDIO vddio_board 0 {vddio}", "VBIAS bias_supply vss {vdd}",
+              "IBIAS bias_supply ibias 10u",
+              f"VCKP ckp_source vss sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 0)",
+              f"VCKN ckn_source vss sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 180)",
               "RCKP ckp_source ckin_p 25", "RCKN ckn_source ckin_n 25"]
 
     # each enable line rises once, at the first code that holds it
@@ -66,21 +74,19 @@ def transistor_deck(header, netlist):
             raise blocks.BlockError(f"{line} is never enabled, so code 1023 is not reached")
         code = first_on[line]
         if code == ORDER[0]:
-            lines.append(f"V{line.upper()} {line}_drive 0 {{vdd}}")
+            lines.append(f"V{line.upper()} {line}_drive vss {{vdd}}")
         else:
             start = step_time(code)
-            lines.append(f"V{line.upper()} {line}_drive 0 pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
+            lines.append(f"V{line.upper()} {line}_drive vss pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
         lines.append(f"R{line.upper()} {line}_drive {line} 1k")
 
-    lines += ["RTEST 0 test 1k", "RRST vdd rst 1k", "RSELP 0 sel_p 1k", "RSELN 0 sel_n 1k",
-              "XDUT vdd 0 ckin_p ckin_n",
+    lines += ["RTEST vss test 1k", "RRST vdd rst 1k", "RSELP vss sel_p 1k", "RSELN vss sel_n 1k",
+              "XDUT vdd vss ckin_p ckin_n",
               "+ " + " ".join(f"msb{index}" for index in range(15)),
               "+ " + " ".join(f"lsb{index}" for index in range(6)),
               "+ test rst sel_p sel_n ibias testout top_p top_n scpa_core",
-              f"CPADP top_p 0 {PAD:.6g}", f"CPADN top_n 0 {PAD:.6g}", "CTESTOUT testout 0 52p",
-              "XNET top_p top_n rfout 0 network", "XBIAS top_p top_n vdd 0 network_bias",
-              f"RLOAD rfout 0 {LOAD:g}",
-              "XPINP top_p vddio 0 top_pin", "XPINN top_n vddio 0 top_pin",
+              "CTESTOUT testout vss 52p",
+              "XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins",
               ".save v(rfout) i(vdd)",
               ".control",
               "set num_threads=1",
@@ -140,7 +146,9 @@ def environment():
 
 def block_parameters(folder, header, netlist, vdd):
     """Model parameters of this corner from the blocks."""
+    # The bond wire of each top plate is in series with its DC block and coil, so the model takes it in the coil.
     network = blocks.read_network(os.path.join(ROOT, "spice", "network.spice"))
+    network = blocks.with_bond_wire(network, *blocks.read_bond_wire(PACKAGE))
 
     lines, figures = blocks.array_deck(header, netlist, blocks.array_ports(netlist))
     matrix = blocks.capacitance_matrix(blocks.run_deck(folder, "model_array", lines, figures))
