@@ -31,7 +31,9 @@ VSEG1 code_seg1 0 pwl(0 0 700u 0 700.0002u {vdd})
 
 * sequencer in Icarus
 ATESTER [reset_source mode_source tck_source] [reset_n test_mode tck] tester_in
-.model tester_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* Use one threshold. Between two thresholds the bridge passes an unknown, and the Verilog counts 0 to x and
+* x to 1 as two rising edges of TCK whenever a time point falls inside the band.
+.model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 ABASEBAND [code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
 + code_full code_full code_full code_full code_seg1 code_full code_full code_full code_full code_full code_full]
 + [msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7 msb_code6 msb_code5
