@@ -1,6 +1,6 @@
 # Split-array SCPA for 915 MHz on SKY130
 
-This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers about 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through DC blocks, a lumped balun and an L-match outside the core, and its top-plate pins carry their own diode protection on the pad ring's supply. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin, and the test sequencer scpa_ctrl steps through the weights on the tester's clock and passes the baseband code through in transmit.
+This is a differential 10-bit split-array switched-capacitor power amplifier (SCPA) on SkyWater SKY130, built for the transmit output of an industrial sensor-node chip. It delivers about 10 dBm at 915 MHz into 50 ohm from one 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), through bond wires and then DC blocks, a lumped balun and an L-match on the board, and its top-plate pins carry their own diode protection on the pad ring's supply. The core carries its own supply decoupling against the inductance of its bond wires. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array that joins the top plate through a 9-unit bridge capacitor. A DC test mode lets a wafer-sort tester read every capacitor weight at an analog test pin, and the test sequencer scpa_ctrl steps through the weights on the tester's clock and passes the baseband code through in transmit.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ This is a differential 10-bit split-array switched-capacitor power amplifier (SC
                                    scpa_ctrl --> step_side, step_weight, step_phase, done
                           MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
                                         v  v
- CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> network (off-core) --> RFOUT, 50 ohm
+ CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> bond wire, network (board) --> RFOUT, 50 ohm
                                                        |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
                                                      testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
                                        VCM (mid-rail)        IBIAS (10 uA) --^
@@ -26,9 +26,11 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 | cap_array | layout/cap_array.tcl, spice/cap_array.spice | both halves of unit MIM capacitors, bridges and trim, common-centroid with a dummy ring, drawn in Magic |
 | testsw | xschem/testsw.sch | reset and select taps through 200 kohm poly, thick-oxide SUB reset switches, mid-rail divider |
 | testbuf | xschem/testbuf.sch | two-stage Miller op-amp in unity gain, NMOS low-VT input pair |
+| decap | xschem/decap.sch | supply decoupling across VDD and VSS: 200 pF of MOS behind 0.8 ohm and 50 pF of MIM stacked over it |
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
 | top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, three diode banks in series to VSS and to VDDIO |
-| network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15, DC feed from VDD (off-core) |
+| network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15 (board), DC feed from VDD (die) |
+| package | spice/package.spice | bond wires of 1 nH and 0.1 ohm, pads, the pad ring's decoupling on VDDIO and the die attach |
 | scpa_ctrl | rtl/scpa_ctrl.sv | test sequencer in SystemVerilog on sky130_fd_sc_hd, through the stock OpenROAD flow |
 | scpa_model | model/scpa_model.sv | real-number model of envelope amplitude, output power and phase against the code (Icarus) |
 
@@ -97,7 +99,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
 | Bench | Deck | Figures |
 | --- | --- | --- |
-| tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection |
+| tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection, bounce of VDD and VSS at the core |
 | whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim at TCK 100 kHz up to the first test step of the N side, then transmit at codes 1023 and 64 |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
@@ -111,7 +113,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 | model | benches/model/model.py | model parameters from the blocks, the model over all codes, and the transistors at codes 1023, 512, 256, 128 and 64: output power and phase of both, worst power error |
 
-The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
+The testbenches tx, whole, array_rf and the transistor run of the model bench take the pads, the protection with its probes, the DC feed, the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
 The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and network_bias at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
 

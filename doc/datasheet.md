@@ -1,6 +1,6 @@
 # Split-array SCPA datasheet
 
-The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. You set the output amplitude with a 10-bit code. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array of 63 units that joins the top plate through a bridge of 9 units. Every cell whose enable is high toggles its bottom plate with the carrier, so the envelope at the top plates follows the code. An off-core network of series coils, a lattice balun and an L-match turns the differential top-plate signal into a single-ended output into 50 ohm. For wafer sort, a DC test mode and the test sequencer scpa_ctrl let the tester read every capacitor weight at an analog test pin.
+The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz on SKY130. You set the output amplitude with a 10-bit code. Four MSBs drive 15 unary segments of 8 unit capacitors, and six LSBs drive a binary sub-array of 63 units that joins the top plate through a bridge of 9 units. Every cell whose enable is high toggles its bottom plate with the carrier, so the envelope at the top plates follows the code. A network of series coils, a lattice balun and an L-match on the board turns the differential top-plate signal into a single-ended output into 50 ohm. For wafer sort, a DC test mode and the test sequencer scpa_ctrl let the tester read every capacitor weight at an analog test pin.
 
 ```
                           baseband code, TCK, test_mode, reset_n
@@ -9,13 +9,13 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
                                    scpa_ctrl --> step_side, step_weight, step_phase, done
                           MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
                                         v  v
- CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> network (off-core) --> RFOUT, 50 ohm
+ CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> bond wire, network (board) --> RFOUT, 50 ohm
                                                        |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
                                                      testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
                                        VCM (mid-rail)        IBIAS (10 uA) --^
 ```
 
-TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection.
+TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS.
 
 Unless a table or paragraph names another run, the figures on this page come from the CI run of commit edeb3a4, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
 
@@ -35,7 +35,7 @@ Unless a table or paragraph names another run, the figures on this page come fro
 | SEL_P, SEL_N | in | connect the test buffer to the P or the N top plate, both low in transmit |
 | IBIAS | in | bias current of the test buffer, into the pin |
 | TESTOUT | out | analog test pin |
-| TOP_P, TOP_N | inout | top plates, to the off-core network |
+| TOP_P, TOP_N | inout | top plates, to the network on the board through one bond wire each |
 
 ### Test sequencer
 
@@ -119,12 +119,56 @@ The model gives output power and phase at every code, but no DC power, so the sy
 | --- | --- |
 | DC block at each top plate | 20 pF |
 | DC feed of each top plate | 50 kohm from VDD (res_high_po) |
-| Series coil at each top plate | 18.4 nH, Q 15 |
+| Bond wire at each top plate | 1 nH, 0.1 ohm (package) |
+| Series coil at each top plate | 17.4 nH, Q 15 |
 | Lattice balun, 72 ohm differential to 72 ohm | 12.5 nH (Q 15) and 2.42 pF arms |
 | L-match, 72 ohm to 50 ohm | 1.60 pF shunt, 5.77 nH series (Q 15) |
 | Load at the top plates after resonance | 72 ohm differential |
 
-The series coils resonate with about 2.0 pF at each top plate, which counts the array, its extracted wiring, the pin and its protection.
+The series coils resonate with about 2.0 pF at each top plate, which counts the array, its extracted wiring, the pin and its protection. Each coil is 1 nH short of the 18.4 nH that the top plate needs, because the bond wire of its pin comes first.
+
+### Package and supply
+
+The network sits on the board, behind the bond wires of TOP_P and TOP_N. The pin protection and the DC feed (network_bias) sit on the die at the TOP_P and TOP_N pads. The package model (spice/package.spice) gives every pin in use a pad and a bond wire of 1 nH and 0.1 ohm, and the testbenches draw the wires one by one without mutual inductance.
+
+| Pin | Bond wires | Pad | Notes |
+| --- | --- | --- | --- |
+| VDD | 4 | 0.2 pF each | board source at the far end |
+| VSS | 4 | | board ground at the far end |
+| VDDIO | 1 | 0.2 pF | board source at the far end, 100 pF of decoupling in the pad ring |
+| TOP_P, TOP_N | 1 each | 0.2 pF each | to the network on the board |
+
+The testbenches assume that the board holds VDD and VDDIO at the board end of the wires with ideal sources, and that the board's ground is ideal. The carrier, the code, TEST, RST, SEL_P, SEL_N and IBIAS come from blocks on the same die, so they are referred to the die's own VDD and VSS. The die sits on a grounded paddle, which the package model represents as 5.7 pF in series with 10 ohm from VSS to the board's ground (a 2 by 2 mm die on 25 um of epoxy). Replace these figures with those of the real package. The DC power and the system efficiency count the supply current at the board end of the VDD wires.
+
+The core carries its own decoupling (decap), because the switches draw 17.2 mA at 1.83 GHz and 14.7 mA at 3.66 GHz, with peaks of 92 mA, at ff_hot and code 1023 (tx testbench with ideal supplies at the core's pins, circuits of commit b43b6fb). Without decoupling, one wire of 1 nH (11.5 ohm at 1.83 GHz) would put about 0.2 V of ripple on VDD.
+
+| Part of decap | Value | Purpose |
+| --- | --- | --- |
+| MOS capacitor, nfet_01v8, 256 units of 10 by 10 um | 200 pF at tt | bulk of the decoupling |
+| Damping resistor in series with the MOS capacitor, res_generic_po | 0.8 ohm | damps the package resonance |
+| MIM capacitor stacked over the MOS capacitor, 25 units of 31.5 by 31.5 um | 50 pF | carries the edges at 3.66 GHz and above |
+| Both together, at 100 MHz (AC run of decap alone, tt) | 251 pF | |
+| Area, estimated from the unit pitch (not drawn) | about 29000 um^2 (171 by 170 um), beside 29816 um^2 of the drawn array | |
+
+By its element values, the decoupling resonates with the 0.5 nH of the VDD and VSS wires near 460 MHz, well below 1.83 GHz, and the 0.8 ohm holds the Q of that resonance near 2.8 (the core's own capacitance is left out of this estimate). The decoupling is sized so that the core's own supply (VDD against VSS) stays within 3 % of VDD over a whole burst. The pad ring must provide at least 100 pF from VDDIO to VSS, with about 3.3 ohm in series to damp its resonance with the VDDIO wire near 450 MHz, because the protection of TOP_P and TOP_N draws 2.6 to 3.4 mA peak of displacement current from VDDIO.
+
+The tx testbench prints the bounce of VDD and VSS at the core against the board's ground, peak to peak over the start of the burst (5 to 20 ns, from the step to code 1023) and over its steady part (38.25 to 49.18 ns), and the extremes of each rail over the whole burst. The row supply_bounce holds the largest of the four peak-to-peak figures to 200 mV at every corner. A dip of 100 mV, if it reached the core's own supply, would cut the swing of the bottom plates by 6 % at 1.62 V (0.54 dB against the 0.84 dB by which ss_hot clears 7 dBm), and a rise of 100 mV at ff would put the 1.8 V devices 5 % above 1.98 V, the top of the supply range, on every cycle.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- |
+| VDD bounce at the start of the burst | 98.4 | 59.5 | 179.9 | 129.9 | mV pp |
+| VDD bounce in the steady part | 55.3 | 56.6 | 146.3 | 108.4 | mV pp |
+| VSS bounce at the start of the burst | 100.6 | 70.1 | 181.2 | 134.6 | mV pp |
+| VSS bounce in the steady part | 40.5 | 51.7 | 128.2 | 96.4 | mV pp |
+| Highest VDD at the core | 1.832 | 1.637 | 2.036 | 2.019 | V |
+| Lowest VDD at the core | 1.733 | 1.577 | 1.856 | 1.889 | V |
+| Highest VSS at the core | 0.059 | 0.043 | 0.085 | 0.072 | V |
+| Lowest VSS at the core | -0.042 | -0.027 | -0.096 | -0.062 | V |
+| Highest VDD against VSS at the core | 1.811 | 1.629 | 1.996 | 1.998 | V |
+| Lowest VDD against VSS at the core | 1.764 | 1.592 | 1.934 | 1.932 | V |
+| VDDIO bounce on the die over the burst | 94.7 | 67.6 | 169.3 | 120.9 | mV pp |
+
+The table comes from `signoff sim signoff/scpa.toml tx --corner X -j 1` at each corner on the circuits of commit b9acd46 (extracted array, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at all four corners. The bounce of each rail is largest at ff_cold (181 mV against the limit of 200 mV), where the edges are fastest. Against the same testbench with ideal supplies at the core's pins (the circuits of commit b43b6fb), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm. The corner ss_cold was not run.
 
 ### Swing at the pins
 
