@@ -13,7 +13,7 @@ R1 WIRE BOARD 0.1
 * provide at least this 100 pF, so it is modelled here and not in the core.
 .subckt pad_ring_decap VDDIO VSS
 
-* 100 pF: with the VDDIO wire and the VSS wires (1.25 nH) it resonates at 450 MHz, half the carrier
+* 100 pF: with the VDDIO wire and the VSS wires it resonates near 400 MHz, under half the carrier
 XC1 VDDIO DAMP sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=50
 
 * 3.3 ohm: the tank's own impedance, so Q is about 1

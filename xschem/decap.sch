@@ -13,7 +13,7 @@ T {200 pF in inversion: 16 by 16 units of 10 by 10 um, the bulk of the decouplin
 C {sky130_fd_pr/res_generic_po.sym} -300 0 0 0 {name=RD1 W=60 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l6 lab=DAMP}
-T {0.8 ohm: damps the package resonance to Q about 3, yet keeps the bank working at 1.83 GHz} -560 40 0 0 0.2 0.2 {}
+T {0.8 ohm: damps the package resonance to a Q under 2, yet keeps the bank working at 1.83 GHz} -560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CM1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=25 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=VSS}
@@ -21,4 +21,4 @@ T {50 pF undamped, 5 by 5 units stacked over the MOS bank: carries the edges at 
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 T {Supply decoupling} -400 -600 0 0 0.3 0.3 {}
-T {With 0.5 nH of bond wires (four each way) the bank resonates near 460 MHz, far below 1.83 GHz.} -400 -560 0 0 0.3 0.3 {}
+T {With 0.5 nH of bond wires (four each way) the bank resonates near 440 MHz, far below 1.83 GHz.} -400 -560 0 0 0.3 0.3 {}

@@ -108,6 +108,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | array_rf | benches/array_rf.sp | output phasors at codes 63 to 1023 in transmit, carry DNL and phase step at the carries |
 | array_dnl | benches/array_dnl.sp | weights of the drawn array read statically at its top plates (signoff/cap_array.toml) |
 | slice_delay | benches/slice_delay.sp | delay from CK to BP of every slice, alone and with the whole sub-array toggling (design bench, no row) |
+| supply_ac | benches/supply_ac.sp | impedance of VDD and VDDIO at the die through the package, decoupling alone: resonance, Q and the impedance at 1.83 and 3.66 GHz (design bench, no row) |
 | testpin_noise | benches/testpin_noise.sp | noise at TESTOUT at sort from .noise, integrated over the tester's band, and the kT/C that RST freezes on the top plate (design bench, no row) |
 | logic | benches/logic/run_logic.sh | the test sequencer's testbench around the test-pin model and its reset test, RTL and gates in Icarus |
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |

@@ -144,13 +144,25 @@ The core carries its own decoupling (decap), because the switches draw 17.2 mA a
 
 | Part of decap | Value | Purpose |
 | --- | --- | --- |
-| MOS capacitor, nfet_01v8, 256 units of 10 by 10 um | 200 pF at tt | bulk of the decoupling |
+| MOS capacitor, nfet_01v8, 256 units of 10 by 10 um | about 200 pF | bulk of the decoupling |
 | Damping resistor in series with the MOS capacitor, res_generic_po | 0.8 ohm | damps the package resonance |
 | MIM capacitor stacked over the MOS capacitor, 25 units of 31.5 by 31.5 um | 50 pF | carries the edges at 3.66 GHz and above |
-| Both together, at 100 MHz (AC run of decap alone, tt) | 251 pF | |
+| Both together, at 100 MHz, tt (AC run of decap alone, in a deck that the project does not keep) | 251 pF | |
 | Area, estimated from the unit pitch (not drawn) | about 29000 um^2 (171 by 170 um), beside 29816 um^2 of the drawn array | |
 
-By its element values, the decoupling resonates with the 0.5 nH of the VDD and VSS wires near 460 MHz, well below 1.83 GHz, and the 0.8 ohm holds the Q of that resonance near 2.8 (the core's own capacitance is left out of this estimate). The decoupling is sized so that the core's own supply (VDD against VSS) stays within 3 % of VDD over a whole burst. The pad ring must provide at least 100 pF from VDDIO to VSS, with about 3.3 ohm in series to damp its resonance with the VDDIO wire near 450 MHz, because the protection of TOP_P and TOP_N draws 2.6 to 3.4 mA peak of displacement current from VDDIO.
+The decoupling is sized so that the core's own supply (VDD against VSS) stays within 3 % of VDD over a whole burst. With the 0.5 nH of the VDD and VSS wires it resonates well below 1.83 GHz, and the 0.8 ohm holds the Q of that resonance under 2. The pad ring must provide at least 100 pF from VDDIO to VSS, with about 3.3 ohm in series to damp its resonance with the VDDIO wire, because the protection of TOP_P and TOP_N draws 2.6 to 3.4 mA peak of displacement current from VDDIO. The design bench supply_ac gives the impedance of both supplies at the die, with the decoupling and the package alone (the core's own capacitance left out).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Resonance of the core supply | 441 | 456 | 446 | 429 | 438 | MHz |
+| Peak impedance of the core supply | 3.03 | 2.84 | 2.96 | 3.28 | 3.10 | ohm |
+| Q of that resonance, from its half-power band | 1.65 | 1.48 | 1.62 | 1.85 | 1.70 | |
+| Impedance of the core supply at 1.83 GHz | 0.76 | 0.86 | 0.78 | 0.69 | 0.76 | ohm |
+| Impedance of the core supply at 3.66 GHz | 0.56 | 0.59 | 0.55 | 0.52 | 0.58 | ohm |
+| Resonance of VDDIO at the die | 390 | 397 | 385 | 395 | 400 | MHz |
+| Impedance of VDDIO at the die at 915 MHz | 4.02 | 4.26 | 4.00 | 3.99 | 4.20 | ohm |
+
+The figures come from `signoff sim signoff/scpa.toml supply_ac --corner X -j 1` at each corner on the circuits of commit 36b89fa (schematic). `signoff run` skips this design bench, because no row uses it.
 
 The tx testbench prints the bounce of VDD and VSS at the core against the board's ground, peak to peak over the start of the burst (5 to 20 ns, from the step to code 1023) and over its steady part (38.25 to 49.18 ns), and the extremes of each rail over the whole burst. The row supply_bounce holds the largest of the four peak-to-peak figures to 200 mV at every corner. A dip of 100 mV, if it reached the core's own supply, would cut the swing of the bottom plates by 6 % at 1.62 V (0.54 dB against the 0.84 dB by which ss_hot clears 7 dBm), and a rise of 100 mV at ff would put the 1.8 V devices 5 % above 1.98 V, the top of the supply range, on every cycle.
 
