@@ -182,6 +182,8 @@ The tx testbench prints the bounce of VDD and VSS at the core against the board'
 
 The table comes from `signoff sim signoff/scpa.toml tx --corner X -j 1` at each corner on the circuits of commit b9acd46 (extracted array, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at all four corners. The bounce of each rail is largest at ff_cold (181 mV against the limit of 200 mV), where the edges are fastest. Against the same testbench with ideal supplies at the core's pins (the circuits of commit b43b6fb), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm. The corner ss_cold was not run.
 
+The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package and the decoupling in the transistor run of the model bench, the model's output power followed the transistors within 0.097 dB at tt, 0.209 dB at ss_hot and 0.058 dB at ff_cold (`signoff sim signoff/scpa.toml model --corner X -j 1`, circuits of commit a5e1557). On the same circuits at tt, the array_rf testbench gave a transmit carry DNL of 0.459 LSB and a phase step of 0.56 deg, and the whole-circuit testbench gave first test steps of 78.5 and 78.7 mV and a power step within 0.061 dB of 24.07 dB.
+
 ### Swing at the pins
 
 The top plates swing beyond both rails around their DC level. The table gives the extremes of either top plate over a whole burst of the tx testbench, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
