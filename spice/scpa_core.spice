@@ -73,6 +73,9 @@ XARRAY TOP_P TOP_N SUB_P SUB_N
 + BPM_N1_ARRAY BPM_N2_ARRAY BPM_N3_ARRAY BPM_N4_ARRAY BPM_N5_ARRAY BPM_N6_ARRAY BPM_N7_ARRAY BPM_N8_ARRAY BPM_N9_ARRAY BPM_N10_ARRAY BPM_N11_ARRAY BPM_N12_ARRAY BPM_N13_ARRAY BPM_N14_ARRAY BPM_N15_ARRAY
 + BPL_N0_ARRAY BPL_N1_ARRAY BPL_N2_ARRAY BPL_N3_ARRAY BPL_N4_ARRAY BPL_N5_ARRAY VSS cap_array
 
+* supply decoupling
+XDECAP VDD VSS decap
+
 * test path
 XSW TOP_P TOP_N SUB_P SUB_N BUFIN RST SEL_P SEL_N VDD VSS testsw
 XBUF BUFIN TESTOUT TESTOUT IBIAS TEST VDD VSS testbuf
