@@ -18,11 +18,13 @@ VCKN ckn_source vss sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* burst from code zero: 1023 from 5 ns, then 512 from 50 ns
+* burst from code zero: 1023 from 5 ns, then 512 from 155 ns
 * The burst starts from idle with the carrier running, as in use, so that the first cycles swing SUB and the
-* top plates as they do at the start of every burst.
+* top plates as they do at the start of every burst. Code 1023 is held for 150 ns, so that SUB has
+* restored most of its DC level through its reset switch (a time constant of 70 ns at ff_cold and 160 ns at
+* ss_hot) in the last 40 ns.
 VCODEHI code_high vss pwl(0 0 5n 0 5.2n {vdd})
-VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 50n {vdd} 50.2n 0)
+VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 155n {vdd} 155.2n 0)
 RM0 code_high msb0 1k
 RM1 code_high msb1 1k
 RM2 code_high msb2 1k
@@ -62,86 +64,177 @@ XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
 .save v(rfout) i(vdd) v(top_p) v(top_n) i(v.xpins.vpiop) i(v.xpins.vpssp) i(v.xpins.vpion) i(v.xpins.vpssn)
 .save v(xdut.sub_p) v(xdut.sub_n) v(xdut.xsw.taps_p) v(xdut.xsw.taps_n) v(xdut.xsw.tapr_p) v(xdut.xsw.tapr_n)
-.save v(vdd) v(vss) v(vddio) v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2)
-.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2)
+.save v(vdd) v(vss) v(vddio)
+.save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
+.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
+* KLU and a step of at most 10 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
+.option klu
+
 .control
 set num_threads=1
-tran 5p 100n
+tran 5p 205n 0 10p
 
-* top-plate extremes over the whole burst, its start included, against the die's VSS
+* windows: the burst, its first 45 ns, and the last 36 periods of code 1023
+let burst_start = 5e-9
+let burst_end = 205e-9
+let start_end = 50e-9
+let steady_start = 114.9557e-9
+let steady_end = 154.3e-9
+
+* top plates and protection banks of each pin, against the die's VSS
+* The top plates' DC level settles through 100 kohm and the 20 pF DC block, with a time constant of about
+* 2.2 us that the run does not reach. Their steady extremes are therefore the window's extremes less the
+* window mean's offset from the operating point, because the bias network is linear and passes no DC at
+* steady state. The offset divides evenly over the four banks of a stack, whose middle nodes hold their
+* charge for milliseconds.
 let top_die_p = v(top_p) - v(vss)
+let top_bias_p = top_die_p[0]
+meas tran top_max_p max top_die_p from=$&burst_start to=$&burst_end
+meas tran top_min_p min top_die_p from=$&burst_start to=$&burst_end
+meas tran top_window_max_p max top_die_p from=$&steady_start to=$&steady_end
+meas tran top_window_min_p min top_die_p from=$&steady_start to=$&steady_end
+meas tran top_mean_p avg top_die_p from=$&steady_start to=$&steady_end
+let top_shift_p = top_mean_p - top_bias_p
+let top_steady_max_p = top_window_max_p - top_shift_p
+let top_steady_min_p = top_window_min_p - top_shift_p
+
+let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
+let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
+let bank_vss3_p = v(xpins.xpinp.well_p3) - v(xpins.xpinp.well_p2)
+let bank_vss4_p = v(vss) - v(xpins.xpinp.well_p3)
+let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
+let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
+let bank_io3_p = v(xpins.xpinp.well_n2) - v(xpins.xpinp.well_n3)
+let bank_io4_p = v(xpins.xpinp.well_n3) - v(vddio)
+meas tran burst_vss1_p max bank_vss1_p from=$&burst_start to=$&burst_end
+meas tran burst_vss2_p max bank_vss2_p from=$&burst_start to=$&burst_end
+meas tran burst_vss3_p max bank_vss3_p from=$&burst_start to=$&burst_end
+meas tran burst_vss4_p max bank_vss4_p from=$&burst_start to=$&burst_end
+meas tran burst_io1_p max bank_io1_p from=$&burst_start to=$&burst_end
+meas tran burst_io2_p max bank_io2_p from=$&burst_start to=$&burst_end
+meas tran burst_io3_p max bank_io3_p from=$&burst_start to=$&burst_end
+meas tran burst_io4_p max bank_io4_p from=$&burst_start to=$&burst_end
+meas tran window_vss1_p max bank_vss1_p from=$&steady_start to=$&steady_end
+meas tran window_vss2_p max bank_vss2_p from=$&steady_start to=$&steady_end
+meas tran window_vss3_p max bank_vss3_p from=$&steady_start to=$&steady_end
+meas tran window_vss4_p max bank_vss4_p from=$&steady_start to=$&steady_end
+meas tran window_io1_p max bank_io1_p from=$&steady_start to=$&steady_end
+meas tran window_io2_p max bank_io2_p from=$&steady_start to=$&steady_end
+meas tran window_io3_p max bank_io3_p from=$&steady_start to=$&steady_end
+meas tran window_io4_p max bank_io4_p from=$&steady_start to=$&steady_end
+let burst_vss_p = max(max(burst_vss1_p, burst_vss2_p), max(burst_vss3_p, burst_vss4_p))
+let burst_io_p = max(max(burst_io1_p, burst_io2_p), max(burst_io3_p, burst_io4_p))
+let window_vss_p = max(max(window_vss1_p, window_vss2_p), max(window_vss3_p, window_vss4_p))
+let window_io_p = max(max(window_io1_p, window_io2_p), max(window_io3_p, window_io4_p))
+let steady_vss_p = window_vss_p + top_shift_p/4
+let steady_io_p = window_io_p - top_shift_p/4
+
 let top_die_n = v(top_n) - v(vss)
-meas tran top_max_p max top_die_p from=5n to=100n
-meas tran top_min_p min top_die_p from=5n to=100n
-meas tran top_max_n max top_die_n from=5n to=100n
-meas tran top_min_n min top_die_n from=5n to=100n
+let top_bias_n = top_die_n[0]
+meas tran top_max_n max top_die_n from=$&burst_start to=$&burst_end
+meas tran top_min_n min top_die_n from=$&burst_start to=$&burst_end
+meas tran top_window_max_n max top_die_n from=$&steady_start to=$&steady_end
+meas tran top_window_min_n min top_die_n from=$&steady_start to=$&steady_end
+meas tran top_mean_n avg top_die_n from=$&steady_start to=$&steady_end
+let top_shift_n = top_mean_n - top_bias_n
+let top_steady_max_n = top_window_max_n - top_shift_n
+let top_steady_min_n = top_window_min_n - top_shift_n
+
+let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
+let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
+let bank_vss3_n = v(xpins.xpinn.well_p3) - v(xpins.xpinn.well_p2)
+let bank_vss4_n = v(vss) - v(xpins.xpinn.well_p3)
+let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
+let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
+let bank_io3_n = v(xpins.xpinn.well_n2) - v(xpins.xpinn.well_n3)
+let bank_io4_n = v(xpins.xpinn.well_n3) - v(vddio)
+meas tran burst_vss1_n max bank_vss1_n from=$&burst_start to=$&burst_end
+meas tran burst_vss2_n max bank_vss2_n from=$&burst_start to=$&burst_end
+meas tran burst_vss3_n max bank_vss3_n from=$&burst_start to=$&burst_end
+meas tran burst_vss4_n max bank_vss4_n from=$&burst_start to=$&burst_end
+meas tran burst_io1_n max bank_io1_n from=$&burst_start to=$&burst_end
+meas tran burst_io2_n max bank_io2_n from=$&burst_start to=$&burst_end
+meas tran burst_io3_n max bank_io3_n from=$&burst_start to=$&burst_end
+meas tran burst_io4_n max bank_io4_n from=$&burst_start to=$&burst_end
+meas tran window_vss1_n max bank_vss1_n from=$&steady_start to=$&steady_end
+meas tran window_vss2_n max bank_vss2_n from=$&steady_start to=$&steady_end
+meas tran window_vss3_n max bank_vss3_n from=$&steady_start to=$&steady_end
+meas tran window_vss4_n max bank_vss4_n from=$&steady_start to=$&steady_end
+meas tran window_io1_n max bank_io1_n from=$&steady_start to=$&steady_end
+meas tran window_io2_n max bank_io2_n from=$&steady_start to=$&steady_end
+meas tran window_io3_n max bank_io3_n from=$&steady_start to=$&steady_end
+meas tran window_io4_n max bank_io4_n from=$&steady_start to=$&steady_end
+let burst_vss_n = max(max(burst_vss1_n, burst_vss2_n), max(burst_vss3_n, burst_vss4_n))
+let burst_io_n = max(max(burst_io1_n, burst_io2_n), max(burst_io3_n, burst_io4_n))
+let window_vss_n = max(max(window_vss1_n, window_vss2_n), max(window_vss3_n, window_vss4_n))
+let window_io_n = max(max(window_io1_n, window_io2_n), max(window_io3_n, window_io4_n))
+let steady_vss_n = window_vss_n + top_shift_n/4
+let steady_io_n = window_io_n - top_shift_n/4
+
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
-let top_swing_pp_v = top_max_p - top_min_p
+let top_steady_max_v = max(top_steady_max_p, top_steady_max_n)
+let top_steady_min_v = min(top_steady_min_p, top_steady_min_n)
+let top_swing_pp_v = max(top_window_max_p - top_window_min_p, top_window_max_n - top_window_min_n)
+let top_shift_v = max(top_shift_p, top_shift_n)
+echo "top_bias_v = $&top_bias_p"
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
+echo "top_steady_max_v = $&top_steady_max_v"
+echo "top_steady_min_v = $&top_steady_min_v"
 echo "top_swing_pp_v = $&top_swing_pp_v"
+echo "top_shift_v = $&top_shift_v"
 
-* protection current over the same time
+* largest forward bias on any diode bank, in the burst and at steady state
+let forward_burst = max(max(burst_vss_p, burst_io_p), max(burst_vss_n, burst_io_n))
+let forward_steady = max(max(steady_vss_p, steady_io_p), max(steady_vss_n, steady_io_n))
+let protection_forward_v = max(forward_burst, forward_steady)
+echo "protection_burst_v = $&forward_burst"
+echo "protection_steady_v = $&forward_steady"
+echo "protection_forward_v = $&protection_forward_v"
+
+* protection current over the burst
 * The peak is almost all displacement current of the junctions, so conduction is judged by the forward
-* bias of each diode bank below.
-meas tran high_io_p max i(v.xpins.vpiop) from=5n to=100n
-meas tran low_io_p min i(v.xpins.vpiop) from=5n to=100n
-meas tran high_ss_p max i(v.xpins.vpssp) from=5n to=100n
-meas tran low_ss_p min i(v.xpins.vpssp) from=5n to=100n
-meas tran high_io_n max i(v.xpins.vpion) from=5n to=100n
-meas tran low_io_n min i(v.xpins.vpion) from=5n to=100n
-meas tran high_ss_n max i(v.xpins.vpssn) from=5n to=100n
-meas tran low_ss_n min i(v.xpins.vpssn) from=5n to=100n
+* bias of each diode bank above.
+meas tran high_io_p max i(v.xpins.vpiop) from=$&burst_start to=$&burst_end
+meas tran low_io_p min i(v.xpins.vpiop) from=$&burst_start to=$&burst_end
+meas tran high_ss_p max i(v.xpins.vpssp) from=$&burst_start to=$&burst_end
+meas tran low_ss_p min i(v.xpins.vpssp) from=$&burst_start to=$&burst_end
+meas tran high_io_n max i(v.xpins.vpion) from=$&burst_start to=$&burst_end
+meas tran low_io_n min i(v.xpins.vpion) from=$&burst_start to=$&burst_end
+meas tran high_ss_n max i(v.xpins.vpssn) from=$&burst_start to=$&burst_end
+meas tran low_ss_n min i(v.xpins.vpssn) from=$&burst_start to=$&burst_end
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
 echo "protection_peak_ua = $&protection_peak_ua"
 
-* largest forward bias on any diode bank
-let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
-meas tran vss1_p max bank_vss1_p from=5n to=100n
-let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
-meas tran vss2_p max bank_vss2_p from=5n to=100n
-let bank_vss3_p = v(xpins.xpinp.well_p2) - v(vss)
-meas tran vss3_p min bank_vss3_p from=5n to=100n
-let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
-meas tran io1_p max bank_io1_p from=5n to=100n
-let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
-meas tran io2_p max bank_io2_p from=5n to=100n
-let bank_io3_p = v(xpins.xpinp.well_n2) - v(vddio)
-meas tran io3_p max bank_io3_p from=5n to=100n
-let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
-let forward_io_p = max(max(io1_p, io2_p), io3_p)
-let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
-meas tran vss1_n max bank_vss1_n from=5n to=100n
-let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
-meas tran vss2_n max bank_vss2_n from=5n to=100n
-let bank_vss3_n = v(xpins.xpinn.well_p2) - v(vss)
-meas tran vss3_n min bank_vss3_n from=5n to=100n
-let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
-meas tran io1_n max bank_io1_n from=5n to=100n
-let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
-meas tran io2_n max bank_io2_n from=5n to=100n
-let bank_io3_n = v(xpins.xpinn.well_n2) - v(vddio)
-meas tran io3_n max bank_io3_n from=5n to=100n
-let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
-let forward_io_n = max(max(io1_n, io2_n), io3_n)
-let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
-echo "protection_forward_v = $&protection_forward_v"
-
-* sub-array nodes and test taps from the start of the burst, against the die's rails
+* sub-array nodes from the start of the burst, against the die's VSS
+* The burst's extremes include the steady window's, where SUB is within 0.05 V of its final DC level.
 let sub_die_p = v(xdut.sub_p) - v(vss)
 let sub_die_n = v(xdut.sub_n) - v(vss)
-meas tran sub_p_min min sub_die_p from=0 to=100n
-meas tran sub_p_max max sub_die_p from=0 to=100n
-meas tran sub_n_min min sub_die_n from=0 to=100n
-meas tran sub_n_max max sub_die_n from=0 to=100n
+meas tran sub_p_min min sub_die_p from=0 to=$&burst_end
+meas tran sub_p_max max sub_die_p from=0 to=$&burst_end
+meas tran sub_n_min min sub_die_n from=0 to=$&burst_end
+meas tran sub_n_max max sub_die_n from=0 to=$&burst_end
+meas tran sub_p_start_min min sub_die_p from=0 to=$&start_end
+meas tran sub_n_start_min min sub_die_n from=0 to=$&start_end
+meas tran sub_p_steady_min min sub_die_p from=$&steady_start to=$&steady_end
+meas tran sub_n_steady_min min sub_die_n from=$&steady_start to=$&steady_end
+meas tran sub_p_steady_max max sub_die_p from=$&steady_start to=$&steady_end
+meas tran sub_n_steady_max max sub_die_n from=$&steady_start to=$&steady_end
 let sub_min = min(sub_p_min, sub_n_min)
 let sub_max = max(sub_p_max, sub_n_max)
+let sub_start_min = min(sub_p_start_min, sub_n_start_min)
+let sub_steady_min = min(sub_p_steady_min, sub_n_steady_min)
+let sub_steady_max = max(sub_p_steady_max, sub_n_steady_max)
 echo "sub_min_v = $&sub_min"
 echo "sub_max_v = $&sub_max"
+echo "sub_start_min_v = $&sub_start_min"
+echo "sub_steady_min_v = $&sub_steady_min"
+echo "sub_steady_max_v = $&sub_steady_max"
 
+* test taps over the burst
 * Each tap is held against the rail that it passes at that instant, because both rails bounce.
 let taps_low_p = v(xdut.xsw.taps_p) - v(vss)
 let taps_low_n = v(xdut.xsw.taps_n) - v(vss)
@@ -151,14 +244,14 @@ let taps_high_p = v(xdut.xsw.taps_p) - v(vdd)
 let taps_high_n = v(xdut.xsw.taps_n) - v(vdd)
 let tapr_high_p = v(xdut.xsw.tapr_p) - v(vdd)
 let tapr_high_n = v(xdut.xsw.tapr_n) - v(vdd)
-meas tran taps_p_min min taps_low_p from=0 to=100n
-meas tran taps_n_min min taps_low_n from=0 to=100n
-meas tran tapr_p_min min tapr_low_p from=0 to=100n
-meas tran tapr_n_min min tapr_low_n from=0 to=100n
-meas tran taps_p_over max taps_high_p from=0 to=100n
-meas tran taps_n_over max taps_high_n from=0 to=100n
-meas tran tapr_p_over max tapr_high_p from=0 to=100n
-meas tran tapr_n_over max tapr_high_n from=0 to=100n
+meas tran taps_p_min min taps_low_p from=0 to=$&burst_end
+meas tran taps_n_min min taps_low_n from=0 to=$&burst_end
+meas tran tapr_p_min min tapr_low_p from=0 to=$&burst_end
+meas tran tapr_n_min min tapr_low_n from=0 to=$&burst_end
+meas tran taps_p_over max taps_high_p from=0 to=$&burst_end
+meas tran taps_n_over max taps_high_n from=0 to=$&burst_end
+meas tran tapr_p_over max tapr_high_p from=0 to=$&burst_end
+meas tran tapr_n_over max tapr_high_n from=0 to=$&burst_end
 let tap_min = min(min(taps_p_min, taps_n_min), min(tapr_p_min, tapr_n_min))
 let tap_over = max(max(taps_p_over, taps_n_over), max(tapr_p_over, tapr_n_over))
 let tap_beyond = max(tap_over, -tap_min)
@@ -167,17 +260,15 @@ echo "tap_min_v = $&tap_min"
 echo "tap_over_v = $&tap_over"
 echo "tap_excursion_v = $&tap_excursion"
 
-* supply bounce at the core against the board's ground
-* The start runs from the step to code 1023 at 5 ns to 20 ns, and the steady part is the window in which
-* the output power at code 1023 is taken.
-meas tran vdd_start_max max v(vdd) from=5n to=20n
-meas tran vdd_start_min min v(vdd) from=5n to=20n
-meas tran vdd_steady_max max v(vdd) from=38.25n to=49.18n
-meas tran vdd_steady_min min v(vdd) from=38.25n to=49.18n
-meas tran vss_start_max max v(vss) from=5n to=20n
-meas tran vss_start_min min v(vss) from=5n to=20n
-meas tran vss_steady_max max v(vss) from=38.25n to=49.18n
-meas tran vss_steady_min min v(vss) from=38.25n to=49.18n
+* supply bounce at the core against the board's ground, over the first 15 ns of code 1023 and its steady part
+meas tran vdd_start_max max v(vdd) from=$&burst_start to=20n
+meas tran vdd_start_min min v(vdd) from=$&burst_start to=20n
+meas tran vdd_steady_max max v(vdd) from=$&steady_start to=$&steady_end
+meas tran vdd_steady_min min v(vdd) from=$&steady_start to=$&steady_end
+meas tran vss_start_max max v(vss) from=$&burst_start to=20n
+meas tran vss_start_min min v(vss) from=$&burst_start to=20n
+meas tran vss_steady_max max v(vss) from=$&steady_start to=$&steady_end
+meas tran vss_steady_min min v(vss) from=$&steady_start to=$&steady_end
 let vdd_bounce_start_mv = 1e3*(vdd_start_max - vdd_start_min)
 let vdd_bounce_steady_mv = 1e3*(vdd_steady_max - vdd_steady_min)
 let vss_bounce_start_mv = 1e3*(vss_start_max - vss_start_min)
@@ -189,16 +280,16 @@ echo "vss_bounce_start_mv = $&vss_bounce_start_mv"
 echo "vss_bounce_steady_mv = $&vss_bounce_steady_mv"
 echo "supply_bounce_mv = $&supply_bounce_mv"
 
-* extremes of the rails and of the core's own supply over the whole burst
+* extremes of the rails and of the core's own supply over the burst
 let core_supply = v(vdd) - v(vss)
-meas tran vdd_core_max_v max v(vdd) from=5n to=100n
-meas tran vdd_core_min_v min v(vdd) from=5n to=100n
-meas tran vss_core_max_v max v(vss) from=5n to=100n
-meas tran vss_core_min_v min v(vss) from=5n to=100n
-meas tran core_supply_max_v max core_supply from=5n to=100n
-meas tran core_supply_min_v min core_supply from=5n to=100n
-meas tran vddio_max max v(vddio) from=5n to=100n
-meas tran vddio_min min v(vddio) from=5n to=100n
+meas tran vdd_core_max_v max v(vdd) from=$&burst_start to=$&burst_end
+meas tran vdd_core_min_v min v(vdd) from=$&burst_start to=$&burst_end
+meas tran vss_core_max_v max v(vss) from=$&burst_start to=$&burst_end
+meas tran vss_core_min_v min v(vss) from=$&burst_start to=$&burst_end
+meas tran core_supply_max_v max core_supply from=$&burst_start to=$&burst_end
+meas tran core_supply_min_v min core_supply from=$&burst_start to=$&burst_end
+meas tran vddio_max max v(vddio) from=$&burst_start to=$&burst_end
+meas tran vddio_min min v(vddio) from=$&burst_start to=$&burst_end
 let vddio_bounce_mv = 1e3*(vddio_max - vddio_min)
 echo "vddio_bounce_mv = $&vddio_bounce_mv"
 

@@ -105,3 +105,44 @@ run or test that now covers the case. A row whose run is not built yet names the
        the modes. Each select tap has 0.1 pF of MIM to VSS. The VCM divider is 20 kohm a side, so that
        VCM settles within the first cycles of a burst. See doc/failures/sub-switch-stress.md.
      - tx at every corner over the whole burst, rows sub_node_low, sub_node_high and tap_excursion
+   * - U1
+     - The locked corners paired vddio with VDD (3.0 V with 1.62 V, 3.6 V with 1.98 V), but the two are
+       independent supplies. A tx run at ff, 1.98 V, 125 C with vddio at 3.0 V took TOP_P to 4.256 V and
+       forward biased every bank of the vddio stack by 0.419 V against the 0.29 V of protection_off_hot.
+       The three-bank window at 125 C, -0.88 V to vddio + 1.07 V, was 4.95 V wide, and the top plates
+       swing 4.78 to 4.92 V peak to peak at ff_hot, so no DC level fitted.
+     - major
+     - Both fast corners take vddio at 3.0 V. Each pin has four banks each way (0.112 pF at 0.9 V,
+       clamp at 1 A raised from 10.7 to 14.3 V), which widens the window at 125 C to -1.16 V to
+       vddio + 1.16 V on the row's 0.29 V a bank. network_bias feeds each top plate through 200 kohm,
+       the tap's own device, which holds it at 0.756 VDD in the middle of that window. tx holds code
+       1023 until SUB has settled and takes the extremes at the burst's start and at steady state. See
+       doc/pin_protection.md.
+     - tx at every corner with vddio at 3.0 V on both fast corners, rows protection_off_hot,
+       protection_off_typical, protection_off_cold, sub_node_low and sub_node_high; pin_window for the
+       window
+   * - U2
+     - The array was extracted for capacitance alone, so no bench saw the resistance of its bottom-plate
+       wiring: 33 to 47 ohm for a segment against its 88 ohm switch, and up to 99 ohm for LSB 0. With
+       75 ohm lumped with each segment and 55 ohm with each LSB bit, tx at ss_hot fell from 7.84 to
+       7.51 dBm and from 25.7 to 24.1 % system efficiency, and the resistance differed from segment to
+       segment where the test pin sees nothing.
+     - major
+     - The bottom-plate buses are fed near their middle by met1 risers, and their widths balance the
+       segments: 10.3 to 11.6 ohm a segment at tt, within 1.3 ohm of each other. layout/wiring.py
+       computes each bit's resistance from the drawing into spice/array_wiring.spice, which scpa_core
+       places between the slices and the array, and the model carries it in series with each switch.
+       See doc/layout.md.
+     - every transmit and sort bench through scpa_core, array_dnl on the rerouted array, and the model
+       bench, which prints each bit's switch and wiring resistance
+   * - U3
+     - The core had no decoupling and every bench tied VDD and VSS to ideal sources at the core. At ff_hot
+       and code 1023 the supply current holds 17.2 mA at 1.83 GHz with peaks of 92 mA, so one bond wire
+       of 1 nH would put about 0.2 V of ripple on VDD.
+     - major
+     - The decap leaf places 200 pF of MOS capacitance behind 0.8 ohm with 50 pF of MIM across VDD and
+       VSS. The package gives every pin in use a pad and a bond wire of 1 nH and 0.1 ohm, four each on
+       VDD and VSS, and the network sits on the board behind the TOP wires. The transmit testbenches
+       share one include of the pins, package and network.
+     - tx, whole, array_rf and the model bench's transistor run at every corner; tx prints the bounce of
+       VDD and VSS at the core under row supply_bounce; supply_ac for the resonance
