@@ -10,26 +10,32 @@ VDD vdd 0 pwl(0 0 10n 0 110n {vdd})
 VDDIO vddio 0 {vddio}
 IBIAS vdd ibias 10u
 
-* carrier from a 50 ohm differential source, on from 700 us
-VCKP ckp_source 0 sin(0 0.4 915e6 700u 0 0)
-VCKN ckn_source 0 sin(0 0.4 915e6 700u 0 180)
+* carrier from a 50 ohm differential source, on from 140 us
+VCKP ckp_source 0 sin(0 0.4 915e6 140u 0 0)
+VCKN ckn_source 0 sin(0 0.4 915e6 140u 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* tester: reset, sort mode and TCK at 100 kHz
-* TCK rises at 5 us and every 10 us after, so phase k runs from 5 + 10k us. The P side takes phases 0 to 65
-* and the N side starts at 665 us. Sort mode ends at 697 us, after the first weight of the N side.
+* tester: reset, sort mode and TCK
+* TCK runs at 100 kHz over the phases that the test steps read, phases 0 to 2 (reset, code zero and segment 1
+* of the P side) from 5 us and phases 66 to 68 (the same of the N side) from 105 us. It runs at 1 MHz over
+* phases 3 to 65 from 35 us, because nothing reads them and the logic bench checks every one. Sort mode ends
+* at 137 us, after the first weight of the N side.
 VRESET reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
-VMODE mode_source 0 pwl(0 0 2u 0 2.01u {vdd} 697u {vdd} 697.01u 0)
-VTCK tck_source 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
+VMODE mode_source 0 pwl(0 0 2u 0 2.01u {vdd} 137u {vdd} 137.01u 0)
+VTCKP tck_source tck_fast pulse(0 {vdd} 5u 10n 10n 4.99u 10u 3)
+VTCKF tck_fast tck_n pulse(0 {vdd} 35u 10n 10n 0.49u 1u 63)
+VTCKN tck_n 0 pulse(0 {vdd} 105u 10n 10n 4.99u 10u 4)
 
-* baseband code: zero in sort mode, 1023 from 700 us and 64 from 700.05 us
-VFULL code_full 0 pwl(0 0 700u 0 700.0002u {vdd} 700.05u {vdd} 700.0502u 0)
-VSEG1 code_seg1 0 pwl(0 0 700u 0 700.0002u {vdd})
+* baseband code: zero in sort mode, 1023 from 140 us and 64 from 140.05 us
+VFULL code_full 0 pwl(0 0 140u 0 140.0002u {vdd} 140.05u {vdd} 140.0502u 0)
+VSEG1 code_seg1 0 pwl(0 0 140u 0 140.0002u {vdd})
 
 * sequencer in Icarus
+* The tester inputs switch at mid-supply with no unknown band between. An edge read as 0, X, 1 is two rising
+* edges in Verilog, so a time point inside a TCK ramp would step the sequencer twice.
 ATESTER [reset_source mode_source tck_source] [reset_n test_mode tck] tester_in
-.model tester_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 ABASEBAND [code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
 + code_full code_full code_full code_full code_seg1 code_full code_full code_full code_full code_full code_full]
 + [msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7 msb_code6 msb_code5
@@ -96,43 +102,44 @@ VPION vddio pin_io_n 0
 VPSSN pin_ss_n 0 0
 
 * board attach: the network is off at sort and on for transmit
-VATTACH attach 0 pwl(0 0 699u 0 699.001u 1)
+VATTACH attach 0 pwl(0 0 139u 0 139.001u 1)
 SBOARDP top_p board_p attach 0 board_switch
 SBOARDN top_n board_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
 .save v(rfout) v(testout) v(top_p) v(top_n) i(vpiop) i(vpssp) i(vpion) i(vpssn)
 .save v(vddio) v(xpinp.well_p1) v(xpinp.well_p2) v(xpinp.well_n1) v(xpinp.well_n2) v(xpinn.well_p1) v(xpinn.well_p2) v(xpinn.well_n1) v(xpinn.well_n2)
+.option klu
 .control
 set num_threads=1
 * A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
-tran 20n 700.1u 0 0.5u
+tran 20n 140.1u 0 0.5u
 meas tran zero_p find v(testout) at=24.9u
 meas tran step_p find v(testout) at=34.9u
-meas tran zero_n find v(testout) at=684.9u
-meas tran step_n find v(testout) at=694.9u
+meas tran zero_n find v(testout) at=124.9u
+meas tran step_n find v(testout) at=134.9u
 let test_step_p_mv = (step_p - zero_p)*1e3
 let test_step_n_mv = (step_n - zero_n)*1e3
 echo "test_step_p_mv = $&test_step_p_mv"
 echo "test_step_n_mv = $&test_step_n_mv"
 
 * top-plate extremes and protection current over 22 periods at code 1023
-meas tran top_max_p max v(top_p) from=700.025u to=700.04904u
-meas tran top_min_p min v(top_p) from=700.025u to=700.04904u
-meas tran top_max_n max v(top_n) from=700.025u to=700.04904u
-meas tran top_min_n min v(top_n) from=700.025u to=700.04904u
+meas tran top_max_p max v(top_p) from=140.025u to=140.04904u
+meas tran top_min_p min v(top_p) from=140.025u to=140.04904u
+meas tran top_max_n max v(top_n) from=140.025u to=140.04904u
+meas tran top_min_n min v(top_n) from=140.025u to=140.04904u
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(vpiop) from=700.025u to=700.04904u
-meas tran low_io_p min i(vpiop) from=700.025u to=700.04904u
-meas tran high_ss_p max i(vpssp) from=700.025u to=700.04904u
-meas tran low_ss_p min i(vpssp) from=700.025u to=700.04904u
-meas tran high_io_n max i(vpion) from=700.025u to=700.04904u
-meas tran low_io_n min i(vpion) from=700.025u to=700.04904u
-meas tran high_ss_n max i(vpssn) from=700.025u to=700.04904u
-meas tran low_ss_n min i(vpssn) from=700.025u to=700.04904u
+meas tran high_io_p max i(vpiop) from=140.025u to=140.04904u
+meas tran low_io_p min i(vpiop) from=140.025u to=140.04904u
+meas tran high_ss_p max i(vpssp) from=140.025u to=140.04904u
+meas tran low_ss_p min i(vpssp) from=140.025u to=140.04904u
+meas tran high_io_n max i(vpion) from=140.025u to=140.04904u
+meas tran low_io_n min i(vpion) from=140.025u to=140.04904u
+meas tran high_ss_n max i(vpssn) from=140.025u to=140.04904u
+meas tran low_ss_n min i(vpssn) from=140.025u to=140.04904u
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
@@ -140,29 +147,29 @@ echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
 let bank_vss1_p = v(xpinp.well_p1) - v(top_p)
-meas tran vss1_p max bank_vss1_p from=700.025u to=700.04904u
+meas tran vss1_p max bank_vss1_p from=140.025u to=140.04904u
 let bank_vss2_p = v(xpinp.well_p2) - v(xpinp.well_p1)
-meas tran vss2_p max bank_vss2_p from=700.025u to=700.04904u
-meas tran vss3_p min v(xpinp.well_p2) from=700.025u to=700.04904u
+meas tran vss2_p max bank_vss2_p from=140.025u to=140.04904u
+meas tran vss3_p min v(xpinp.well_p2) from=140.025u to=140.04904u
 let bank_io1_p = v(top_p) - v(xpinp.well_n1)
-meas tran io1_p max bank_io1_p from=700.025u to=700.04904u
+meas tran io1_p max bank_io1_p from=140.025u to=140.04904u
 let bank_io2_p = v(xpinp.well_n1) - v(xpinp.well_n2)
-meas tran io2_p max bank_io2_p from=700.025u to=700.04904u
+meas tran io2_p max bank_io2_p from=140.025u to=140.04904u
 let bank_io3_p = v(xpinp.well_n2) - v(vddio)
-meas tran io3_p max bank_io3_p from=700.025u to=700.04904u
+meas tran io3_p max bank_io3_p from=140.025u to=140.04904u
 let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
 let forward_io_p = max(max(io1_p, io2_p), io3_p)
 let bank_vss1_n = v(xpinn.well_p1) - v(top_n)
-meas tran vss1_n max bank_vss1_n from=700.025u to=700.04904u
+meas tran vss1_n max bank_vss1_n from=140.025u to=140.04904u
 let bank_vss2_n = v(xpinn.well_p2) - v(xpinn.well_p1)
-meas tran vss2_n max bank_vss2_n from=700.025u to=700.04904u
-meas tran vss3_n min v(xpinn.well_p2) from=700.025u to=700.04904u
+meas tran vss2_n max bank_vss2_n from=140.025u to=140.04904u
+meas tran vss3_n min v(xpinn.well_p2) from=140.025u to=140.04904u
 let bank_io1_n = v(top_n) - v(xpinn.well_n1)
-meas tran io1_n max bank_io1_n from=700.025u to=700.04904u
+meas tran io1_n max bank_io1_n from=140.025u to=140.04904u
 let bank_io2_n = v(xpinn.well_n1) - v(xpinn.well_n2)
-meas tran io2_n max bank_io2_n from=700.025u to=700.04904u
+meas tran io2_n max bank_io2_n from=140.025u to=140.04904u
 let bank_io3_n = v(xpinn.well_n2) - v(vddio)
-meas tran io3_n max bank_io3_n from=700.025u to=700.04904u
+meas tran io3_n max bank_io3_n from=140.025u to=140.04904u
 let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
 let forward_io_n = max(max(io1_n, io2_n), io3_n)
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
