@@ -98,7 +98,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | Bench | Deck | Figures |
 | --- | --- | --- |
 | tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection |
-| whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim at TCK 100 kHz up to the first test step of the N side, then transmit at codes 1023 and 64 |
+| whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim up to the first test step of the N side, with TCK at 100 kHz around the first step of each side and 1 MHz between, then transmit at codes 1023 and 64 |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
 | buffer_ac | benches/buffer_ac.sp | loop gain and phase margin of the test buffer at both ends of its input range |
@@ -137,5 +137,6 @@ A parameter file holds one `name half index value` a line (half p, n or - for bo
 - doc/pin_protection.md: the protection of the top-plate pins, its window, capacitance and leakage.
 - doc/crossed_corners.md: the blocks at the crossed corners.
 - doc/sequencer.md: how the test sequencer is built, constrained and verified.
+- doc/ci_time.md: the CPU time of CI by testbench, and the solver settings that keep it down.
 - doc/model_curves.md: the model against the transistors at each corner, with AM-AM, AM-PM and INL plots.
 - doc/failures/: one note for each design failure, with its cause and fix.

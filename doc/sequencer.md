@@ -49,4 +49,6 @@ The routed block has 254 instances (34 registers) in a die of 5480 um^2. The flo
 
 The planted fault tests/faults/ctrl_null_step_skipped.patch makes each side wrap after LSB 5, so the null step is never run. Applied to a scratch copy, it gave bench_failures = 298 from benches/logic/run_logic.sh, against 0 on the clean copy. `signoff run` applies it as the fault sequencer_null_step against the row logic_bench.
 
-The whole-circuit testbench (benches/whole.sp) runs the sequencer in Icarus through d_cosim, with TCK at 100 kHz and sky130_fd_sc_hd__buf_2 cells between its outputs and the transistor-level core. It runs the P side and the first weight of the N side, then leaves sort mode and transmits at codes 1023 and 64, and the rows test_step_p and test_step_n read the first segment step of each side at TESTOUT.
+The whole-circuit testbench (benches/whole.sp) runs the sequencer in Icarus through d_cosim, with sky130_fd_sc_hd__buf_2 cells between its outputs and the transistor-level core. It runs the P side and the first weight of the N side, then leaves sort mode and transmits at codes 1023 and 64, and the rows test_step_p and test_step_n read the first segment step of each side at TESTOUT. TCK runs at 100 kHz over the three phases of each step that the rows read and at 1 MHz over phases 3 to 65 in between, which nothing reads and the logic bench checks on every phase.
+
+The testbench's tester inputs enter the digital side through an adc_bridge whose two thresholds are both at VDD/2. With the usual band between 30 % and 70 % of VDD, a time point inside a TCK ramp gives the sequence 0, X, 1, which Verilog counts as two rising edges, so the sequencer steps twice. At 1 MHz the solver put points inside the ramps often enough that the N side began 19 phases early in a run at tt with the old thresholds, and test_step_n read 0.2 mV.
