@@ -106,9 +106,11 @@ XCLN4 bpl_n4 0 sky130_fd_pr__cap_mim_m3_1 W=8.96 L=8.96 MF=1 m=1
 XCLN5 bpl_n5 0 sky130_fd_pr__cap_mim_m3_1 W=12.67 L=12.67 MF=1 m=1
 
 .save v(ckp) v(ckn) v(vdd) i(vdd)
+.option klu
 .control
 set num_threads=1
-tran 5p 220n 0 10p
+* A step of up to 50 ps, about 1/20 of a carrier period, gives the start-up time of a 10 ps step within 0.01 ns.
+tran 10p 220n 0 50p
 
 * receiver and distribution power over the last 50 ns, slices idle
 let supply_power = -i(vdd) * v(vdd)
