@@ -119,7 +119,8 @@ VDOWN_lsb5 down_lsb5 0 0.01
 .save i(vup_msb) i(vdown_msb) i(vup_lsb0) i(vdown_lsb0) i(vup_lsb1) i(vdown_lsb1) i(vup_lsb2) i(vdown_lsb2) i(vup_lsb3) i(vdown_lsb3) i(vup_lsb4) i(vdown_lsb4) i(vup_lsb5) i(vdown_lsb5)
 * Gear integration, because the trapezoidal rule rings point to point on the slow test-pin tail.
 * reltol is 3e-3, and the step may grow to a whole phase, because the steps are read from settled levels.
-* The weights agree with the default reltol of 1e-3 within 0.003 LSB at every corner, at half the CPU time.
+* The weights agree with the default reltol of 1e-3 within 0.003 LSB at every corner, at less than half
+* the CPU time.
 .option method=gear klu reltol=3e-3
 
 .control
