@@ -49,7 +49,8 @@ run or test that now covers the case. A row whose run is not built yet names the
      - major
      - One sequence is budgeted at 1 CPU-min, linearity runs 6 seeds a corner, and each planted fault
        aims at a short bench.
-     - CI wall time recorded in the README
+     - CI wall time recorded in the README, and the CPU time of each testbench in CI time (CPU time by
+       testbench), where a linearity run takes 41 CPU-s at tt
    * - R7
      - The worst-corner power left out 1 dB of balun and L-match loss and 0.2 dB of detuning.
      - minor
