@@ -18,7 +18,7 @@ The table gives the CPU time of one run on the development machine, measured wit
 | array_rf | 5 | 226 | 226 | 19 |
 | model | 5 | 156 | 156 | 13 |
 
-These testbenches took about 138 CPU-minutes before and take about 91 now. The rest of CI (buffer_ac, logic, flow, the planted faults and signoff/cap_array.toml) is short and unchanged. With the settings recommended below for tx, array_rf and the model's transistor run, those three would take about 7, 5 and 7 CPU-minutes, and the sum would come to about 60.
+These testbenches took about 138 CPU-minutes before and take about 91 now. The rest of CI (buffer_ac, logic, flow, the planted faults and signoff/cap_array.toml) is unchanged and takes about 5 CPU-minutes, the difference between the 142 CPU-minutes of the CI run in the README and the 138 above. With the settings recommended below for tx, array_rf and the model's transistor run, those three would take about 7, 5 and 7 CPU-minutes, and the sum would come to about 60.
 
 ## Solver settings of the long transients
 
