@@ -73,7 +73,7 @@ The figures at tt and ff_hot come from `signoff sim signoff/scpa.toml whole` on 
 
 ### rx_startup and settle
 
-The receiver start-up testbench now steps at up to 50 ps instead of 10 ps and uses KLU. The start-up time moved by less than 0.01 ns, against a tenth of the margin of 90 ns, so the row is far from its limit either way. The step still resolves each clock edge well enough that the late duty, which decides which cycles count as clean, stays within 0.7 % of its value at 10 ps.
+The receiver start-up testbench now steps at up to 50 ps instead of 10 ps and uses KLU. The start-up time moved by less than 0.01 ns, against a tenth of the margin of 90 ns, so the row is far from its limit either way. The step still resolves each clock edge well enough that the late duty, which decides which cycles count as clean, moves by less than 0.7 percentage points from its value at 10 ps.
 
 | Corner | Figure | Before | After |
 | --- | --- | --- | --- |
