@@ -69,7 +69,7 @@ A reltol of 3e-3 would have saved another third, but it moved the power step at 
 | ff_hot | test step P (mV) | 83.242 | 83.242 | 0 | 1.2 |
 | ff_hot | test step N (mV) | 83.185 | 83.479 | +0.294 | 1.2 |
 
-The figures at tt and ff_hot come from `signoff sim signoff/scpa.toml whole` on commits b43b6fb and ab3a744, and those at ss_hot from the same command on commit b43b6fb and from the deck of commit ab3a744 run with ngspice as signoff runs it (extracted array, other blocks schematic). The N step reads about 0.2 to 0.3 mV more than before, because the N top plate now waits 100 us instead of 660 us for its turn and starts from a slightly different level.
+The figures at tt and ff_hot come from `signoff sim signoff/scpa.toml whole` on commits b43b6fb and ab3a744, and those at ss_hot from the same command on commit b43b6fb and from the deck of commit ab3a744 run with ngspice as signoff runs it (extracted array, other blocks schematic). At ss_cold and ff_cold, which were not compared, `signoff sim signoff/scpa.toml whole` on commit ab3a744 gives a power step error of 0.0617 and 0.0091 dB and test steps of 73.42 and 73.58 mV and of 82.80 and 83.04 mV (P and N). The N step reads about 0.2 to 0.3 mV more than before, because the N top plate now waits 100 us instead of 660 us for its turn and starts from a slightly different level.
 
 ### rx_startup and settle
 
