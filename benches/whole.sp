@@ -12,27 +12,31 @@ VDD vdd_board 0 pwl(0 0 10n 0 110n {vdd})
 VDDIO vddio_board 0 {vddio}
 IBIAS vdd ibias 10u
 
-* carrier from a 50 ohm differential source on the die, on from 700 us
-VCKP ckp_source vss sin(0 0.4 915e6 700u 0 0)
-VCKN ckn_source vss sin(0 0.4 915e6 700u 0 180)
+* carrier from a 50 ohm differential source on the die, on from 140 us
+VCKP ckp_source vss sin(0 0.4 915e6 140u 0 0)
+VCKN ckn_source vss sin(0 0.4 915e6 140u 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* tester: reset, sort mode and TCK at 100 kHz
-* TCK rises at 5 us and every 10 us after, so phase k runs from 5 + 10k us. The P side takes phases 0 to 65
-* and the N side starts at 665 us. Sort mode ends at 697 us, after the first weight of the N side.
+* tester: reset, sort mode and TCK
+* TCK runs at 100 kHz over the phases that the test steps read, phases 0 to 2 (reset, code zero and segment 1
+* of the P side) from 5 us and phases 66 to 68 (the same of the N side) from 105 us. It runs at 1 MHz over
+* phases 3 to 65 from 35 us, because nothing reads them and the logic bench checks every one. Sort mode ends
+* at 137 us, after the first weight of the N side.
 VRESET reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
-VMODE mode_source 0 pwl(0 0 2u 0 2.01u {vdd} 697u {vdd} 697.01u 0)
-VTCK tck_source 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
+VMODE mode_source 0 pwl(0 0 2u 0 2.01u {vdd} 137u {vdd} 137.01u 0)
+VTCKP tck_source tck_fast pulse(0 {vdd} 5u 10n 10n 4.99u 10u 3)
+VTCKF tck_fast tck_n pulse(0 {vdd} 35u 10n 10n 0.49u 1u 63)
+VTCKN tck_n 0 pulse(0 {vdd} 105u 10n 10n 4.99u 10u 4)
 
-* baseband code: zero in sort mode, 1023 from 700 us and 64 from 700.05 us
-VFULL code_full 0 pwl(0 0 700u 0 700.0002u {vdd} 700.05u {vdd} 700.0502u 0)
-VSEG1 code_seg1 0 pwl(0 0 700u 0 700.0002u {vdd})
+* baseband code: zero in sort mode, 1023 from 140 us and 64 from 140.05 us
+VFULL code_full 0 pwl(0 0 140u 0 140.0002u {vdd} 140.05u {vdd} 140.0502u 0)
+VSEG1 code_seg1 0 pwl(0 0 140u 0 140.0002u {vdd})
 
 * sequencer in Icarus
+* The tester inputs switch at mid-supply with no unknown band between. An edge read as 0, X, 1 is two rising
+* edges in Verilog, so a time point inside a TCK ramp would step the sequencer twice.
 ATESTER [reset_source mode_source tck_source] [reset_n test_mode tck] tester_in
-* Use one threshold. Between two thresholds the bridge passes an unknown, and the Verilog counts 0 to x and
-* x to 1 as two rising edges of TCK whenever a time point falls inside the band.
 .model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 ABASEBAND [code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
 + code_full code_full code_full code_full code_seg1 code_full code_full code_full code_full code_full code_full]
@@ -89,23 +93,25 @@ CTESTOUT testout vss 52p
 XPINS vdd vss vddio top_p top_n feed_p feed_n vdd_board vddio_board rfout pins
 
 * board attach: the feed and the network are off at sort and on for transmit
-* The feed's 50 kohm to VDD would pull a floating top plate to VDD within a test phase.
-VATTACH attach 0 pwl(0 0 699u 0 699.001u 1)
+* The feed's 200 kohm to VDD would pull a floating top plate towards VDD within a test phase.
+VATTACH attach 0 pwl(0 0 139u 0 139.001u 1)
 SBOARDP top_p feed_p attach 0 board_switch
 SBOARDN top_n feed_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
 .save v(rfout) v(testout) v(top_p) v(top_n) i(v.xpins.vpiop) i(v.xpins.vpssp) i(v.xpins.vpion) i(v.xpins.vpssn)
-.save v(vss) v(vddio) v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2)
-.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2)
+.save v(vss) v(vddio)
+.save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
+.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
+.option klu
 .control
 set num_threads=1
 * A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
-tran 20n 700.1u 0 0.5u
+tran 20n 140.1u 0 0.5u
 meas tran zero_p find v(testout) at=24.9u
 meas tran step_p find v(testout) at=34.9u
-meas tran zero_n find v(testout) at=684.9u
-meas tran step_n find v(testout) at=694.9u
+meas tran zero_n find v(testout) at=124.9u
+meas tran step_n find v(testout) at=134.9u
 let test_step_p_mv = (step_p - zero_p)*1e3
 let test_step_n_mv = (step_n - zero_n)*1e3
 echo "test_step_p_mv = $&test_step_p_mv"
@@ -114,22 +120,22 @@ echo "test_step_n_mv = $&test_step_n_mv"
 * top-plate extremes and protection current over 22 periods at code 1023
 let top_die_p = v(top_p) - v(vss)
 let top_die_n = v(top_n) - v(vss)
-meas tran top_max_p max top_die_p from=700.025u to=700.04904u
-meas tran top_min_p min top_die_p from=700.025u to=700.04904u
-meas tran top_max_n max top_die_n from=700.025u to=700.04904u
-meas tran top_min_n min top_die_n from=700.025u to=700.04904u
+meas tran top_max_p max top_die_p from=140.025u to=140.04904u
+meas tran top_min_p min top_die_p from=140.025u to=140.04904u
+meas tran top_max_n max top_die_n from=140.025u to=140.04904u
+meas tran top_min_n min top_die_n from=140.025u to=140.04904u
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(v.xpins.vpiop) from=700.025u to=700.04904u
-meas tran low_io_p min i(v.xpins.vpiop) from=700.025u to=700.04904u
-meas tran high_ss_p max i(v.xpins.vpssp) from=700.025u to=700.04904u
-meas tran low_ss_p min i(v.xpins.vpssp) from=700.025u to=700.04904u
-meas tran high_io_n max i(v.xpins.vpion) from=700.025u to=700.04904u
-meas tran low_io_n min i(v.xpins.vpion) from=700.025u to=700.04904u
-meas tran high_ss_n max i(v.xpins.vpssn) from=700.025u to=700.04904u
-meas tran low_ss_n min i(v.xpins.vpssn) from=700.025u to=700.04904u
+meas tran high_io_p max i(v.xpins.vpiop) from=140.025u to=140.04904u
+meas tran low_io_p min i(v.xpins.vpiop) from=140.025u to=140.04904u
+meas tran high_ss_p max i(v.xpins.vpssp) from=140.025u to=140.04904u
+meas tran low_ss_p min i(v.xpins.vpssp) from=140.025u to=140.04904u
+meas tran high_io_n max i(v.xpins.vpion) from=140.025u to=140.04904u
+meas tran low_io_n min i(v.xpins.vpion) from=140.025u to=140.04904u
+meas tran high_ss_n max i(v.xpins.vpssn) from=140.025u to=140.04904u
+meas tran low_ss_n min i(v.xpins.vpssn) from=140.025u to=140.04904u
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
@@ -137,33 +143,41 @@ echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
 let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
-meas tran vss1_p max bank_vss1_p from=700.025u to=700.04904u
 let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
-meas tran vss2_p max bank_vss2_p from=700.025u to=700.04904u
-let bank_vss3_p = v(xpins.xpinp.well_p2) - v(vss)
-meas tran vss3_p min bank_vss3_p from=700.025u to=700.04904u
+let bank_vss3_p = v(xpins.xpinp.well_p3) - v(xpins.xpinp.well_p2)
+let bank_vss4_p = v(vss) - v(xpins.xpinp.well_p3)
 let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
-meas tran io1_p max bank_io1_p from=700.025u to=700.04904u
 let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
-meas tran io2_p max bank_io2_p from=700.025u to=700.04904u
-let bank_io3_p = v(xpins.xpinp.well_n2) - v(vddio)
-meas tran io3_p max bank_io3_p from=700.025u to=700.04904u
-let forward_vss_p = max(max(vss1_p, vss2_p), -vss3_p)
-let forward_io_p = max(max(io1_p, io2_p), io3_p)
+let bank_io3_p = v(xpins.xpinp.well_n2) - v(xpins.xpinp.well_n3)
+let bank_io4_p = v(xpins.xpinp.well_n3) - v(vddio)
+meas tran vss1_p max bank_vss1_p from=140.025u to=140.04904u
+meas tran vss2_p max bank_vss2_p from=140.025u to=140.04904u
+meas tran vss3_p max bank_vss3_p from=140.025u to=140.04904u
+meas tran vss4_p max bank_vss4_p from=140.025u to=140.04904u
+meas tran io1_p max bank_io1_p from=140.025u to=140.04904u
+meas tran io2_p max bank_io2_p from=140.025u to=140.04904u
+meas tran io3_p max bank_io3_p from=140.025u to=140.04904u
+meas tran io4_p max bank_io4_p from=140.025u to=140.04904u
+let forward_vss_p = max(max(vss1_p, vss2_p), max(vss3_p, vss4_p))
+let forward_io_p = max(max(io1_p, io2_p), max(io3_p, io4_p))
 let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
-meas tran vss1_n max bank_vss1_n from=700.025u to=700.04904u
 let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
-meas tran vss2_n max bank_vss2_n from=700.025u to=700.04904u
-let bank_vss3_n = v(xpins.xpinn.well_p2) - v(vss)
-meas tran vss3_n min bank_vss3_n from=700.025u to=700.04904u
+let bank_vss3_n = v(xpins.xpinn.well_p3) - v(xpins.xpinn.well_p2)
+let bank_vss4_n = v(vss) - v(xpins.xpinn.well_p3)
 let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
-meas tran io1_n max bank_io1_n from=700.025u to=700.04904u
 let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
-meas tran io2_n max bank_io2_n from=700.025u to=700.04904u
-let bank_io3_n = v(xpins.xpinn.well_n2) - v(vddio)
-meas tran io3_n max bank_io3_n from=700.025u to=700.04904u
-let forward_vss_n = max(max(vss1_n, vss2_n), -vss3_n)
-let forward_io_n = max(max(io1_n, io2_n), io3_n)
+let bank_io3_n = v(xpins.xpinn.well_n2) - v(xpins.xpinn.well_n3)
+let bank_io4_n = v(xpins.xpinn.well_n3) - v(vddio)
+meas tran vss1_n max bank_vss1_n from=140.025u to=140.04904u
+meas tran vss2_n max bank_vss2_n from=140.025u to=140.04904u
+meas tran vss3_n max bank_vss3_n from=140.025u to=140.04904u
+meas tran vss4_n max bank_vss4_n from=140.025u to=140.04904u
+meas tran io1_n max bank_io1_n from=140.025u to=140.04904u
+meas tran io2_n max bank_io2_n from=140.025u to=140.04904u
+meas tran io3_n max bank_io3_n from=140.025u to=140.04904u
+meas tran io4_n max bank_io4_n from=140.025u to=140.04904u
+let forward_vss_n = max(max(vss1_n, vss2_n), max(vss3_n, vss4_n))
+let forward_io_n = max(max(io1_n, io2_n), max(io3_n, io4_n))
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))
 echo "protection_forward_v = $&protection_forward_v"
 set wr_singlescale
