@@ -76,9 +76,12 @@ CTESTOUT testout vss 52p
 XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
 .save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n) v(vss)
+* KLU and a step of at most 20 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
+.option klu
+
 .control
 set num_threads=1
-tran 5p 115n
+tran 5p 115n 0 20p
 
 * print the extremes of the nodes that swing past the rails, against the die's VSS
 let settled = 9/915e6
