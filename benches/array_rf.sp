@@ -76,9 +76,7 @@ CTESTOUT testout vss 52p
 XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
 .save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n) v(vss)
-* KLU and a step of at most 20 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
-.option klu
-
+* A step of at most 20 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
 .control
 set num_threads=1
 tran 5p 115n 0 20p

@@ -18,13 +18,13 @@ VCKN ckn_source vss sin(0 0.4 915e6 0 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
-* burst from code zero: 1023 from 5 ns, then 512 from 155 ns
+* burst from code zero: 1023 from 5 ns, then 512 from 105 ns
 * The burst starts from idle with the carrier running, as in use, so that the first cycles swing SUB and the
-* top plates as they do at the start of every burst. Code 1023 is held for 150 ns, so that SUB has
+* top plates as they do at the start of every burst. Code 1023 is held for 100 ns, so that SUB has
 * restored most of its DC level through its reset switch (a time constant of 70 ns at ff_cold and 160 ns at
 * ss_hot) in the last 40 ns.
 VCODEHI code_high vss pwl(0 0 5n 0 5.2n {vdd})
-VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 155n {vdd} 155.2n 0)
+VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 105n {vdd} 105.2n 0)
 RM0 code_high msb0 1k
 RM1 code_high msb1 1k
 RM2 code_high msb2 1k
@@ -67,19 +67,17 @@ XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 .save v(vdd) v(vss) v(vddio)
 .save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
 .save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
-* KLU and a step of at most 10 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
-.option klu
-
+* A step of at most 10 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
 .control
 set num_threads=1
-tran 5p 205n 0 10p
+tran 5p 155n 0 10p
 
 * windows: the burst, its first 45 ns, and the last 36 periods of code 1023
 let burst_start = 5e-9
-let burst_end = 205e-9
+let burst_end = 155e-9
 let start_end = 50e-9
-let steady_start = 114.9557e-9
-let steady_end = 154.3e-9
+let steady_start = 64.9557e-9
+let steady_end = 104.3e-9
 
 * top plates and protection banks of each pin, against the die's VSS
 * The top plates' DC level settles through 100 kohm and the 20 pF DC block, with a time constant of about
@@ -210,7 +208,8 @@ let protection_peak_ua = 1e6*max(protection_high, -protection_low)
 echo "protection_peak_ua = $&protection_peak_ua"
 
 * sub-array nodes from the start of the burst, against the die's VSS
-* The burst's extremes include the steady window's, where SUB is within 0.05 V of its final DC level.
+* The burst's extremes include the steady window's. SUB goes on falling by a few tens of millivolts over
+* the next few hundred nanoseconds of a longer burst, which doc/pin_protection.md gives from a longer run.
 let sub_die_p = v(xdut.sub_p) - v(vss)
 let sub_die_n = v(xdut.sub_n) - v(vss)
 meas tran sub_p_min min sub_die_p from=0 to=$&burst_end

@@ -12,9 +12,9 @@ VDD vdd_board 0 pwl(0 0 10n 0 110n {vdd})
 VDDIO vddio_board 0 {vddio}
 IBIAS vdd ibias 10u
 
-* carrier from a 50 ohm differential source on the die, on from 140 us
-VCKP ckp_source vss sin(0 0.4 915e6 140u 0 0)
-VCKN ckn_source vss sin(0 0.4 915e6 140u 0 180)
+* carrier from a 50 ohm differential source on the die, on from 150 us
+VCKP ckp_source vss sin(0 0.4 915e6 150u 0 0)
+VCKN ckn_source vss sin(0 0.4 915e6 150u 0 180)
 RCKP ckp_source ckin_p 25
 RCKN ckn_source ckin_n 25
 
@@ -29,9 +29,9 @@ VTCKP tck_source tck_fast pulse(0 {vdd} 5u 10n 10n 4.99u 10u 3)
 VTCKF tck_fast tck_n pulse(0 {vdd} 35u 10n 10n 0.49u 1u 63)
 VTCKN tck_n 0 pulse(0 {vdd} 105u 10n 10n 4.99u 10u 4)
 
-* baseband code: zero in sort mode, 1023 from 140 us and 64 from 140.05 us
-VFULL code_full 0 pwl(0 0 140u 0 140.0002u {vdd} 140.05u {vdd} 140.0502u 0)
-VSEG1 code_seg1 0 pwl(0 0 140u 0 140.0002u {vdd})
+* baseband code: zero in sort mode, 1023 from 150 us and 64 from 150.05 us
+VFULL code_full 0 pwl(0 0 150u 0 150.0002u {vdd} 150.05u {vdd} 150.0502u 0)
+VSEG1 code_seg1 0 pwl(0 0 150u 0 150.0002u {vdd})
 
 * sequencer in Icarus
 * The tester inputs switch at mid-supply with no unknown band between. An edge read as 0, X, 1 is two rising
@@ -92,9 +92,19 @@ XDUT vdd vss ckin_p ckin_n
 CTESTOUT testout vss 52p
 XPINS vdd vss vddio top_p top_n feed_p feed_n vdd_board vddio_board rfout pins
 
+* probe card at sort
+* At wafer sort the tester's needles feed the pads, with the probe card's decoupling at their tips, so the
+* bond wires of the supplies are bypassed until the die is taken to the board at 137.5 us.
+VPROBE probe 0 pwl(0 1 137.5u 1 137.501u 0)
+SPROBEVDD vdd_board vdd probe 0 board_switch
+SPROBEVSS vss 0 probe 0 board_switch
+SPROBEIO vddio_board vddio probe 0 board_switch
+
 * board attach: the feed and the network are off at sort and on for transmit
-* The feed's 200 kohm to VDD would pull a floating top plate towards VDD within a test phase.
-VATTACH attach 0 pwl(0 0 139u 0 139.001u 1)
+* The feed's 200 kohm to VDD would pull a floating top plate towards VDD within a test phase. The board is
+* attached 12.5 us before transmit, nearly six time constants of the feed and the DC block, so that the top
+* plates start the burst from their DC level as they do in use.
+VATTACH attach 0 pwl(0 0 137.5u 0 137.501u 1)
 SBOARDP top_p feed_p attach 0 board_switch
 SBOARDN top_n feed_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
@@ -103,11 +113,10 @@ SBOARDN top_n feed_n attach 0 board_switch
 .save v(vss) v(vddio)
 .save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
 .save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
-.option klu
 .control
 set num_threads=1
 * A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
-tran 20n 140.1u 0 0.5u
+tran 20n 150.1u 0 0.5u
 meas tran zero_p find v(testout) at=24.9u
 meas tran step_p find v(testout) at=34.9u
 meas tran zero_n find v(testout) at=124.9u
@@ -120,22 +129,22 @@ echo "test_step_n_mv = $&test_step_n_mv"
 * top-plate extremes and protection current over 22 periods at code 1023
 let top_die_p = v(top_p) - v(vss)
 let top_die_n = v(top_n) - v(vss)
-meas tran top_max_p max top_die_p from=140.025u to=140.04904u
-meas tran top_min_p min top_die_p from=140.025u to=140.04904u
-meas tran top_max_n max top_die_n from=140.025u to=140.04904u
-meas tran top_min_n min top_die_n from=140.025u to=140.04904u
+meas tran top_max_p max top_die_p from=150.025u to=150.04904u
+meas tran top_min_p min top_die_p from=150.025u to=150.04904u
+meas tran top_max_n max top_die_n from=150.025u to=150.04904u
+meas tran top_min_n min top_die_n from=150.025u to=150.04904u
 let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(v.xpins.vpiop) from=140.025u to=140.04904u
-meas tran low_io_p min i(v.xpins.vpiop) from=140.025u to=140.04904u
-meas tran high_ss_p max i(v.xpins.vpssp) from=140.025u to=140.04904u
-meas tran low_ss_p min i(v.xpins.vpssp) from=140.025u to=140.04904u
-meas tran high_io_n max i(v.xpins.vpion) from=140.025u to=140.04904u
-meas tran low_io_n min i(v.xpins.vpion) from=140.025u to=140.04904u
-meas tran high_ss_n max i(v.xpins.vpssn) from=140.025u to=140.04904u
-meas tran low_ss_n min i(v.xpins.vpssn) from=140.025u to=140.04904u
+meas tran high_io_p max i(v.xpins.vpiop) from=150.025u to=150.04904u
+meas tran low_io_p min i(v.xpins.vpiop) from=150.025u to=150.04904u
+meas tran high_ss_p max i(v.xpins.vpssp) from=150.025u to=150.04904u
+meas tran low_ss_p min i(v.xpins.vpssp) from=150.025u to=150.04904u
+meas tran high_io_n max i(v.xpins.vpion) from=150.025u to=150.04904u
+meas tran low_io_n min i(v.xpins.vpion) from=150.025u to=150.04904u
+meas tran high_ss_n max i(v.xpins.vpssn) from=150.025u to=150.04904u
+meas tran low_ss_n min i(v.xpins.vpssn) from=150.025u to=150.04904u
 let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
 let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
 let protection_peak_ua = 1e6*max(protection_high, -protection_low)
@@ -150,14 +159,14 @@ let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
 let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
 let bank_io3_p = v(xpins.xpinp.well_n2) - v(xpins.xpinp.well_n3)
 let bank_io4_p = v(xpins.xpinp.well_n3) - v(vddio)
-meas tran vss1_p max bank_vss1_p from=140.025u to=140.04904u
-meas tran vss2_p max bank_vss2_p from=140.025u to=140.04904u
-meas tran vss3_p max bank_vss3_p from=140.025u to=140.04904u
-meas tran vss4_p max bank_vss4_p from=140.025u to=140.04904u
-meas tran io1_p max bank_io1_p from=140.025u to=140.04904u
-meas tran io2_p max bank_io2_p from=140.025u to=140.04904u
-meas tran io3_p max bank_io3_p from=140.025u to=140.04904u
-meas tran io4_p max bank_io4_p from=140.025u to=140.04904u
+meas tran vss1_p max bank_vss1_p from=150.025u to=150.04904u
+meas tran vss2_p max bank_vss2_p from=150.025u to=150.04904u
+meas tran vss3_p max bank_vss3_p from=150.025u to=150.04904u
+meas tran vss4_p max bank_vss4_p from=150.025u to=150.04904u
+meas tran io1_p max bank_io1_p from=150.025u to=150.04904u
+meas tran io2_p max bank_io2_p from=150.025u to=150.04904u
+meas tran io3_p max bank_io3_p from=150.025u to=150.04904u
+meas tran io4_p max bank_io4_p from=150.025u to=150.04904u
 let forward_vss_p = max(max(vss1_p, vss2_p), max(vss3_p, vss4_p))
 let forward_io_p = max(max(io1_p, io2_p), max(io3_p, io4_p))
 let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
@@ -168,14 +177,14 @@ let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
 let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
 let bank_io3_n = v(xpins.xpinn.well_n2) - v(xpins.xpinn.well_n3)
 let bank_io4_n = v(xpins.xpinn.well_n3) - v(vddio)
-meas tran vss1_n max bank_vss1_n from=140.025u to=140.04904u
-meas tran vss2_n max bank_vss2_n from=140.025u to=140.04904u
-meas tran vss3_n max bank_vss3_n from=140.025u to=140.04904u
-meas tran vss4_n max bank_vss4_n from=140.025u to=140.04904u
-meas tran io1_n max bank_io1_n from=140.025u to=140.04904u
-meas tran io2_n max bank_io2_n from=140.025u to=140.04904u
-meas tran io3_n max bank_io3_n from=140.025u to=140.04904u
-meas tran io4_n max bank_io4_n from=140.025u to=140.04904u
+meas tran vss1_n max bank_vss1_n from=150.025u to=150.04904u
+meas tran vss2_n max bank_vss2_n from=150.025u to=150.04904u
+meas tran vss3_n max bank_vss3_n from=150.025u to=150.04904u
+meas tran vss4_n max bank_vss4_n from=150.025u to=150.04904u
+meas tran io1_n max bank_io1_n from=150.025u to=150.04904u
+meas tran io2_n max bank_io2_n from=150.025u to=150.04904u
+meas tran io3_n max bank_io3_n from=150.025u to=150.04904u
+meas tran io4_n max bank_io4_n from=150.025u to=150.04904u
 let forward_vss_n = max(max(vss1_n, vss2_n), max(vss3_n, vss4_n))
 let forward_io_n = max(max(io1_n, io2_n), max(io3_n, io4_n))
 let protection_forward_v = max(max(forward_vss_p, forward_io_p), max(forward_vss_n, forward_io_n))

@@ -88,8 +88,7 @@ def transistor_deck(header, netlist):
               "CTESTOUT testout vss 52p",
               "XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins",
               ".save v(rfout) i(vdd)",
-              # KLU and a step of at most 10 ps agree with a 5 ps step within a tenth of the row's margin
-              ".option klu",
+              # A step of at most 10 ps agrees with a 5 ps step within a tenth of the row's margin.
               ".control",
               "set num_threads=1",
               f"tran 5p {(HOLD * len(ORDER) + 0.5) * PERIOD:.6e} 0 10p",

@@ -27,8 +27,9 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 | testsw | xschem/testsw.sch | reset and select taps through 200 kohm poly, thick-oxide SUB reset switches, mid-rail divider |
 | testbuf | xschem/testbuf.sch | two-stage Miller op-amp in unity gain, NMOS low-VT input pair |
 | decap | xschem/decap.sch | supply decoupling across VDD and VSS: 200 pF of MOS behind 0.8 ohm and 50 pF of MIM stacked over it |
+| array_wiring | spice/array_wiring.spice | resistance of each bottom-plate net of the array, computed from the drawing by layout/wiring.py (generated) |
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
-| top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, three diode banks in series to VSS and to VDDIO |
+| top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, four diode banks in series to VSS and to VDDIO |
 | network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15 (board), DC feed from VDD (die) |
 | package | spice/package.spice | bond wires of 1 nH and 0.1 ohm, pads, the pad ring's decoupling on VDDIO and the die attach |
 | scpa_ctrl | rtl/scpa_ctrl.sv | test sequencer in SystemVerilog on sky130_fd_sc_hd, through the stock OpenROAD flow |
@@ -100,7 +101,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | Bench | Deck | Figures |
 | --- | --- | --- |
 | tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection at the burst's start and at steady state, bounce of VDD and VSS at the core |
-| whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim up to the first test step of the N side, with TCK at 100 kHz around the first step of each side and 1 MHz between, then transmit at codes 1023 and 64 |
+| whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim up to the first test step of the N side on the probe card, with TCK at 100 kHz around the first step of each side and 1 MHz between, then transmit at codes 1023 and 64 on the package and the board |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
 | buffer_ac | benches/buffer_ac.sp | loop gain and phase margin of the test buffer at both ends of its input range |

@@ -68,12 +68,12 @@ Connect the outputs msb, lsb, test, rst, sel_p and sel_n of scpa_ctrl to the cor
 | Load on TESTOUT, pad included | | 52 | | pF |
 | DC level of TOP_P and TOP_N in transmit | 0 | | VDD | V |
 | Leakage into TOP_P or TOP_N besides the protection | | | 100 | pA |
-| TOP_P, TOP_N without conduction in the protection, 125 C | -0.88 | | VDDIO + 1.07 | V |
-| TOP_P, TOP_N without conduction in the protection, 25 C | -1.37 | | above VDDIO + 2 | V |
+| TOP_P, TOP_N without conduction in the protection, 125 C | -1.16 | | VDDIO + 1.16 | V |
+| TOP_P, TOP_N without conduction in the protection, 25 C | -1.83 | | above VDDIO + 2 | V |
 
-Each of TOP_P and TOP_N is protected by three diode banks in series to VSS and three to VDDIO, which adds 0.145 pF at 0.9 V. No junction of the core touches a top plate, so the pin may swing by up to three diode drops beyond either rail before the protection conducts. A bank counts as conducting once it passes 1 uA. doc/pin_protection.md gives the window at each temperature and the ESD trade-off.
+Each of TOP_P and TOP_N is protected by four diode banks in series to VSS and four to VDDIO, which adds 0.112 pF at 0.9 V. No junction of the core touches a top plate, so the pin may swing by up to four diode drops beyond either rail before the protection conducts. A bank counts as conducting once it passes 1 uA, which it does at 0.29 V at 125 C. VDD and VDDIO are independent, so the window must hold at every pairing of the two, and it is narrowest with VDDIO at 3.0 V and VDD at 1.98 V. doc/pin_protection.md gives the window at each temperature and the ESD trade-off of the fourth bank.
 
-The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. The network below feeds each top plate from VDD through 50 kohm behind a 20 pF DC block, which holds it at about 0.91 VDD, near the middle of the protection's window at 125 C. The reset taps then pull VCM up to about 0.54 VDD in transmit.
+The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. network_bias, on the die at each pad, feeds each top plate from VDD through 200 kohm of the same poly as the reset taps, behind the network's 20 pF DC block. This holds the top plates at 0.756 VDD, in the middle of the protection's window at 125 C and VDDIO 3.0 V, over the resistor corners. The reset taps then pull VCM up to 0.512 VDD in transmit. The level settles with a time constant of about 2.2 us, and a burst's first edges lift it by up to 0.1 V, which then decays.
 
 The test buffer draws about 145 uA while TEST is high (schematic). While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
 
@@ -118,7 +118,7 @@ The model gives output power and phase at every code, but no DC power, so the sy
 | Element | Value |
 | --- | --- |
 | DC block at each top plate | 20 pF |
-| DC feed of each top plate | 50 kohm from VDD (res_high_po) |
+| DC feed of each top plate, on the die | 200 kohm from VDD (res_high_po) |
 | Bond wire at each top plate | 1 nH, 0.1 ohm (package) |
 | Series coil at each top plate | 17.4 nH, Q 15 |
 | Lattice balun, 72 ohm differential to 72 ohm | 12.5 nH (Q 15) and 2.42 pF arms |
@@ -148,7 +148,7 @@ The core carries its own decoupling (decap), because the switches draw 17.2 mA a
 | Damping resistor in series with the MOS capacitor, res_generic_po | 0.8 ohm | damps the package resonance |
 | MIM capacitor stacked over the MOS capacitor, 25 units of 31.5 by 31.5 um | 50 pF | carries the edges at 3.66 GHz and above |
 | Both together, at 100 MHz, tt (AC run of decap alone, in a deck that the project does not keep) | 251 pF | |
-| Area, estimated from the unit pitch (not drawn) | about 29000 um^2 (171 by 170 um), beside 29816 um^2 of the drawn array | |
+| Area, estimated from the unit pitch (not drawn) | about 29000 um^2 (171 by 170 um), beside 42888 um^2 of the drawn array | |
 
 The decoupling is sized so that the core's own supply (VDD against VSS) stays within 3 % of VDD over a whole burst. With the 0.5 nH of the VDD and VSS wires it resonates well below 1.83 GHz, and the 0.8 ohm holds the Q of that resonance under 2. The pad ring must provide at least 100 pF from VDDIO to VSS, with about 3.3 ohm in series to damp its resonance with the VDDIO wire, because the protection of TOP_P and TOP_N draws 2.6 to 3.4 mA peak of displacement current from VDDIO. The design bench supply_ac gives the impedance of both supplies at the die, with the decoupling and the package alone (the core's own capacitance left out).
 
@@ -379,7 +379,7 @@ Rows of signoff/cap_array.toml, with the tree at commit edeb3a4. A cell with mis
 
 ## Layout
 
-The array is 237.2 by 125.7 um (29816 um^2 in the CI run of commit edeb3a4), drawn by layout/cap_array.tcl in Magic. doc/layout.md describes its placement, routing and bridge trim.
+The array is 237.2 by 180.8 um (42888 um^2), drawn by layout/cap_array.tcl in Magic. The decoupling (decap) is not drawn yet, and its area of about 29000 um^2 is an estimate from its unit pitch. doc/layout.md describes the array's placement, routing and bridge trim.
 
 ![Capacitor array](plots/layout.png)
 

@@ -39,7 +39,7 @@ TRANSMIT-TABLE
 
 ## Capacitance, leakage and ESD
 
-A fourth bank in each stack lowers the pin's capacitance and raises the voltage at which the stack clamps a discharge, both by about a third. The table compares the two stacks at the same bias, from pin_window at tt with the pin at 0.9 V (`--at top_level=0.9`) on commit 86e14ef and, for three banks, on the protection of the commit before it.
+A fourth bank in each stack lowers the pin's capacitance by about a fifth and raises the voltage at which the stack clamps a discharge by a third. The table compares the two stacks at the same bias, from pin_window at tt with the pin at 0.9 V (`--at top_level=0.9`) on commit 86e14ef and, for three banks, on the protection of the commit before it.
 
 | Figure | Three banks | Four banks | Unit |
 | --- | --- | --- | --- |
