@@ -117,8 +117,8 @@ run or test that now covers the case. A row whose run is not built yet names the
        clamp at 1 A raised from 10.7 to 14.3 V), which widens the window at 125 C to -1.16 V to
        vddio + 1.16 V on the row's 0.29 V a bank. network_bias feeds each top plate through 200 kohm,
        the tap's own device, which holds it at 0.756 VDD in the middle of that window. tx holds code
-       1023 until SUB has settled and takes the extremes at the burst's start and at steady state. See
-       doc/pin_protection.md.
+       1023 for 100 ns and takes the extremes at the burst's start and at steady state, the top plates'
+       from the operating point and the swing about the mean. See doc/pin_protection.md.
      - tx at every corner with vddio at 3.0 V on both fast corners, rows protection_off_hot,
        protection_off_typical, protection_off_cold, sub_node_low and sub_node_high; pin_window for the
        window

@@ -13,8 +13,8 @@ import numpy  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-SEGMENTS = 15
-BITS = 6
+sys.path.insert(0, HERE)
+from couplings import BITS, SEGMENTS, bottom_plates  # noqa: E402
 
 # Sheet and cut resistances come from the kit's typical corner file, and the etch bias of each metal from
 # its resistor models, both under $PDK_ROOT/sky130A/libs.tech/ngspice.
@@ -32,14 +32,6 @@ KINDS = ("m1", "m2", "m3", "via1", "via2")
 
 class WiringError(Exception):
     pass
-
-
-def bottom_plates():
-    nets = []
-    for side in "PN":
-        nets += [f"BPM_{side}{k}" for k in range(1, SEGMENTS + 1)]
-        nets += [f"BPL_{side}{k}" for k in range(BITS)]
-    return nets
 
 
 def read_kit(pdk_root):
