@@ -145,5 +145,6 @@ run or test that now covers the case. A row whose run is not built yet names the
        VSS. The package gives every pin in use a pad and a bond wire of 1 nH and 0.1 ohm, four each on
        VDD and VSS, and the network sits on the board behind the TOP wires. The transmit testbenches
        share one include of the pins, package and network.
-     - tx, whole, array_rf and the model bench's transistor run at every corner; tx prints the bounce of
-       VDD and VSS at the core under row supply_bounce; supply_ac for the resonance
+     - tx, array_rf and the model bench's transistor run at every corner, and whole in transmit; tx prints
+       the bounce of VDD and VSS at the core under row supply_bounce (in signoff/pending, 236 mV at
+       ff_cold against 200 mV); supply_ac for the resonance

@@ -37,50 +37,54 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 
 ## Results
 
-Every figure below comes from the CI run of commit edeb3a4, in which .ci/run ran `make test` on a clean clone, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. The CI runs of commits 2a1e6af and 6dfbc98, whose circuits are the same and whose benches print a few more figures, gave every row's figure again unchanged. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, with the pin protection on TOP_P and TOP_N. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from .ci/run on a clean clone of commit 5531936, which ran `make test`, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. That run ended in SIGNOFF FAIL for signoff/scpa.toml, because the new row supply_bounce missed and was not yet in signoff/pending. The commits after it add that row to signoff/pending, take the net list of layout/wiring.py from layout/couplings.py (its netlist came out the same) and change docs. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing by layout/wiring.py and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package (bond wires and pads), the core's decoupling and the pin protection. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| Peak output power into 50 ohm | at least 7 dBm | 7.8417 dBm | ss_hot | met |
-| System efficiency at peak code | at least 20 % | 24.346 % | ff_hot | met |
-| DC power at peak code (typical) | at most 40 mW | 33.093 mW | tt | met |
-| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.3872 LSB | ff_cold sample 2 | met |
-| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.099 uV | ff_hot | met |
+| Peak output power into 50 ohm | at least 7 dBm | 8.0086 dBm | ss_hot | met |
+| System efficiency at peak code | at least 20 % | 24.563 % | ff_hot | met |
+| DC power at peak code (typical) | at most 40 mW | 33.906 mW | tt | met |
+| Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.394 LSB | ff_hot sample 1 | met |
+| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.108 uV | ff_hot | met |
 | Test buffer phase margin | at least 55 deg | 70.483 deg | ff_hot | met |
-| Envelope INL on the model | at most 2 LSB | 3.2898 LSB | ss_hot sample 1 | missed |
-| Model against transistors, output power | at most 0.3 dB | 0.2081 dB | ss_hot | met |
-| Second harmonic (stretch) | at most -40 dBc | -39.054 dBc | ss_hot | missed |
-| Efficiency at 6 dB back-off (stretch) | at least 15 % | 12.701 % | ss_hot | missed |
-| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0511 dB | tt | met |
-| Whole circuit at every corner, the same step | at most 0.5 dB | 0.155 dB | ss_hot | met |
-| Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.428 ns | ss_cold | met |
+| Envelope INL on the model | at most 2 LSB | 4.5521 LSB | ss_hot sample 1 | missed |
+| Model against transistors, output power | at most 0.3 dB | 0.2436 dB | ss_hot | met |
+| Second harmonic (stretch) | at most -40 dBc | -38.901 dBc | ss_hot | missed |
+| Efficiency at 6 dB back-off (stretch) | at least 15 % | 12.329 % | ss_hot | missed |
+| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0812 dB | tt | met |
+| Whole circuit at every corner, the same step | at most 0.5 dB | 0.1919 dB | ss_hot | met |
+| Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.434 ns | ss_cold | met |
 | Sequencer bench | at most 0 | 0 | logic | met |
 | Sequencer reset test | at most 0 | 0 | logic | met |
 | Sequencer routing | at most 0 | 0 | flow | met |
 | Sequencer setup slack | at least 0 ns | 9.379 ns | flow, slow and fast | met |
 | Sequencer hold slack | at least 0 ns | 0.3313 ns | flow, slow and fast | met |
-| Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 793.18 uV | ss_cold sample 1 | met |
-| Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 794.37 uV | ss_cold sample 3 | met |
-| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.58511 V | ss_cold | met |
-| Highest SUB voltage in a burst (project) | at most 5 V | 2.9292 V | ff_cold | met |
+| Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 798.11 uV | ss_cold sample 3 | met |
+| Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 800.83 uV | ss_cold sample 3 | met |
+| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.44575 V | ff_hot | met |
+| Highest SUB voltage in a burst (project) | at most 5 V | 2.8832 V | ff_cold | met |
 | Test taps beyond a rail (project) | at most 0.1 V | 0 V | tt | met |
-| Transmit carry DNL (project) | at most 0.5 LSB | 0.9359 LSB | ss_cold | missed |
-| Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | 0.509 deg | tt | met |
-| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 83.381 mV | ff_hot | met |
-| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 83.323 mV | ff_hot | met |
-| Protection bias at 125 C (project) | at most 0.29 V | 0.22362 V | ff_hot | met |
-| Protection bias at 25 C (project) | at most 0.46 V | 0.25986 V | tt | met |
-| Protection bias at -40 C (project) | at most 0.56 V | 0.24976 V | ff_cold | met |
-| Major-carry DNL of the drawn array, read at its top plates (signoff/cap_array.toml) | at most 0.5 LSB | 0.3785 LSB | ff_cold sample 6 | met |
+| Transmit carry DNL (project) | at most 0.5 LSB | 0.8514 LSB | ss_hot | missed |
+| Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | -1.393 deg | ss_hot | met |
+| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 84.472 mV | ff_hot | met |
+| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 84.891 mV | ff_hot | met |
+| Protection bias at 125 C, burst and steady state (project) | at most 0.29 V | 0.25097 V | ff_hot | met |
+| Protection bias at 25 C (project) | at most 0.46 V | 0.22634 V | tt | met |
+| Protection bias at -40 C (project) | at most 0.56 V | 0.26973 V | ff_cold | met |
+| Supply bounce of VDD or VSS at the core (project) | at most 200 mV | 236.06 mV | ff_cold | missed |
+| Major-carry DNL of the drawn array, read at its top plates (signoff/cap_array.toml) | at most 0.5 LSB | 0.3781 LSB | ff_cold sample 6 | met |
 
-`signoff run signoff/scpa.toml` catches both of its planted faults and ends in SIGNOFF OPEN, because two binding rows miss and stay open in signoff/pending:
+Every extreme corner takes the pad ring's supply at 3.0 V, its lowest value, because VDD and VDDIO are independent and that pairing leaves the protection of TOP_P and TOP_N the least room. The protection has four diode banks each way and the top plates sit at 0.756 VDD (doc/pin_protection.md). At tt each of the 30 segments sees 10.3 to 11.6 ohm of bottom-plate wiring, about 12 % of its 88 ohm switch and within 1.3 ohm of the others, and each LSB bit 6 % of its own switch or less (model bench at tt).
 
-- envelope_inl: the model's envelope with the run's weights and switches misses 2 LSB at ss_hot (3.29 LSB), ff_hot (3.00) and ss_cold (2.34), and meets it at tt (1.23) and ff_cold (0.81). The slices are balanced at tt, but the balance of the pull-up and the pull-down moves with temperature (doc/failures/model-envelope-inl.md).
-- array_rf_carry: the transmit carry misses 0.5 LSB at ss_cold (0.94 LSB) and ss_hot (0.73), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
+`signoff run signoff/scpa.toml` catches both of its planted faults and ends in SIGNOFF OPEN, because three binding rows and one row of the project's own miss and stay open in signoff/pending:
 
-signoff/pending also lists the two stretch rows that miss. The efficiency at 6 dB back-off misses 15 % at ss_hot (12.70 %), ss_cold and ff_hot, and the second harmonic misses -40 dBc at ss_hot (-39.05 dBc). CI prints signoff/pending after the runs.
+- envelope_inl: the model's envelope with the run's weights, switches and bottom-plate wiring misses 2 LSB at ss_hot (4.55 LSB), ss_cold (3.71) and ff_hot (3.12), and meets it at tt (1.55) and ff_cold (1.03). The balance of the pull-up and the pull-down moves with temperature, and the wiring resistance in series with every switch adds to the bow (doc/failures/model-envelope-inl.md).
+- array_rf_carry: the transmit carry misses 0.5 LSB at ss_hot (0.85 LSB) and ss_cold (0.77), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
+- supply_bounce: VDD and VSS at the core move together against the board's ground by up to 236 mV peak to peak at ff_cold at the start of a burst, while the core's own supply stays within 61 mV.
 
-`signoff run signoff/cap_array.toml` checks the drawn array's DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (6 samples at tt, ss_hot and ff_cold), catches its three planted faults and ends in SIGNOFF PASS. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md.
+signoff/pending also lists the two stretch rows that miss and the model's DC power, which is not written yet. CI prints signoff/pending after the runs.
+
+`signoff run signoff/cap_array.toml` checks the drawn array's DRC (KLayout and Magic), LVS and extraction, holds the row array_dnl (6 samples at tt, ss_hot and ff_cold), catches its three planted faults and ends in SIGNOFF PASS. The crossed corners (slow transistors with low passives, fast transistors at low supply, and the skewed corners) are in doc/crossed_corners.md, from runs before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added.
 
 ## Getting started
 
@@ -94,7 +98,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 19 min 55 s of wall time and 142.3 CPU-minutes (141.5 user and 0.8 system) on 8 cores in the CI run of commit 6dfbc98, on a clean clone with an empty HOME (23 min 28 s for commit edeb3a4). While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on 8 cores for .ci/run on a clean clone of commit 5531936 with an empty HOME, measured with `/usr/bin/time -v`. doc/ci_time.md gives the time of each testbench.
 
 ## Benches
 

@@ -6,19 +6,19 @@ Almost all of that time goes into the long transients of signoff/scpa.toml. Each
 
 ## CPU time by testbench
 
-The table gives the CPU time of one run on the development machine, measured with `/usr/bin/time -v` around `signoff sim signoff/scpa.toml BENCH --corner tt -j 1` (with `--samples 2` for linearity, divided by two). Before is commit b43b6fb and after is commits 5e7bdd3 (linearity), ab3a744 (whole) and affb159 (rx_startup). The tx figure comes from its deck run with ngspice as signoff runs it, and the array_rf and model figures are the average of tt, ss_hot and ff_hot. Every run simulates the extracted array and the schematics of the other blocks. Other jobs shared the machine during these runs, so a figure can move by about a fifth from one run to the next.
+The table gives the CPU time of one run on the development machine with the package, the decoupling and the bottom-plate wiring in, measured with `/usr/bin/time` around `signoff sim signoff/scpa.toml BENCH --corner X -j 1` on the circuits of commit 5531936 while a few other runs shared the machine. The linearity figure is from commit 5e7bdd3, before those blocks were added, and linearity carries neither the package nor the network.
 
-| Testbench | Runs in CI | Before (CPU-s a run) | After (CPU-s a run) | After, all runs (CPU-min) |
-| --- | --- | --- | --- | --- |
-| linearity | 30 | 105 (tt), 93 (ff_hot) | 41 (tt), 44 (ff_hot) | 21 |
-| whole | 5 | 349 (tt), 350 (ff_hot) | 190 (tt), 242 (ff_hot) | 18 |
-| rx_startup | 5 | 119 (tt and ss_cold) | 27 (tt) | 2.3 |
-| settle | 5 | 8 | 8 | 0.7 |
-| tx | 5 | 197 | 197 | 16 |
-| array_rf | 5 | 226 | 226 | 19 |
-| model | 5 | 156 | 156 | 13 |
+| Testbench | Runs in CI | CPU-s a run | All runs (CPU-min) |
+| --- | --- | --- | --- |
+| linearity | 30 | 41 to 44 | 21 |
+| whole | 5 | 323 (ss_hot), 408 (tt) | 30 |
+| tx | 5 | 218 (ss_hot) | 18 |
+| array_rf | 5 | 121 (tt), 142 (ff_cold) | 11 |
+| model | 5 | 108 (tt) | 9 |
+| rx_startup | 5 | 27 | 2.3 |
+| settle | 5 | 8 | 0.7 |
 
-These testbenches took about 138 CPU-minutes before and take about 91 now. The rest of CI (buffer_ac, logic, flow, the planted faults and signoff/cap_array.toml) is unchanged and takes about 5 CPU-minutes, the difference between the 142 CPU-minutes of the CI run in the README and the 138 above. With the settings recommended below for tx, array_rf and the model's transistor run, those three would take about 7, 5 and 7 CPU-minutes, and the sum would come to about 60.
+.ci/run on a clean clone of commit 5531936 took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on the 8 cores of the development machine. That is more than the sum above, because the CPU time of each run grows when every core is busy. The whole testbench takes most of it: its transmit part at the end costs about three quarters of each run, against about 100 CPU-seconds for the 137 us of sort before it.
 
 ## Solver settings of the long transients
 
@@ -51,7 +51,7 @@ The figures at ff_hot come from `signoff sim signoff/scpa.toml linearity --corne
 
 ### whole
 
-The tester now clocks TCK at 100 kHz only over the three phases of each step that the rows test_step_p and test_step_n read (reset, code zero and segment 1 of each side) and at 1 MHz over the 63 phases between them, which nothing reads and the logic testbench checks one by one. Sort mode ends 3 us after the N side's step as before, and transmit starts at 140 us instead of 700 us, so the post windows of signoff/scpa.toml moved with it. The deck also uses KLU.
+The tester now clocks TCK at 100 kHz only over the three phases of each step that the rows test_step_p and test_step_n read (reset, code zero and segment 1 of each side) and at 1 MHz over the 63 phases between them, which nothing reads and the logic testbench checks one by one. Sort mode ends 3 us after the N side's step as before. With the package, every edge of the sequence rang the die on its bond wires, and one run took up to 21 CPU-minutes. The die now sorts on the probe card, whose needles feed the pads directly, and the bond wires take over at 137.5 us, when the board is attached. Transmit starts at 150 us, 12.5 us later, so that the top plates' DC feed has settled. KLU is not used, because with the package it took more Newton iterations a step than the default solver, and in tx and array_rf it failed to find the operating point or the first time steps at some corners.
 
 The tester's adc_bridge now switches at VDD/2 with no unknown band, because an unknown inside a fast TCK ramp steps the sequencer twice (Test sequencer, Verification).
 
@@ -90,7 +90,7 @@ The settle testbench takes about 8 CPU-seconds a run, so it keeps its settings.
 
 ## Settings for tx, array_rf and the model's transistor run
 
-These decks use `tran 5p STOP` with no maximum step, so ngspice takes at most 5 ps over 100 ns or more. The settings below were tried on copies of the decks outside the repository, at tt, ss_hot and ff_hot, against the figures of commit b43b6fb. They are not applied yet.
+These decks used `tran 5p STOP` with no maximum step, so ngspice took at most 5 ps over 100 ns or more. The settings below were tried on copies of the decks outside the repository, at tt, ss_hot and ff_hot, against the figures of commit b43b6fb, before the package was added. The decks now take the maximum step of the table without KLU, which fails on the package as described under whole.
 
 | Testbench | Recommended | CPU-s a run at tt, before | after |
 | --- | --- | --- | --- |

@@ -7,11 +7,13 @@ The locked corners pair slow transistors with high resistance and capacitance an
 | x_ss_cold_rclow | ss | 1.62 V | -40 C | low | 3.0 V |
 | x_ss_hot_rclow | ss | 1.62 V | 125 C | low | 3.0 V |
 | x_ff_lowv_hot | ff | 1.62 V | 125 C | low | 3.0 V |
-| x_ff_cold_rchigh | ff | 1.98 V | -40 C | high | 3.6 V |
+| x_ff_cold_rchigh | ff | 1.98 V | -40 C | high | 3.0 V |
 | x_sf_lowv_cold | sf | 1.62 V | -40 C | typical | 3.0 V |
 | x_sf_lowv_hot | sf | 1.62 V | 125 C | typical | 3.0 V |
 | x_fs_lowv_cold | fs | 1.62 V | -40 C | typical | 3.0 V |
 | x_fs_lowv_hot | fs | 1.62 V | 125 C | typical | 3.0 V |
+
+Every crossing now takes vddio at 3.0 V, like the extreme locked corners, because the pad ring's supply is independent of VDD and its lowest value leaves the top-plate protection the least room. The figures below were taken before that change and before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, so they describe the earlier circuits. Run `make crossed` again to judge the present design at the crossings.
 
 Slow transistors at 1.62 V and -40 C with high passives are the locked corner ss_cold, so they are not repeated here.
 

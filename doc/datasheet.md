@@ -17,7 +17,7 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
 
 TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS.
 
-Unless a table or paragraph names another run, the figures on this page come from the CI run of commit edeb3a4, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout and every other block from its schematic netlist, and TOP_P and TOP_N carry their protection. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The slow corners carry high resistance and capacitance, the fast ones low.
+Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. The sections that name the CI run of commit edeb3a4 (transmit carry, envelope against code, wafer sort and the plots) were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -83,21 +83,21 @@ The test buffer draws about 145 uA while TEST is high (schematic). While TEST is
 
 Hold TEST low, RST high and SEL_P and SEL_N low. The sequencer does this while test_mode is low. The code is c = 64 m + l, where m is the number of segments on (MSB0 to MSB(m-1) high) and l is the binary code on LSB0 to LSB5. Both halves take the same code, the N half on the opposite carrier phase. Drive the carrier differentially, 0.4 V peak on each pin from a 50 ohm differential source. The receiver is self-biased and reaches a clean clock at the slices within 94 ns of the supply ramp at every corner.
 
-Start every burst from code zero with the carrier running. The figures below are taken from such a burst in the tx testbench, which steps to code 1023 at 5 ns and to code 512 at 50 ns. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD. The specification holds DC power at peak code to 40 mW at the typical corner only.
+Start every burst from code zero with the carrier running. The figures below are taken from such a burst in the tx testbench, which steps to code 1023 at 5 ns and to code 512 at 105 ns, with the package, the decoupling and the bottom-plate wiring in. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD at the board end of its bond wires. The specification holds DC power at peak code to 40 mW at the typical corner only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output power at code 1023 | 9.84 | 7.84 | 8.03 | 10.41 | 10.27 | dBm |
-| System efficiency at code 1023 | 29.1 | 25.7 | 28.5 | 27.2 | 24.3 | % |
-| DC power at code 1023 | 33.1 | 23.7 | 22.3 | 40.4 | 43.7 | mW |
-| Second harmonic at code 1023 | -49.7 | -39.1 | -44.1 | -46.0 | -45.4 | dBc |
-| Output power at code 512 | 3.84 | 1.82 | 2.05 | 4.41 | 4.24 | dBm |
-| System efficiency at code 512 | 15.82 | 12.70 | 14.22 | 15.17 | 13.19 | % |
-| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.051 | 0.155 | 0.062 | 0.011 | 0.072 | dB |
-| Receiver and clock distribution, slices idle | 0.97 | 0.80 | 0.72 | 1.22 | 1.96 | mW |
+| Output power at code 1023 | 10.03 | 8.01 | 8.22 | 10.55 | 10.39 | dBm |
+| System efficiency at code 1023 | 29.7 | 26.2 | 29.2 | 27.5 | 24.6 | % |
+| DC power at code 1023 | 33.9 | 24.1 | 22.8 | 41.3 | 44.5 | mW |
+| Second harmonic at code 1023 | -51.7 | -38.9 | -44.4 | -46.1 | -45.8 | dBc |
+| Output power at code 512 | 4.01 | 1.97 | 2.22 | 4.54 | 4.35 | dBm |
+| System efficiency at code 512 | 15.39 | 12.33 | 13.85 | 14.59 | 12.73 | % |
+| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.081 | 0.192 | 0.102 | 0.027 | 0.093 | dB |
+| Receiver and clock distribution, slices idle | 0.98 | 0.80 | 0.72 | 1.23 | 1.98 | mW |
 | Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
-The table comes from the tx, whole and rx_startup testbenches of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim at TCK 100 kHz before it transmits. Note that the DC power at code 1023 passes 40 mW at the fast corners, where the specification sets no limit.
+The table comes from the tx, whole and rx_startup testbenches of the CI run of commit 5531936 (extracted array with the bottom-plate wiring computed from the drawing, other blocks schematic). The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim on the probe card, with TCK at 100 kHz around the two test steps that it reads, and then transmits on the package. Note that the DC power at code 1023 passes 40 mW at the fast corners, where the specification sets no limit.
 
 The final inverter of every slice has its pull-up equal to its pull-down at tt, and the stage before it is sized so that BP rises and falls together (doc/failures/slice-edge-balance.md). The second harmonic still misses its stretch limit of -40 dBc at ss_hot, where the pull-down is the weaker switch (see Envelope against code below). `signoff run` skips the design bench slice_delay, because no row uses it. Run `signoff sim signoff/scpa.toml slice_delay --corner tt` for the delays, edges and power of the slices.
 
@@ -164,40 +164,44 @@ The decoupling is sized so that the core's own supply (VDD against VSS) stays wi
 
 The figures come from `signoff sim signoff/scpa.toml supply_ac --corner X -j 1` at each corner on the circuits of commit 36b89fa (schematic). `signoff run` skips this design bench, because no row uses it.
 
-The tx testbench prints the bounce of VDD and VSS at the core against the board's ground, peak to peak over the start of the burst (5 to 20 ns, from the step to code 1023) and over its steady part (38.25 to 49.18 ns), and the extremes of each rail over the whole burst. The row supply_bounce holds the largest of the four peak-to-peak figures to 200 mV at every corner. A dip of 100 mV, if it reached the core's own supply, would cut the swing of the bottom plates by 6 % at 1.62 V (0.54 dB against the 0.84 dB by which ss_hot clears 7 dBm), and a rise of 100 mV at ff would put the 1.8 V devices 5 % above 1.98 V, the top of the supply range, on every cycle.
-
-| Figure | tt | ss_hot | ff_cold | ff_hot | Unit |
-| --- | --- | --- | --- | --- | --- |
-| VDD bounce at the start of the burst | 98.4 | 59.5 | 179.9 | 129.9 | mV pp |
-| VDD bounce in the steady part | 55.3 | 56.6 | 146.3 | 108.4 | mV pp |
-| VSS bounce at the start of the burst | 100.6 | 70.1 | 181.2 | 134.6 | mV pp |
-| VSS bounce in the steady part | 40.5 | 51.7 | 128.2 | 96.4 | mV pp |
-| Highest VDD at the core | 1.832 | 1.637 | 2.036 | 2.019 | V |
-| Lowest VDD at the core | 1.733 | 1.577 | 1.856 | 1.889 | V |
-| Highest VSS at the core | 0.059 | 0.043 | 0.085 | 0.072 | V |
-| Lowest VSS at the core | -0.042 | -0.027 | -0.096 | -0.062 | V |
-| Highest VDD against VSS at the core | 1.811 | 1.629 | 1.996 | 1.998 | V |
-| Lowest VDD against VSS at the core | 1.764 | 1.592 | 1.934 | 1.932 | V |
-| VDDIO bounce on the die over the burst | 94.7 | 67.6 | 169.3 | 120.9 | mV pp |
-
-The table comes from `signoff sim signoff/scpa.toml tx --corner X -j 1` at each corner on the circuits of commit b9acd46 (extracted array, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at all four corners. The bounce of each rail is largest at ff_cold (181 mV against the limit of 200 mV), where the edges are fastest. Against the same testbench with ideal supplies at the core's pins (the circuits of commit b43b6fb), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm. The corner ss_cold was not run.
-
-The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package and the decoupling in the transistor run of the model bench, the model's output power followed the transistors within 0.097 dB at tt, 0.209 dB at ss_hot and 0.058 dB at ff_cold (`signoff sim signoff/scpa.toml model --corner X -j 1`, circuits of commit a5e1557). On the same circuits at tt, the array_rf testbench gave a transmit carry DNL of 0.459 LSB and a phase step of 0.56 deg, and the whole-circuit testbench gave first test steps of 78.5 and 78.7 mV and a power step within 0.061 dB of 24.07 dB.
-
-### Swing at the pins
-
-The top plates swing beyond both rails around their DC level. The table gives the extremes of either top plate over a whole burst of the tx testbench, its start included, the largest forward bias on any bank of the protection, and the extremes of the sub-array nodes and the test taps. The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C.
+The tx testbench prints the bounce of VDD and VSS at the core against the board's ground, peak to peak over the start of the burst (5 to 20 ns, from the step to code 1023) and over the last 40 ns of code 1023, and the extremes of each rail over the whole burst. The row supply_bounce holds the largest of the four peak-to-peak figures to 200 mV at every corner. A dip of 100 mV, if it reached the core's own supply, would cut the swing of the bottom plates by 6 % at 1.62 V (0.54 dB against the 0.84 dB by which ss_hot cleared 7 dBm when the row was set), and a rise of 100 mV at ff would put the 1.8 V devices 5 % above 1.98 V, the top of the supply range, on every cycle. The row misses at ff_cold and stands in signoff/pending. There both rails move together, while VDD against VSS stays within 61 mV.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage in a burst | -0.60 | -0.39 | -0.30 | -0.72 | -0.66 | V |
-| Highest top-plate voltage in a burst | 4.08 | 3.52 | 3.60 | 4.35 | 4.27 | V |
-| Largest forward bias on a protection bank | 0.260 | 0.172 | 0.199 | 0.250 | 0.224 | V |
-| Lowest SUB voltage in a burst | 0.61 | 0.59 | 0.59 | 0.64 | 0.63 | V |
-| Highest SUB voltage in a burst | 2.69 | 2.42 | 2.42 | 2.93 | 2.91 | V |
+| VDD bounce at the start of the burst | 135.2 | 87.4 | 95.7 | 236.1 | 173.5 | mV pp |
+| VDD bounce in the steady part | 69.2 | 76.9 | 61.3 | 178.7 | 135.9 | mV pp |
+| VSS bounce at the start of the burst | 138.5 | 93.8 | 95.2 | 235.5 | 177.2 | mV pp |
+| VSS bounce in the steady part | 52.4 | 70.5 | 52.6 | 157.0 | 120.0 | mV pp |
+| Highest VDD at the core | 1.852 | 1.652 | 1.653 | 2.066 | 2.043 | V |
+| Lowest VDD at the core | 1.717 | 1.565 | 1.557 | 1.830 | 1.869 | V |
+| Highest VSS at the core | 0.079 | 0.057 | 0.054 | 0.114 | 0.096 | V |
+| Lowest VSS at the core | -0.059 | -0.038 | -0.041 | -0.122 | -0.081 | V |
+| Highest VDD against VSS at the core | 1.812 | 1.630 | 1.629 | 1.994 | 1.995 | V |
+| Lowest VDD against VSS at the core | 1.764 | 1.592 | 1.590 | 1.933 | 1.932 | V |
+| VDDIO bounce on the die over the burst | 134.9 | 94.1 | 92.6 | 226.3 | 169.6 | mV pp |
+
+The table comes from the tx testbench of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at every corner. The bounce of each rail is largest at ff_cold, where the edges are fastest. When the package and the decoupling were first added (tx on the circuits of commit b9acd46, before the wiring resistance and the fourth protection bank), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot against ideal supplies at the core's pins, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm.
+
+The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package, the decoupling and the wiring in the transistor run of the model bench, the model's output power follows the transistors within 0.244 dB at every corner (row model_agreement, CI run of commit 5531936).
+
+### Swing at the pins
+
+The top plates swing beyond both rails around their DC level. The tx testbench holds code 1023 for 100 ns and gives the extremes over the whole burst, its start included, and at steady state. The top plates' steady extremes are taken from the operating point and the swing about their mean, because their DC level settles over microseconds (doc/pin_protection.md). The test taps reach a top plate through 200 kohm of poly. Each SUB reset switch is a thick-oxide native NMOS, rated for the whole SUB swing, whose drain junction must stay off (SUB above -0.3 V). A protection bank must stay below the bias at which it passes 1 uA, which is 0.29 V at 125 C, 0.46 V at 25 C and 0.56 V at -40 C. VDDIO is 3.0 V at every corner but tt, its lowest value, which leaves the protection the least room.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Lowest top-plate voltage in a burst | -0.91 | -0.67 | -0.54 | -1.07 | -1.00 | V |
+| Highest top-plate voltage in a burst | 3.89 | 3.35 | 3.48 | 4.08 | 4.00 | V |
+| Lowest top-plate voltage at steady state | -0.84 | -0.53 | -0.47 | -0.92 | -0.86 | V |
+| Highest top-plate voltage at steady state | 3.64 | 3.10 | 3.22 | 3.89 | 3.81 | V |
+| Largest forward bias on a protection bank in a burst | 0.226 | 0.167 | 0.134 | 0.270 | 0.251 | V |
+| Largest forward bias on a protection bank at steady state | 0.209 | 0.132 | 0.119 | 0.230 | 0.215 | V |
+| Lowest SUB voltage in a burst | 0.49 | 0.46 | 0.49 | 0.52 | 0.45 | V |
+| Lowest SUB voltage over the last 40 ns of code 1023 | 0.53 | 0.52 | 0.54 | 0.55 | 0.52 | V |
+| Highest SUB voltage in a burst | 2.65 | 2.39 | 2.40 | 2.88 | 2.86 | V |
 | Most that a test tap goes beyond a rail | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | V |
 
-The figures come from the tx testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic).
+The figures come from the tx testbench of the CI run of commit 5531936 (extracted array, other blocks schematic). SUB restores its DC level with a time constant of up to 160 ns, so it goes on falling in a longer burst: a scratch run that held code 1023 for 500 ns at ss_hot reached 0.42 V at steady state and 0.36 V just after the step to code 512.
 
 ### Transmit carry
 
@@ -324,56 +328,57 @@ The linearity and settle testbenches drive the core pins directly with the same 
 
 ## Results by corner
 
-The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures in place come from the CI run of commit edeb3a4, in which .ci/run ran `signoff run` on both configurations on a clean clone. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on those netlists. To write the tables again after a run, give doc/rows.py its spec folders:
+The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures in place come from the CI run of commit 5531936, in which .ci/run ran `signoff run` on both configurations on a clean clone. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on those netlists. To write the tables again after a run, give doc/rows.py its spec folders:
 
     python3 doc/rows.py build/signoff/scpa/spec build/signoff/cap_array/spec
 
 <!-- rows: begin, written by doc/rows.py -->
 
-Rows of signoff/scpa.toml, with the tree at commit edeb3a4. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/scpa.toml, with the tree at commit 5531936. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/scpa.toml`
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Peak output power into 50 ohm through the lumped network | at least 7 | 9.841 | 7.842 | 8.031 | 10.41 | 10.27 | dBm | schematic | met on the schematic |
-| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.13 | 25.67 | 28.48 | 27.23 | 24.35 | % | schematic | met on the schematic |
-| DC power at peak code | at most 40 | 33.09 |  |  |  |  | mW | schematic | met on the schematic |
-| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2769 to 0.3351 | 0.2364 to 0.293 | 0.2303 to 0.2888 | 0.3266 to 0.3872 | 0.3266 to 0.3856 | LSB | schematic | met on the schematic |
-| Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.276 | 0.607 | 0.238 | 0.301 | 1.099 | uV | schematic | met on the schematic |
+| Peak output power into 50 ohm through the lumped network | at least 7 | 10.03 | 8.009 | 8.224 | 10.55 | 10.39 | dBm | schematic | met on the schematic |
+| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.7 | 26.21 | 29.18 | 27.51 | 24.56 | % | schematic | met on the schematic |
+| DC power at peak code | at most 40 | 33.91 |  |  |  |  | mW | schematic | met on the schematic |
+| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2492 to 0.3404 | 0.2098 to 0.2965 | 0.2066 to 0.2844 | 0.3 to 0.3933 | 0.3021 to 0.394 | LSB | schematic | met on the schematic |
+| Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.278 | 0.617 | 0.24 | 0.301 | 1.108 | uV | schematic | met on the schematic |
 | Test buffer phase margin in unity gain, 50 pF load | at least 55 | 78.64 | 82.52 | 86.85 | 73.91 | 70.48 | deg | schematic | met on the schematic |
-| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.107 to 1.228 | 3.092 to 3.29 | 2.167 to 2.337 | 0.666 to 0.8123 | 2.798 to 2.999 | LSB | schematic | missed on the schematic |
-| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.0969 | 0.2081 | 0.168 | 0.0598 | 0.0877 | dB | schematic | met on the schematic |
-| Second harmonic at peak code (stretch) | at most -40 | -49.7 | -39.05 | -44.14 | -45.98 | -45.35 | dBc | schematic | missed on the schematic (stretch) |
-| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.82 | 12.7 | 14.22 | 15.17 | 13.19 | % | schematic | missed on the schematic (stretch) |
-| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0511 |  |  |  |  | dB | schematic | met on the schematic |
-| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0511 | 0.155 | 0.0615 | 0.011 | 0.0723 | dB | schematic | met on the schematic |
-| Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.08 | 77.61 | 94.43 | 66.01 | 52 | ns | schematic | met on the schematic |
+| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.417 to 1.553 | 4.352 to 4.552 | 3.498 to 3.711 | 0.9098 to 1.034 | 2.971 to 3.119 | LSB | schematic | missed on the schematic |
+| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.1134 | 0.2436 | 0.2001 | 0.0641 | 0.0948 | dB | schematic | met on the schematic |
+| Second harmonic at peak code (stretch) | at most -40 | -51.73 | -38.9 | -44.38 | -46.15 | -45.84 | dBc | schematic | missed on the schematic (stretch) |
+| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.39 | 12.33 | 13.85 | 14.59 | 12.73 | % | schematic | missed on the schematic (stretch) |
+| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0812 |  |  |  |  | dB | schematic | met on the schematic |
+| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0812 | 0.1919 | 0.1024 | 0.0268 | 0.0932 | dB | schematic | met on the schematic |
+| Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.09 | 78.15 | 94.43 | 66.02 | 52 | ns | schematic | met on the schematic |
 | Self-checking bench of the control logic around the model | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Routing violations of the control logic after the stock flow | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 9.379 |  |  |  |  | ns | configured | met |
 | Worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.3313 |  |  |  |  | ns | configured | met |
-| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 911.8 to 912.5 | 1947 to 1948 | 793.2 to 794 | 1055 to 1055 | 2582 to 2583 | uV | schematic | met on the schematic |
-| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 913.3 to 913.9 | 1950 to 1951 | 794.4 to 794.9 | 1057 to 1057 | 2587 to 2588 | uV | schematic | met on the schematic |
-| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.6093 | 0.5935 | 0.5851 | 0.6361 | 0.6331 | V | schematic | met on the schematic |
-| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.686 | 2.419 | 2.42 | 2.929 | 2.913 | V | schematic | met on the schematic |
+| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 917.8 to 918.5 | 1978 to 1980 | 798.1 to 798.9 | 1052 to 1053 | 2602 to 2604 | uV | schematic | met on the schematic |
+| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 921.2 to 921.7 | 1985 to 1986 | 800.8 to 801.4 | 1057 to 1057 | 2613 to 2614 | uV | schematic | met on the schematic |
+| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.4901 | 0.4566 | 0.4904 | 0.5222 | 0.4457 | V | schematic | met on the schematic |
+| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.648 | 2.389 | 2.403 | 2.883 | 2.861 | V | schematic | met on the schematic |
 | Most that a test tap node goes beyond either rail in a burst (project) | at most 0.1 | 0 | 0 | 0 | 0 | 0 | V | schematic | met on the schematic |
-| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.4723 | 0.733 | 0.9359 | 0.335 | 0.3753 | LSB | schematic | missed on the schematic |
-| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.509 | -0.267 | -0.035 | 0.338 | 0.32 | deg | schematic | met on the schematic (stretch) |
-| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.54 | 73.76 | 73.42 | 82.91 | 83.38 | mV | schematic | met on the schematic |
-| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 78.5 | 73.71 | 73.39 | 82.85 | 83.32 | mV | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1718 |  |  | 0.2236 | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2599 |  |  |  |  | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1986 | 0.2498 |  | V | schematic | met on the schematic |
+| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.207 | 0.8514 | 0.774 | 0.2732 | 0.1583 | LSB | schematic | missed on the schematic |
+| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.119 | -1.393 | 0.015 | 0.235 | -0.423 | deg | schematic | met on the schematic (stretch) |
+| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.62 | 74.77 | 74.37 | 83.97 | 84.47 | mV | schematic | met on the schematic |
+| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.96 | 75.04 | 74.65 | 84.39 | 84.89 | mV | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1666 |  |  | 0.251 | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2263 |  |  |  |  | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1341 | 0.2697 |  | V | schematic | met on the schematic |
+| Largest peak-to-peak bounce of VDD or VSS at the core in a burst, four bond wires each, decoupling on (project) | at most 200 | 138.5 | 93.85 | 95.67 | 236.1 | 177.2 | mV | schematic | missed on the schematic |
 
-Rows of signoff/cap_array.toml, with the tree at commit edeb3a4. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/cap_array.toml, with the tree at commit 5531936. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/cap_array.toml`
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Major-carry DNL of the drawn array, read statically at its top plates, both halves | at most 0.5 | 0.2816 to 0.3291 | 0.2414 to 0.2907 | 0.3337 to 0.3785 | LSB | layout | met |
+| Major-carry DNL of the drawn array, read statically at its top plates, both halves | at most 0.5 | 0.2802 to 0.327 | 0.239 to 0.2877 | 0.3339 to 0.3781 | LSB | layout | met |
 
 <!-- rows: end -->
 
