@@ -17,7 +17,7 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
 
 TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS.
 
-Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. The sections that name the CI run of commit edeb3a4 (transmit carry, envelope against code, wafer sort and the plots) were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
+Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. The sections that name the CI run of commit edeb3a4 (wafer sort and the plots) were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -209,12 +209,12 @@ The testbench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 6
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Carry DNL 63 to 64 | 0.02 | -0.13 | 0.03 | 0.10 | 0.08 | LSB |
-| Carry DNL 127 to 128 | 0.47 | 0.73 | 0.94 | 0.34 | 0.36 | LSB |
-| Carry DNL 511 to 512 | 0.46 | 0.67 | 0.89 | 0.30 | 0.38 | LSB |
-| Phase step from code 63 to 64 | 0.51 | -0.27 | -0.04 | 0.34 | 0.32 | deg |
+| Carry DNL 63 to 64 | -0.17 | -0.85 | -0.04 | 0.08 | -0.16 | LSB |
+| Carry DNL 127 to 128 | 0.21 | -0.09 | 0.77 | 0.27 | 0.07 | LSB |
+| Carry DNL 511 to 512 | -0.04 | -0.56 | 0.37 | 0.06 | -0.12 | LSB |
+| Phase step from code 63 to 64 | 0.12 | -1.39 | 0.02 | 0.24 | -0.42 | deg |
 
-The figures come from the array_rf testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The transmit carry misses 0.5 LSB at ss_hot and ss_cold, and the row array_rf_carry stays open in signoff/pending. doc/failures/array-bottom-plate-shields.md records the attempts to close it. Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it (0.29 LSB at ss_cold in the same run). The static test therefore does not screen the transmit carry.
+The figures come from the array_rf testbench of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic, package and decoupling in). The transmit carry misses 0.5 LSB at ss_hot and ss_cold, and the row array_rf_carry stays open in signoff/pending. doc/failures/array-bottom-plate-shields.md records the attempts to close it. Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it (at most 0.30 LSB at ss_hot in the same run). The static test therefore does not screen the transmit carry.
 
 ### Envelope against code
 
@@ -224,9 +224,10 @@ The output amplitude follows the code closely but not exactly. A selected switch
 | --- | --- | --- | --- | --- | --- | --- |
 | Segment switch, pull-up | 88 | 108 | 109 | 74 | 77 | ohm |
 | Segment switch, pull-down | 88 | 134 | 88 | 64 | 96 | ohm |
-| Envelope INL, endpoint fit, six mismatch samples (model) | 1.11 to 1.23 | 3.09 to 3.29 | 2.17 to 2.34 | 0.67 to 0.81 | 2.80 to 3.00 | LSB |
+| Bottom-plate wiring of segment P1, computed from the drawing | 11.4 | 20.1 | 12.9 | 7.1 | 11.4 | ohm |
+| Envelope INL, endpoint fit, six mismatch samples (model) | 1.42 to 1.55 | 4.35 to 4.55 | 3.50 to 3.71 | 0.91 to 1.03 | 2.97 to 3.12 | LSB |
 
-The switches come from the model bench of the CI run of commit edeb3a4, which measures them on the slices' schematics. The envelope INL comes from the model with the weights and switch probes of the linearity testbench of the same run (extracted array, other blocks schematic). The specification holds the envelope INL to 2 LSB (row envelope_inl). It misses at ss_hot, ss_cold and ff_hot and stays open in signoff/pending, and doc/failures/model-envelope-inl.md gives the cause and the attempts to close it. doc/model_curves.md compares the model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots.
+The switches and the wiring come from the model bench of the CI run of commit 5531936, which measures the switches on the slices' schematics and takes the wiring from spice/array_wiring.spice at the corner's temperature and resistor corner. The envelope INL comes from the model with the weights and switch probes of the linearity testbench of the same run (extracted array, other blocks schematic), with each bit's wiring in series with its switch. The specification holds the envelope INL to 2 LSB (row envelope_inl). It misses at ss_hot, ss_cold and ff_hot and stays open in signoff/pending, and doc/failures/model-envelope-inl.md gives the cause and the attempts to close it. doc/model_curves.md compares the model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots, from runs before the wiring and the package were added.
 
 ## Wafer sort
 

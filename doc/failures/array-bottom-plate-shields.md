@@ -25,3 +25,5 @@ Fix: only the segment wiring is shielded. A met2 VSS line lies between every two
 The carry at ss_cold is still above the 0.5 LSB of array_rf_carry, and the output phase still moves by 10.2 degrees from code 64 to code 1023 there (3.9 degrees at tt, 8.0 degrees at tt before the shields), so part of the code dependence lies outside the bottom-plate wiring. The coupling between LSB bits still makes their load depend on the code below the carries (31 to 32, for example), which no row reads. Shielding those lines too needs LSB slices sized for the fixed load.
 
 The segment shields were then taken out again. Their coupling to VSS is fixed load that every segment driver charges in every carrier period, and the whole signoff run with them (.ci/run on a clean clone) gave 40.4 mW of DC power at tt, against the specification's 40 mW, and 19.3 % system efficiency at ff_hot, against 20 %. The array is back to the unshielded routing, whose transmit carry stays open in signoff/pending. A fix must make the load of each segment independent of its neighbours without adding load that the drivers charge, for example by wider spacing between the segment buses instead of shields.
+
+After the bottom plates were rerouted for low and equal wiring resistance (doc/failures/array-bottom-plate-wiring.md), with the package and the decoupling in, the CI run of commit 5531936 gave a transmit carry of 0.85 LSB at ss_hot (at the carry from 63 to 64) and 0.77 LSB at ss_cold (127 to 128), and 0.27 LSB or less at tt, ff_cold and ff_hot. The rerouting was not aimed at the carry, and the row stays open.

@@ -13,3 +13,5 @@ The INL step of the linearity bench takes each slice's pull-up and pull-down fro
 Sizing alone can't hold the balance over temperature, because the PMOS sits near its zero-temperature-coefficient point at 1.62 V and the NMOS does not.
 
 A second attempt put two thirds of every pull-down in a res_generic_po resistor, in series with an NMOS three times as wide, so that the pull-down drifts less with temperature and follows the PMOS through the res corner. It held the segment switch at 89 ohm up and 85 ohm down at tt, but linearity gave inl_lsb of 1.81 to 2.04 LSB at ss_hot and 2.10 to 2.33 LSB at ss_cold, and the wider NMOS raised the DC power at tt from 32 to 37.1 mW and left 20.5 % of system efficiency at ff_hot (`signoff sim` of tx and linearity on a scratch copy with the resistors in the slice schematics). It was not kept. A separate hold device for idle plates, gated by EN and sized to the mean of the pull-up and the pull-down, would remove the imbalance at its source at the cost of one more static driver in every slice, and is the next fix to try.
+
+The bottom-plate wiring, once computed from the drawing and placed in series with every switch, made the bow larger. A segment sees 11 ohm of wiring at tt and 20 ohm at ss_hot, where its metal is hot and on the high resistor corner, and the model carries it in each bit's switch resistance. The CI run of commit 5531936 gave 4.35 to 4.55 LSB at ss_hot, 3.50 to 3.71 at ss_cold, 2.97 to 3.12 at ff_hot, 1.42 to 1.55 at tt and 0.91 to 1.03 at ff_cold. This is not an attempt at the row. It remains open, and the fix must still make a selected and an idle plate match at every temperature.
