@@ -70,7 +70,7 @@ def main():
     linearity = args.linearity or os.path.join(args.run, "linearity")
     try:
         plot(os.path.join(tx, "tt", "tx.dat"), "v(rfout)", 1e9, "time (ns)", "RFOUT (V), 50 ohm",
-             "Code 1023 from 5 ns, 512 from 50 ns (" + NOTE + ")", args.out, "transmit.png", marker=50)
+             "Code 1023 from 5 ns, 512 from 105 ns (" + NOTE + ")", args.out, "transmit.png", marker=105)
         plot(os.path.join(linearity, "tt_sample_1", "testout.dat"), "v(testout)", 1e3, "time (ms)",
              "TESTOUT (V), 52 pF", "Test sequence at 50 kHz, P then N side (" + NOTE + ", sample 1)",
              args.out, "test_sequence.png")

@@ -17,7 +17,7 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
 
 TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS.
 
-Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. The sections that name the CI run of commit edeb3a4 (wafer sort and the plots) were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
+Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. Figures that name an earlier run were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -101,11 +101,11 @@ The table comes from the tx, whole and rx_startup testbenches of the CI run of c
 
 The final inverter of every slice has its pull-up equal to its pull-down at tt, and the stage before it is sized so that BP rises and falls together (doc/failures/slice-edge-balance.md). The second harmonic still misses its stretch limit of -40 dBc at ss_hot, where the pull-down is the weaker switch (see Envelope against code below). `signoff run` skips the design bench slice_delay, because no row uses it. Run `signoff sim signoff/scpa.toml slice_delay --corner tt` for the delays, edges and power of the slices.
 
-![Output at code 1023, then 512, at tt (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/transmit.png)
+![Output at code 1023, then 512, at tt (CI run of commit 5531936, extracted array, other blocks schematic)](plots/transmit.png)
 
-The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit edeb3a4.
+The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit 5531936.
 
-The model gives output power and phase at every code, but no DC power, so the system efficiency against code comes from the transistors of the model bench at its five codes. The power and phase curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.21 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit edeb3a4). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.5 deg at tt and by 13.3 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
+The model gives output power and phase at every code, but no DC power, so the system efficiency against code comes from the transistors of the model bench at its five codes. The power and phase curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.24 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit 5531936). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.4 deg at tt and by 13.1 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
 
 ![Output power against code, model with the transistors at five codes](plots/model_am_am.png)
 
@@ -261,7 +261,7 @@ Each weight takes three phases.
 
 ### Timing
 
-The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot in the CI run of commit edeb3a4), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
+The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot in the CI run of commit 5531936), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
 
 ### Weights and carry DNL
 
@@ -274,9 +274,9 @@ For each side, compute the weights as follows.
 
 The row major_carry_dnl takes the largest magnitude over both sides and all 15 carries. To draw the static transfer, take the level of code c = 64 m + l as the sum of the first m segment weights and the LSB weights of the bits set in l. The DNL and INL then follow from the endpoint line through codes 0 and 1023.
 
-![Static test-pin transfer at tt (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/linearity.png)
+![Static test-pin transfer at tt (CI run of commit 5531936, extracted array, other blocks schematic)](plots/linearity.png)
 
-The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt in the linearity testbench of the CI run of commit edeb3a4 (extracted array, other blocks schematic), drawn by `make plots`. It is not the transmit transfer, whose carries the testbench array_rf reads.
+The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt in the linearity testbench of the CI run of commit 5531936 (extracted array, other blocks schematic), drawn by `make plots`. It is not the transmit transfer, whose carries the testbench array_rf reads.
 
 The model turns the same weights into the envelope INL, endpoint fit, which the row envelope_inl holds within 2 LSB (see Envelope against code above). The plot below is the model's INL on the nominal extracted array, without mismatch, from `make model-curves`, whose run doc/model_curves.md names.
 
@@ -286,17 +286,17 @@ The model turns the same weights into the envelope INL, endpoint fit, which the 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Segment step at TESTOUT, mean of six mismatch samples | 78.55 | 73.19 | 73.45 | 82.92 | 82.62 | mV |
-| LSB 0 step at TESTOUT, mean of six mismatch samples | 1.230 | 1.146 | 1.150 | 1.300 | 1.295 | mV |
-| Major-carry DNL, worst of six mismatch samples | 0.34 | 0.29 | 0.29 | 0.39 | 0.39 | LSB |
-| Leakage rise on the null step (P side) | 0.91 | 1.95 | 0.79 | 1.06 | 2.58 | mV |
-| Settling error 10 us after a step, 52 pF | 0.28 | 0.61 | 0.24 | 0.30 | 1.10 | uV |
+| Segment step at TESTOUT, mean of six mismatch samples, both sides | 79.80 | 74.33 | 74.53 | 84.20 | 83.92 | mV |
+| LSB 0 step at TESTOUT, mean of six mismatch samples, both sides | 1.267 | 1.177 | 1.180 | 1.341 | 1.337 | mV |
+| Major-carry DNL, worst of six mismatch samples | 0.34 | 0.30 | 0.28 | 0.39 | 0.39 | LSB |
+| Leakage rise on the null step (P side, sample 1) | 0.92 | 1.98 | 0.80 | 1.05 | 2.60 | mV |
+| Settling error 10 us after a step, 52 pF | 0.28 | 0.62 | 0.24 | 0.30 | 1.11 | uV |
 | Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
-| First segment step in the whole circuit, P side | 78.5 | 73.8 | 73.4 | 82.9 | 83.4 | mV |
+| First segment step in the whole circuit, P side | 79.6 | 74.8 | 74.4 | 84.0 | 84.5 | mV |
 
-![Test sequence at the test pin, tt, sample 1 (CI run of commit edeb3a4, extracted array, other blocks schematic)](plots/test_sequence.png)
+![Test sequence at the test pin, tt, sample 1 (CI run of commit 5531936, extracted array, other blocks schematic)](plots/test_sequence.png)
 
-The table comes from the linearity, settle, buffer_ac and whole testbenches of the CI run of commit edeb3a4 (extracted array, other blocks schematic). The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
+The table comes from the linearity, settle, buffer_ac and whole testbenches of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic). The steps are about 1.5 % larger than before the fourth protection bank, which took 32 fF off each top plate. The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
 
 ### Noise at the test pin
 
@@ -317,7 +317,7 @@ The output noise is integrated from 1 kHz, below which the difference of two rea
 | Carry DNL noise, instantaneous readings | 0.77 | 0.95 | 1.31 | 0.66 | 0.85 | LSB rms |
 | Carry DNL noise, readings averaged over 10 us | 0.13 | 0.21 | 0.30 | 0.10 | 0.19 | LSB rms |
 
-Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_cold (0.39 LSB in the CI run of commit edeb3a4), so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
+Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_hot (0.39 LSB in the CI run of commit 5531936), so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
 
 The kT/C noise that RST freezes on the top plate does not reach the weights, because V0 and V1 follow the same reset and the sequencer never resets between them. The null step has its own reset, whose kT/C cancels in its own difference.
 
