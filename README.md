@@ -98,7 +98,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on 8 cores for .ci/run on a clean clone of commit 5531936 with an empty HOME, measured with `/usr/bin/time -v`. doc/ci_time.md gives the time of each testbench.
+`make test` took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on 8 cores for .ci/run on a clean clone of commit 5531936 with an empty HOME, measured with `/usr/bin/time -v`. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
@@ -113,6 +113,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | array_rf | benches/array_rf.sp | output phasors at codes 63 to 1023 in transmit, carry DNL and phase step at the carries |
 | array_dnl | benches/array_dnl.sp | weights of the drawn array read statically at its top plates (signoff/cap_array.toml) |
 | slice_delay | benches/slice_delay.sp | delay from CK to BP of every slice, alone and with the whole sub-array toggling (design bench, no row) |
+| pin_window | benches/pin_window.sp | window, capacitance, leakage and ESD clamp of the top-plate protection alone, one bank and the whole pin (design bench, no row) |
 | supply_ac | benches/supply_ac.sp | impedance of VDD and VDDIO at the die through the package, decoupling alone: resonance, Q and the impedance at 1.83 and 3.66 GHz (design bench, no row) |
 | testpin_noise | benches/testpin_noise.sp | noise at TESTOUT at sort from .noise, integrated over the tester's band, and the kT/C that RST freezes on the top plate (design bench, no row) |
 | logic | benches/logic/run_logic.sh | the test sequencer's testbench around the test-pin model and its reset test, RTL and gates in Icarus |
