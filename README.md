@@ -98,7 +98,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on 8 cores for .ci/run on a clean clone of commit 5531936 with an empty HOME, measured with `/usr/bin/time -v`. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 19 min 49 s of wall time and 129.9 CPU-minutes (128.2 user and 1.7 system) on 8 cores for .ci/run on a clean clone of commit ab21a4c with an empty HOME, measured with `/usr/bin/time -v`, and 17 min 1 s and 107.9 CPU-minutes for commit 5531936, whose simulations are the same and gave the same figures. The CPU time of a run grows when every core is busy, so it varies by a fifth from run to run, and the aim of 110 CPU-minutes is not met with margin. doc/ci_time.md gives the time of each testbench. The transmit part of the whole testbench, where the sequencer runs in d_cosim at every time step, is the largest single cost. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 

@@ -18,7 +18,7 @@ The table gives the CPU time of one run on the development machine with the pack
 | rx_startup | 5 | 27 | 2.3 |
 | settle | 5 | 8 | 0.7 |
 
-.ci/run on a clean clone of commit 5531936 took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on the 8 cores of the development machine. That is more than the sum above, because the CPU time of each run grows when every core is busy. The whole testbench takes most of it: its transmit part at the end costs about three quarters of each run, against about 100 CPU-seconds for the 137 us of sort before it.
+.ci/run on a clean clone of commit 5531936 took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on the 8 cores of the development machine, and on commit ab21a4c, with the same simulations and the same figures, 19 min 49 s and 129.9 CPU-minutes (128.2 user and 1.7 system). That is more than the sum above, because the CPU time of each run grows when every core is busy. The whole testbench takes most of it: its transmit part at the end, 100 ns at the carrier, costs about 250 CPU-seconds a run at tt, against about 100 for the 137 us of sort before it and 55 for the 12.5 us in which the feed settles. The next cut should come from there.
 
 ## Solver settings of the long transients
 
