@@ -37,7 +37,7 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 
 ## Results
 
-Every figure below comes from .ci/run on a clean clone of commit 5531936, which ran `make test`, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. That run ended in SIGNOFF FAIL for signoff/scpa.toml, because the new row supply_bounce missed and was not yet in signoff/pending. The commits after it add that row to signoff/pending, take the net list of layout/wiring.py from layout/couplings.py (its netlist came out the same) and change docs. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing by layout/wiring.py and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package (bond wires and pads), the core's decoupling and the pin protection. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from .ci/run on a clean clone of commit 5531936, which ran `make test`, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. That run ended in SIGNOFF FAIL for signoff/scpa.toml, because the new row supply_bounce missed and was not yet in signoff/pending. Commit ab21a4c adds that row to signoff/pending and takes the net list of layout/wiring.py from layout/couplings.py (its netlist came out the same), and .ci/run on a clean clone of it passed with every figure the same, ending in SIGNOFF PASS for signoff/cap_array.toml and SIGNOFF OPEN for signoff/scpa.toml. The commits after it change docs and the plot script alone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing by layout/wiring.py and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package (bond wires and pads), the core's decoupling and the pin protection. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
