@@ -1,10 +1,8 @@
 SCPA transmit-mode carry from output phasors at static codes
 .param vdd=1.8
 .param period={1/915e6}
-.include ../spice/scpa_core.spice
-.include ../spice/network.spice
-.include ../spice/top_pin.spice
-.include ../spice/package.spice
+.include ../spice/scpa_die.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pins.spice
 
 * supplies at the board end of the bond wires, buffer bias on the die
@@ -38,44 +36,19 @@ VSEG2 seg2_drive vss pwl(0 0 {t1} 0 {t1+edge} {vdd} {t5} {vdd} {t5+edge} 0)
 VSEG3 seg3_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t5} {vdd} {t5+edge} 0)
 VSEG8 seg8_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 VSEG9 seg9_drive vss pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
-RM0 seg1_drive msb0 1k
-RM1 seg2_drive msb1 1k
-RM2 seg3_drive msb2 1k
-RM3 seg3_drive msb3 1k
-RM4 seg3_drive msb4 1k
-RM5 seg3_drive msb5 1k
-RM6 seg3_drive msb6 1k
-RM7 seg8_drive msb7 1k
-RM8 seg9_drive msb8 1k
-RM9 seg9_drive msb9 1k
-RM10 seg9_drive msb10 1k
-RM11 seg9_drive msb11 1k
-RM12 seg9_drive msb12 1k
-RM13 seg9_drive msb13 1k
-RM14 seg9_drive msb14 1k
-RL0 sub_drive lsb0 1k
-RL1 sub_drive lsb1 1k
-RL2 sub_drive lsb2 1k
-RL3 sub_drive lsb3 1k
-RL4 sub_drive lsb4 1k
-RL5 sub_drive lsb5 1k
 
-* transmit mode: top plates biased through the reset taps, buffer off
-RTEST vss test 1k
-RRST vdd rst 1k
-RSELP vss sel_p 1k
-RSELN vss sel_n 1k
-
-* core, pins, package and network
+* die in transmit: the sequencer passes the code, TEST low with the feed on, RST high, buffer off
 * The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
-XDUT vdd vss ckin_p ckin_n
-+ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
-+ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
-+ test rst sel_p sel_n ibias testout top_p top_n scpa_core
+XDIE vdd vss vddio ckin_p ckin_n
++ seg1_drive seg2_drive seg3_drive seg3_drive seg3_drive seg3_drive seg3_drive seg8_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive
++ sub_drive sub_drive sub_drive sub_drive sub_drive sub_drive
++ vss vdd vss vss ibias testout top_p top_n scpa_die
 CTESTOUT testout vss 52p
-XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
-.save v(rfout) v(top_p) v(top_n) v(xdut.sub_p) v(xdut.sub_n) v(vss)
+* package, network and load
+XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins
+
+.save v(rfout) v(top_p) v(top_n) v(xdie.xcore.sub_p) v(xdie.xcore.sub_n) v(vss)
 * A step of at most 20 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
 .control
 set num_threads=1
@@ -85,8 +58,8 @@ tran 5p 115n 0 20p
 let settled = 9/915e6
 let top_die_p = v(top_p) - v(vss)
 let top_die_n = v(top_n) - v(vss)
-let sub_die_p = v(xdut.sub_p) - v(vss)
-let sub_die_n = v(xdut.sub_n) - v(vss)
+let sub_die_p = v(xdie.xcore.sub_p) - v(vss)
+let sub_die_n = v(xdie.xcore.sub_n) - v(vss)
 meas tran top_p_max_v max top_die_p from=$&settled to=115n
 meas tran top_p_min_v min top_die_p from=$&settled to=115n
 meas tran top_n_max_v max top_die_n from=$&settled to=115n

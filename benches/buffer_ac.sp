@@ -1,38 +1,72 @@
-Test buffer loop gain at both ends of the input range
+Test buffer loop gain at both ends of the input range, die at sort
 .param vdd=1.8
 .param shift=0.15
+.include ../spice/scpa_die.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply, bias and enable
-vdd vdd 0 {vdd}
-vss vss 0 0
-ibias vdd ibias 10u
-ven en 0 {vdd}
+* probe card: needles on the supply pads, buffer bias
+VDD vdd 0 {vdd}
+VDDIO vddio 0 {vddio}
+IBIAS vdd ibias 10u
 
-* top plate through the 200 kohm test resistor
-vtop top 0 {vdd/2 + shift}
-rsource top inp 200k
+* carrier source idle at sort
+RCKP 0 ckin_p 25
+RCKN 0 ckin_n 25
 
-* tester pin and pad
-cload out 0 52p
+* sequencer's register outputs: test mode, RST open, P side selected, every enable low
+VTEST en_test 0 {vdd}
+VRST en_rst 0 0
+VSELP en_sel_p 0 {vdd}
+VSELN en_sel_n 0 0
+VIDLE en_idle 0 0
 
-* Break the loop at INN. The inductor closes it at DC only, and the capacitor injects the test signal.
-lbreak out inn 1e9
-cinject inject inn 1
-vinject inject 0 dc 0 ac 1
+* die at sort, no network
+XDIE vdd 0 vddio ckin_p ckin_n
++ en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle
++ en_idle en_idle en_idle en_idle en_idle en_idle
++ en_test en_rst en_sel_p en_sel_n ibias testout top_p top_n scpa_die
+CTESTOUT testout 0 52p
 
-xbuffer inp inn out ibias en vdd vss testbuf
+* Hold each top plate with a 1e9 H coil on the probe card, so the P tap passes the plate's bias to the
+* buffer. The coils close at DC only, and the plates keep their own impedance in the band.
+LHOLDP top_p hold_p 1e9
+VHOLDP hold_p 0 {vdd/2 + shift}
+LHOLDN top_n hold_n 1e9
+VHOLDN hold_n 0 {vdd/2}
+
+* AC probes into the top-plate pad and the test pad, one at a time
+IPROBE 0 top_p dc 0 ac 1
+IOUT 0 testout dc 0 ac 0
 
 .control
 set num_threads=1
-save v(out) v(inn) i(vdd)
+save v(testout) v(xdie.xcore.bufin)
+
+* The wire from OUT to INN stays whole, so the loop gain takes two runs. With the plate probe, the gain H
+* from BUFIN to the pin gives the amplifier's gain H/(1 - H). With the pin probe, BUFIN over the pin is the
+* share of the output that returns to INP through the input pair and the 200 kohm tap, and the loop gain is
+* H/(1 - H) times one plus that share.
+* On the testbuf deck of 9562fb4 at tt this reads 0.27 deg less margin and 1 % less GBW than its loop broken at INN.
+* At 0.1 Hz H/(1 - H) also holds the amplifier's common-mode gain, so on that deck gain_db reads 3.6 dB (upper
+* end) and 5.5 dB (lower end) above the broken loop. It is the gain that sets the follower's own error.
 
 * upper end, VDD/2 + 150 mV
 echo "running the upper end"
 op
-let idd = -i(vdd)*1e6
-set idd = $&idd
+let bufin_hi_v = v(xdie.xcore.bufin)
+echo "bufin_hi_v = $&bufin_hi_v"
+* amplifier gain from the plate probe
+alter iprobe acmag=1
+alter iout acmag=0
 ac dec 200 0.1 1g
-let loop = -v(out)/v(inn)
+let closed = v(testout)/v(xdie.xcore.bufin)
+let amplifier = closed/(1 - closed)
+set amplifier_plot = $curplot
+* loop gain from the pin probe
+alter iprobe acmag=0
+alter iout acmag=1
+ac dec 200 0.1 1g
+let loop = {$amplifier_plot}.amplifier*(1 - v(xdie.xcore.bufin)/v(testout))
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac gain_hi_db find loop_db at=0.1
@@ -47,8 +81,21 @@ set unity_hi = $&unity_hi_hz
 echo "running the lower end"
 alterparam shift=-0.05
 reset
+op
+let bufin_lo_v = v(xdie.xcore.bufin)
+echo "bufin_lo_v = $&bufin_lo_v"
+* amplifier gain from the plate probe
+alter iprobe acmag=1
+alter iout acmag=0
 ac dec 200 0.1 1g
-let loop = -v(out)/v(inn)
+let closed = v(testout)/v(xdie.xcore.bufin)
+let amplifier = closed/(1 - closed)
+set amplifier_plot = $curplot
+* loop gain from the pin probe
+alter iprobe acmag=0
+alter iout acmag=1
+ac dec 200 0.1 1g
+let loop = {$amplifier_plot}.amplifier*(1 - v(xdie.xcore.bufin)/v(testout))
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac gain_lo_db find loop_db at=0.1
@@ -70,12 +117,10 @@ let gbw = unity_lo_hz/1e6
 if $unity_hi < unity_lo_hz
   let gbw = $unity_hi/1e6
 end
-let idd = $idd
 echo "pm_deg = $&pm"
 echo "pm_hi_deg = $&pm_hi"
 echo "pm_lo_deg = $&pm_lo"
 echo "gbw_mhz = $&gbw"
 echo "gain_db = $&gain"
-echo "idd_ua = $&idd"
 .endc
 .end

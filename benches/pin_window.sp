@@ -1,6 +1,6 @@
 SCPA top-plate pin window, load and ESD clamp
 .param vdd=1.8
-* DC level of the top plates in transmit, from network_bias and the reset taps
+* DC level of the top plates in transmit, from the ratio of the feed and the reset taps
 .param top_level={0.756*vdd}
 .include ../spice/top_pin.spice
 

@@ -1,9 +1,7 @@
 SCPA transmit at peak code and 6 dB back-off
 .param vdd=1.8
-.include ../spice/scpa_core.spice
-.include ../spice/network.spice
-.include ../spice/top_pin.spice
-.include ../spice/package.spice
+.include ../spice/scpa_die.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pins.spice
 
 * supplies at the board end of the bond wires, buffer bias on the die
@@ -25,48 +23,25 @@ RCKN ckn_source ckin_n 25
 * ss_hot) in the last 40 ns.
 VCODEHI code_high vss pwl(0 0 5n 0 5.2n {vdd})
 VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 105n {vdd} 105.2n 0)
-RM0 code_high msb0 1k
-RM1 code_high msb1 1k
-RM2 code_high msb2 1k
-RM3 code_high msb3 1k
-RM4 code_high msb4 1k
-RM5 code_high msb5 1k
-RM6 code_high msb6 1k
-RM7 code_high msb7 1k
-RM8 code_drop msb8 1k
-RM9 code_drop msb9 1k
-RM10 code_drop msb10 1k
-RM11 code_drop msb11 1k
-RM12 code_drop msb12 1k
-RM13 code_drop msb13 1k
-RM14 code_drop msb14 1k
-RL0 code_drop lsb0 1k
-RL1 code_drop lsb1 1k
-RL2 code_drop lsb2 1k
-RL3 code_drop lsb3 1k
-RL4 code_drop lsb4 1k
-RL5 code_drop lsb5 1k
 
-* transmit mode: top plates biased through the reset taps, buffer off
-RTEST vss test 1k
-RRST vdd rst 1k
-RSELP vss sel_p 1k
-RSELN vss sel_n 1k
-
-* core, pins, package and network
-* The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
-XDUT vdd vss ckin_p ckin_n
-+ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
-+ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
-+ test rst sel_p sel_n ibias testout top_p top_n scpa_core
+* die in transmit: the sequencer passes the code, TEST low with the feed on, RST high, buffer off
+* Segments 1 to 8 follow code_high and the rest code_drop. The nodes vdd, vss and vddio are the die's rails,
+* and the board's ground is 0.
+XDIE vdd vss vddio ckin_p ckin_n
++ code_high code_high code_high code_high code_high code_high code_high code_high
++ code_drop code_drop code_drop code_drop code_drop code_drop code_drop
++ code_drop code_drop code_drop code_drop code_drop code_drop
++ vss vdd vss vss ibias testout top_p top_n scpa_die
 CTESTOUT testout vss 52p
-XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins
 
-.save v(rfout) i(vdd) v(top_p) v(top_n) i(v.xpins.vpiop) i(v.xpins.vpssp) i(v.xpins.vpion) i(v.xpins.vpssn)
-.save v(xdut.sub_p) v(xdut.sub_n) v(xdut.xsw.taps_p) v(xdut.xsw.taps_n) v(xdut.xsw.tapr_p) v(xdut.xsw.tapr_n)
+* package, network and load
+XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins
+
+.save v(rfout) i(vdd) v(top_p) v(top_n) v(xdie.xfeed.feed_p) v(xdie.xfeed.feed_n)
+.save v(xdie.xcore.sub_p) v(xdie.xcore.sub_n) v(xdie.xcore.xsw.taps_p) v(xdie.xcore.xsw.taps_n) v(xdie.xcore.xsw.tapr_p) v(xdie.xcore.xsw.tapr_n)
 .save v(vdd) v(vss) v(vddio)
-.save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
-.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
+.save v(xdie.xpinp.well_p1) v(xdie.xpinp.well_p2) v(xdie.xpinp.well_p3) v(xdie.xpinp.well_n1) v(xdie.xpinp.well_n2) v(xdie.xpinp.well_n3)
+.save v(xdie.xpinn.well_p1) v(xdie.xpinn.well_p2) v(xdie.xpinn.well_p3) v(xdie.xpinn.well_n1) v(xdie.xpinn.well_n2) v(xdie.xpinn.well_n3)
 * A step of at most 10 ps, whose figures agree with a 5 ps step within a tenth of each row's margin
 .control
 set num_threads=1
@@ -96,14 +71,14 @@ let top_shift_p = top_mean_p - top_bias_p
 let top_steady_max_p = top_window_max_p - top_shift_p
 let top_steady_min_p = top_window_min_p - top_shift_p
 
-let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
-let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
-let bank_vss3_p = v(xpins.xpinp.well_p3) - v(xpins.xpinp.well_p2)
-let bank_vss4_p = v(vss) - v(xpins.xpinp.well_p3)
-let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
-let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
-let bank_io3_p = v(xpins.xpinp.well_n2) - v(xpins.xpinp.well_n3)
-let bank_io4_p = v(xpins.xpinp.well_n3) - v(vddio)
+let bank_vss1_p = v(xdie.xpinp.well_p1) - v(top_p)
+let bank_vss2_p = v(xdie.xpinp.well_p2) - v(xdie.xpinp.well_p1)
+let bank_vss3_p = v(xdie.xpinp.well_p3) - v(xdie.xpinp.well_p2)
+let bank_vss4_p = v(vss) - v(xdie.xpinp.well_p3)
+let bank_io1_p = v(top_p) - v(xdie.xpinp.well_n1)
+let bank_io2_p = v(xdie.xpinp.well_n1) - v(xdie.xpinp.well_n2)
+let bank_io3_p = v(xdie.xpinp.well_n2) - v(xdie.xpinp.well_n3)
+let bank_io4_p = v(xdie.xpinp.well_n3) - v(vddio)
 meas tran burst_vss1_p max bank_vss1_p from=$&burst_start to=$&burst_end
 meas tran burst_vss2_p max bank_vss2_p from=$&burst_start to=$&burst_end
 meas tran burst_vss3_p max bank_vss3_p from=$&burst_start to=$&burst_end
@@ -138,14 +113,14 @@ let top_shift_n = top_mean_n - top_bias_n
 let top_steady_max_n = top_window_max_n - top_shift_n
 let top_steady_min_n = top_window_min_n - top_shift_n
 
-let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
-let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
-let bank_vss3_n = v(xpins.xpinn.well_p3) - v(xpins.xpinn.well_p2)
-let bank_vss4_n = v(vss) - v(xpins.xpinn.well_p3)
-let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
-let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
-let bank_io3_n = v(xpins.xpinn.well_n2) - v(xpins.xpinn.well_n3)
-let bank_io4_n = v(xpins.xpinn.well_n3) - v(vddio)
+let bank_vss1_n = v(xdie.xpinn.well_p1) - v(top_n)
+let bank_vss2_n = v(xdie.xpinn.well_p2) - v(xdie.xpinn.well_p1)
+let bank_vss3_n = v(xdie.xpinn.well_p3) - v(xdie.xpinn.well_p2)
+let bank_vss4_n = v(vss) - v(xdie.xpinn.well_p3)
+let bank_io1_n = v(top_n) - v(xdie.xpinn.well_n1)
+let bank_io2_n = v(xdie.xpinn.well_n1) - v(xdie.xpinn.well_n2)
+let bank_io3_n = v(xdie.xpinn.well_n2) - v(xdie.xpinn.well_n3)
+let bank_io4_n = v(xdie.xpinn.well_n3) - v(vddio)
 meas tran burst_vss1_n max bank_vss1_n from=$&burst_start to=$&burst_end
 meas tran burst_vss2_n max bank_vss2_n from=$&burst_start to=$&burst_end
 meas tran burst_vss3_n max bank_vss3_n from=$&burst_start to=$&burst_end
@@ -191,27 +166,11 @@ echo "protection_burst_v = $&forward_burst"
 echo "protection_steady_v = $&forward_steady"
 echo "protection_forward_v = $&protection_forward_v"
 
-* protection current over the burst
-* The peak is almost all displacement current of the junctions, so conduction is judged by the forward
-* bias of each diode bank above.
-meas tran high_io_p max i(v.xpins.vpiop) from=$&burst_start to=$&burst_end
-meas tran low_io_p min i(v.xpins.vpiop) from=$&burst_start to=$&burst_end
-meas tran high_ss_p max i(v.xpins.vpssp) from=$&burst_start to=$&burst_end
-meas tran low_ss_p min i(v.xpins.vpssp) from=$&burst_start to=$&burst_end
-meas tran high_io_n max i(v.xpins.vpion) from=$&burst_start to=$&burst_end
-meas tran low_io_n min i(v.xpins.vpion) from=$&burst_start to=$&burst_end
-meas tran high_ss_n max i(v.xpins.vpssn) from=$&burst_start to=$&burst_end
-meas tran low_ss_n min i(v.xpins.vpssn) from=$&burst_start to=$&burst_end
-let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
-let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
-let protection_peak_ua = 1e6*max(protection_high, -protection_low)
-echo "protection_peak_ua = $&protection_peak_ua"
-
 * sub-array nodes from the start of the burst, against the die's VSS
 * The burst's extremes include the steady window's. SUB goes on falling by a few tens of millivolts over
 * the next few hundred nanoseconds of a longer burst, which doc/pin_protection.md gives from a longer run.
-let sub_die_p = v(xdut.sub_p) - v(vss)
-let sub_die_n = v(xdut.sub_n) - v(vss)
+let sub_die_p = v(xdie.xcore.sub_p) - v(vss)
+let sub_die_n = v(xdie.xcore.sub_n) - v(vss)
 meas tran sub_p_min min sub_die_p from=0 to=$&burst_end
 meas tran sub_p_max max sub_die_p from=0 to=$&burst_end
 meas tran sub_n_min min sub_die_n from=0 to=$&burst_end
@@ -235,14 +194,14 @@ echo "sub_steady_max_v = $&sub_steady_max"
 
 * test taps over the burst
 * Each tap is held against the rail that it passes at that instant, because both rails bounce.
-let taps_low_p = v(xdut.xsw.taps_p) - v(vss)
-let taps_low_n = v(xdut.xsw.taps_n) - v(vss)
-let tapr_low_p = v(xdut.xsw.tapr_p) - v(vss)
-let tapr_low_n = v(xdut.xsw.tapr_n) - v(vss)
-let taps_high_p = v(xdut.xsw.taps_p) - v(vdd)
-let taps_high_n = v(xdut.xsw.taps_n) - v(vdd)
-let tapr_high_p = v(xdut.xsw.tapr_p) - v(vdd)
-let tapr_high_n = v(xdut.xsw.tapr_n) - v(vdd)
+let taps_low_p = v(xdie.xcore.xsw.taps_p) - v(vss)
+let taps_low_n = v(xdie.xcore.xsw.taps_n) - v(vss)
+let tapr_low_p = v(xdie.xcore.xsw.tapr_p) - v(vss)
+let tapr_low_n = v(xdie.xcore.xsw.tapr_n) - v(vss)
+let taps_high_p = v(xdie.xcore.xsw.taps_p) - v(vdd)
+let taps_high_n = v(xdie.xcore.xsw.taps_n) - v(vdd)
+let tapr_high_p = v(xdie.xcore.xsw.tapr_p) - v(vdd)
+let tapr_high_n = v(xdie.xcore.xsw.tapr_n) - v(vdd)
 meas tran taps_p_min min taps_low_p from=0 to=$&burst_end
 meas tran taps_n_min min taps_low_n from=0 to=$&burst_end
 meas tran tapr_p_min min tapr_low_p from=0 to=$&burst_end
@@ -258,6 +217,27 @@ let tap_excursion = max(tap_beyond, 0)
 echo "tap_min_v = $&tap_min"
 echo "tap_over_v = $&tap_over"
 echo "tap_excursion_v = $&tap_excursion"
+
+* feed switch drains over the burst's start and at steady state
+* Each drain sits on the PMOS's well at VDD, so its rise above VDD is the forward bias of that junction.
+let feed_over_p = v(xdie.xfeed.feed_p) - v(vdd)
+let feed_over_n = v(xdie.xfeed.feed_n) - v(vdd)
+meas tran feed_start_max_p max feed_over_p from=$&burst_start to=$&start_end
+meas tran feed_start_max_n max feed_over_n from=$&burst_start to=$&start_end
+meas tran feed_start_min_p min feed_over_p from=$&burst_start to=$&start_end
+meas tran feed_start_min_n min feed_over_n from=$&burst_start to=$&start_end
+meas tran feed_steady_max_p max feed_over_p from=$&steady_start to=$&steady_end
+meas tran feed_steady_max_n max feed_over_n from=$&steady_start to=$&steady_end
+meas tran feed_steady_min_p min feed_over_p from=$&steady_start to=$&steady_end
+meas tran feed_steady_min_n min feed_over_n from=$&steady_start to=$&steady_end
+let feed_start_over = max(feed_start_max_p, feed_start_max_n)
+let feed_start_under = min(feed_start_min_p, feed_start_min_n)
+let feed_steady_over = max(feed_steady_max_p, feed_steady_max_n)
+let feed_steady_under = min(feed_steady_min_p, feed_steady_min_n)
+echo "feed_start_over_vdd_v = $&feed_start_over"
+echo "feed_start_under_vdd_v = $&feed_start_under"
+echo "feed_steady_over_vdd_v = $&feed_steady_over"
+echo "feed_steady_under_vdd_v = $&feed_steady_under"
 
 * supply bounce at the core against the board's ground, over the first 15 ns of code 1023 and its steady part
 meas tran vdd_start_max max v(vdd) from=$&burst_start to=20n

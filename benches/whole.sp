@@ -1,9 +1,6 @@
 SCPA whole circuit with its sequencer, from supply start-up through test steps to transmit
 .param vdd=1.8
-.include ../spice/scpa_core.spice
-.include ../spice/network.spice
-.include ../spice/top_pin.spice
-.include ../spice/package.spice
+.include ../spice/scpa_die.spice
 .include pins.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -50,47 +47,22 @@ ACTRL [tck reset_n test_mode msb_code14 msb_code13 msb_code12 msb_code11 msb_cod
 + step_side step_weight4 step_weight3 step_weight2 step_weight1 step_weight0 step_phase1 step_phase0 done] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scpa_ctrl.vvp"]
 
-* sequencer outputs into the standard cells that drive the core pins, on the die's rails
+* register outputs of the sequencer into its output cells on the die
 ACELLIN [en_msb0 en_msb1 en_msb2 en_msb3 en_msb4 en_msb5 en_msb6 en_msb7 en_msb8 en_msb9 en_msb10 en_msb11 en_msb12
 + en_msb13 en_msb14 en_lsb0 en_lsb1 en_lsb2 en_lsb3 en_lsb4 en_lsb5 en_test en_rst en_sel_p en_sel_n]
 + [cell_msb0 cell_msb1 cell_msb2 cell_msb3 cell_msb4 cell_msb5 cell_msb6 cell_msb7 cell_msb8 cell_msb9 cell_msb10
 + cell_msb11 cell_msb12 cell_msb13 cell_msb14 cell_lsb0 cell_lsb1 cell_lsb2 cell_lsb3 cell_lsb4 cell_lsb5
 + cell_test cell_rst cell_sel_p cell_sel_n] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-XBM0 cell_msb0 vss vss vdd vdd msb0 sky130_fd_sc_hd__buf_2
-XBM1 cell_msb1 vss vss vdd vdd msb1 sky130_fd_sc_hd__buf_2
-XBM2 cell_msb2 vss vss vdd vdd msb2 sky130_fd_sc_hd__buf_2
-XBM3 cell_msb3 vss vss vdd vdd msb3 sky130_fd_sc_hd__buf_2
-XBM4 cell_msb4 vss vss vdd vdd msb4 sky130_fd_sc_hd__buf_2
-XBM5 cell_msb5 vss vss vdd vdd msb5 sky130_fd_sc_hd__buf_2
-XBM6 cell_msb6 vss vss vdd vdd msb6 sky130_fd_sc_hd__buf_2
-XBM7 cell_msb7 vss vss vdd vdd msb7 sky130_fd_sc_hd__buf_2
-XBM8 cell_msb8 vss vss vdd vdd msb8 sky130_fd_sc_hd__buf_2
-XBM9 cell_msb9 vss vss vdd vdd msb9 sky130_fd_sc_hd__buf_2
-XBM10 cell_msb10 vss vss vdd vdd msb10 sky130_fd_sc_hd__buf_2
-XBM11 cell_msb11 vss vss vdd vdd msb11 sky130_fd_sc_hd__buf_2
-XBM12 cell_msb12 vss vss vdd vdd msb12 sky130_fd_sc_hd__buf_2
-XBM13 cell_msb13 vss vss vdd vdd msb13 sky130_fd_sc_hd__buf_2
-XBM14 cell_msb14 vss vss vdd vdd msb14 sky130_fd_sc_hd__buf_2
-XBL0 cell_lsb0 vss vss vdd vdd lsb0 sky130_fd_sc_hd__buf_2
-XBL1 cell_lsb1 vss vss vdd vdd lsb1 sky130_fd_sc_hd__buf_2
-XBL2 cell_lsb2 vss vss vdd vdd lsb2 sky130_fd_sc_hd__buf_2
-XBL3 cell_lsb3 vss vss vdd vdd lsb3 sky130_fd_sc_hd__buf_2
-XBL4 cell_lsb4 vss vss vdd vdd lsb4 sky130_fd_sc_hd__buf_2
-XBL5 cell_lsb5 vss vss vdd vdd lsb5 sky130_fd_sc_hd__buf_2
-XBTEST cell_test vss vss vdd vdd test sky130_fd_sc_hd__buf_2
-XBRST cell_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
-XBSELP cell_sel_p vss vss vdd vdd sel_p sky130_fd_sc_hd__buf_2
-XBSELN cell_sel_n vss vss vdd vdd sel_n sky130_fd_sc_hd__buf_2
 
-* core, pins, package, network and test load
+* die, package, network and test load
 * The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
-XDUT vdd vss ckin_p ckin_n
-+ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
-+ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
-+ test rst sel_p sel_n ibias testout top_p top_n scpa_core
+XDIE vdd vss vddio ckin_p ckin_n
++ cell_msb0 cell_msb1 cell_msb2 cell_msb3 cell_msb4 cell_msb5 cell_msb6 cell_msb7 cell_msb8 cell_msb9 cell_msb10 cell_msb11 cell_msb12 cell_msb13 cell_msb14
++ cell_lsb0 cell_lsb1 cell_lsb2 cell_lsb3 cell_lsb4 cell_lsb5
++ cell_test cell_rst cell_sel_p cell_sel_n ibias testout top_p top_n scpa_die
 CTESTOUT testout vss 52p
-XPINS vdd vss vddio top_p top_n feed_p feed_n vdd_board vddio_board rfout pins
+XPINS vdd vss vddio wire_p wire_n vdd_board vddio_board rfout pins
 
 * probe card at sort
 * At wafer sort the tester's needles feed the pads, with the probe card's decoupling at their tips, so the
@@ -100,19 +72,19 @@ SPROBEVDD vdd_board vdd probe 0 board_switch
 SPROBEVSS vss 0 probe 0 board_switch
 SPROBEIO vddio_board vddio probe 0 board_switch
 
-* board attach: the feed and the network are off at sort and on for transmit
-* The feed's 200 kohm to VDD would pull a floating top plate towards VDD within a test phase. The board is
-* attached 12.5 us before transmit, nearly six time constants of the feed and the DC block, so that the top
-* plates start the burst from their DC level as they do in use.
+* board attach: the top plates' bond wires and the network are off at sort and on for transmit
+* The feed turns on when sort mode ends at 137 us. The board is attached 12.5 us before transmit, nearly six
+* time constants of the feed and the DC block, so that the top plates start the burst from their DC level
+* as they do in use.
 VATTACH attach 0 pwl(0 0 137.5u 0 137.501u 1)
-SBOARDP top_p feed_p attach 0 board_switch
-SBOARDN top_n feed_n attach 0 board_switch
+SBOARDP top_p wire_p attach 0 board_switch
+SBOARDN top_n wire_n attach 0 board_switch
 .model board_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
-.save v(rfout) v(testout) v(top_p) v(top_n) i(v.xpins.vpiop) i(v.xpins.vpssp) i(v.xpins.vpion) i(v.xpins.vpssn)
+.save v(rfout) v(testout) v(top_p) v(top_n)
 .save v(vss) v(vddio)
-.save v(xpins.xpinp.well_p1) v(xpins.xpinp.well_p2) v(xpins.xpinp.well_p3) v(xpins.xpinp.well_n1) v(xpins.xpinp.well_n2) v(xpins.xpinp.well_n3)
-.save v(xpins.xpinn.well_p1) v(xpins.xpinn.well_p2) v(xpins.xpinn.well_p3) v(xpins.xpinn.well_n1) v(xpins.xpinn.well_n2) v(xpins.xpinn.well_n3)
+.save v(xdie.xpinp.well_p1) v(xdie.xpinp.well_p2) v(xdie.xpinp.well_p3) v(xdie.xpinp.well_n1) v(xdie.xpinp.well_n2) v(xdie.xpinp.well_n3)
+.save v(xdie.xpinn.well_p1) v(xdie.xpinn.well_p2) v(xdie.xpinn.well_p3) v(xdie.xpinn.well_n1) v(xdie.xpinn.well_n2) v(xdie.xpinn.well_n3)
 .control
 set num_threads=1
 * A step of up to 0.5 us carries the slow test phases, and the carrier's own edges set the step in transmit.
@@ -126,7 +98,7 @@ let test_step_n_mv = (step_n - zero_n)*1e3
 echo "test_step_p_mv = $&test_step_p_mv"
 echo "test_step_n_mv = $&test_step_n_mv"
 
-* top-plate extremes and protection current over 22 periods at code 1023
+* top-plate extremes over 22 periods at code 1023
 let top_die_p = v(top_p) - v(vss)
 let top_die_n = v(top_n) - v(vss)
 meas tran top_max_p max top_die_p from=150.025u to=150.04904u
@@ -137,28 +109,16 @@ let top_max_v = max(top_max_p, top_max_n)
 let top_min_v = min(top_min_p, top_min_n)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
-meas tran high_io_p max i(v.xpins.vpiop) from=150.025u to=150.04904u
-meas tran low_io_p min i(v.xpins.vpiop) from=150.025u to=150.04904u
-meas tran high_ss_p max i(v.xpins.vpssp) from=150.025u to=150.04904u
-meas tran low_ss_p min i(v.xpins.vpssp) from=150.025u to=150.04904u
-meas tran high_io_n max i(v.xpins.vpion) from=150.025u to=150.04904u
-meas tran low_io_n min i(v.xpins.vpion) from=150.025u to=150.04904u
-meas tran high_ss_n max i(v.xpins.vpssn) from=150.025u to=150.04904u
-meas tran low_ss_n min i(v.xpins.vpssn) from=150.025u to=150.04904u
-let protection_high = max(max(high_io_p, high_ss_p), max(high_io_n, high_ss_n))
-let protection_low = min(min(low_io_p, low_ss_p), min(low_io_n, low_ss_n))
-let protection_peak_ua = 1e6*max(protection_high, -protection_low)
-echo "protection_peak_ua = $&protection_peak_ua"
 
 * largest forward bias on any diode bank
-let bank_vss1_p = v(xpins.xpinp.well_p1) - v(top_p)
-let bank_vss2_p = v(xpins.xpinp.well_p2) - v(xpins.xpinp.well_p1)
-let bank_vss3_p = v(xpins.xpinp.well_p3) - v(xpins.xpinp.well_p2)
-let bank_vss4_p = v(vss) - v(xpins.xpinp.well_p3)
-let bank_io1_p = v(top_p) - v(xpins.xpinp.well_n1)
-let bank_io2_p = v(xpins.xpinp.well_n1) - v(xpins.xpinp.well_n2)
-let bank_io3_p = v(xpins.xpinp.well_n2) - v(xpins.xpinp.well_n3)
-let bank_io4_p = v(xpins.xpinp.well_n3) - v(vddio)
+let bank_vss1_p = v(xdie.xpinp.well_p1) - v(top_p)
+let bank_vss2_p = v(xdie.xpinp.well_p2) - v(xdie.xpinp.well_p1)
+let bank_vss3_p = v(xdie.xpinp.well_p3) - v(xdie.xpinp.well_p2)
+let bank_vss4_p = v(vss) - v(xdie.xpinp.well_p3)
+let bank_io1_p = v(top_p) - v(xdie.xpinp.well_n1)
+let bank_io2_p = v(xdie.xpinp.well_n1) - v(xdie.xpinp.well_n2)
+let bank_io3_p = v(xdie.xpinp.well_n2) - v(xdie.xpinp.well_n3)
+let bank_io4_p = v(xdie.xpinp.well_n3) - v(vddio)
 meas tran vss1_p max bank_vss1_p from=150.025u to=150.04904u
 meas tran vss2_p max bank_vss2_p from=150.025u to=150.04904u
 meas tran vss3_p max bank_vss3_p from=150.025u to=150.04904u
@@ -169,14 +129,14 @@ meas tran io3_p max bank_io3_p from=150.025u to=150.04904u
 meas tran io4_p max bank_io4_p from=150.025u to=150.04904u
 let forward_vss_p = max(max(vss1_p, vss2_p), max(vss3_p, vss4_p))
 let forward_io_p = max(max(io1_p, io2_p), max(io3_p, io4_p))
-let bank_vss1_n = v(xpins.xpinn.well_p1) - v(top_n)
-let bank_vss2_n = v(xpins.xpinn.well_p2) - v(xpins.xpinn.well_p1)
-let bank_vss3_n = v(xpins.xpinn.well_p3) - v(xpins.xpinn.well_p2)
-let bank_vss4_n = v(vss) - v(xpins.xpinn.well_p3)
-let bank_io1_n = v(top_n) - v(xpins.xpinn.well_n1)
-let bank_io2_n = v(xpins.xpinn.well_n1) - v(xpins.xpinn.well_n2)
-let bank_io3_n = v(xpins.xpinn.well_n2) - v(xpins.xpinn.well_n3)
-let bank_io4_n = v(xpins.xpinn.well_n3) - v(vddio)
+let bank_vss1_n = v(xdie.xpinn.well_p1) - v(top_n)
+let bank_vss2_n = v(xdie.xpinn.well_p2) - v(xdie.xpinn.well_p1)
+let bank_vss3_n = v(xdie.xpinn.well_p3) - v(xdie.xpinn.well_p2)
+let bank_vss4_n = v(vss) - v(xdie.xpinn.well_p3)
+let bank_io1_n = v(top_n) - v(xdie.xpinn.well_n1)
+let bank_io2_n = v(xdie.xpinn.well_n1) - v(xdie.xpinn.well_n2)
+let bank_io3_n = v(xdie.xpinn.well_n2) - v(xdie.xpinn.well_n3)
+let bank_io4_n = v(xdie.xpinn.well_n3) - v(vddio)
 meas tran vss1_n max bank_vss1_n from=150.025u to=150.04904u
 meas tran vss2_n max bank_vss2_n from=150.025u to=150.04904u
 meas tran vss3_n max bank_vss3_n from=150.025u to=150.04904u

@@ -23,7 +23,7 @@ module scpa_model;
   // Defaults are typical values, from signoff sim signoff/scpa.toml model --corner tt: the array from its
   // extracted layout with every coupling of a bottom plate put to ground, the switches and driver
   // capacitances from the slice schematics, the pin, taps, feed and SUB switch from top_pin, testsw and
-  // network_bias at their transmit bias (sort values at mid-rail), the 0.2 pF pad of the transmit bench,
+  // top_feed at their transmit bias (sort values at mid-rail with the feed open), the 0.2 pF pad of the die,
   // and the network from spice/network.spice with its MIMs. model/scpa_typical.txt holds the same run
   // with the array's couplings.
   real vdd = 1.8;
@@ -64,10 +64,11 @@ module scpa_model;
   real c_taps [HALVES] = '{7.56e-15, 7.56e-15};
   real g_pin [HALVES] = '{2.85e-6, 2.85e-6};
   real c_pin [HALVES] = '{143.2e-15, 143.2e-15};
-  real g_feed [HALVES] = '{18.47e-6, 18.47e-6};
-  real c_feed [HALVES] = '{0.96e-15, 0.96e-15};
+  real g_feed [HALVES] = '{4.58e-6, 4.58e-6};
+  real c_feed [HALVES] = '{3.75e-15, 3.75e-15};
   real c_taps_sort [HALVES] = '{118.3e-15, 118.3e-15};
   real c_pin_sort [HALVES] = '{144.4e-15, 144.4e-15};
+  real c_feed_sort [HALVES] = '{9.85e-15, 9.85e-15};
   real c_pad = 0.2e-12;
 
   // off-core network
@@ -435,7 +436,7 @@ module scpa_model;
   // shares its charge over TOP and SUB, which the bridge joins.
   function automatic real top_total(input int h);
     real total;
-    total = c_bridge[h] + c_top[h] + c_top_cross + c_pad + c_pin_sort[h] + c_taps_sort[h];
+    total = c_bridge[h] + c_top[h] + c_top_cross + c_pad + c_pin_sort[h] + c_taps_sort[h] + c_feed_sort[h];
     for (int k = 1; k <= SEGMENTS; k++) total += c_segment[h][k];
     return total;
   endfunction
@@ -512,6 +513,7 @@ module scpa_model;
     else if (name == "c_driver_bit") c_driver_bit[index] = value;
     else if (name == "c_taps_sort") c_taps_sort[h] = value;
     else if (name == "c_pin_sort") c_pin_sort[h] = value;
+    else if (name == "c_feed_sort") c_feed_sort[h] = value;
     else if (name == "g_sub_switch") g_sub_switch[h] = value;
     else if (name == "c_sub_switch") c_sub_switch[h] = value;
     else if (name == "g_taps") g_taps[h] = value;

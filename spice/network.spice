@@ -13,7 +13,7 @@ R1 M B {rser}
 * and the L-match takes 72 ohm down to 50.
 .subckt network TOP_P TOP_N RFOUT VSS
 
-* DC blocks, 20 pF: the top plates take their DC level from network_bias
+* DC blocks, 20 pF: the top plates take their DC level from the feed and the reset taps on the die
 XCDP TOP_P DCB_P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 XCDN TOP_N DCB_N sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=11
 
@@ -31,13 +31,3 @@ XCBB BAL_P VSS sky130_fd_pr__cap_mim_m3_1 W=34.61 L=34.61 MF=1 m=1
 XCM MID VSS sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=1 m=1
 XLM MID RFOUT coil l=5.77n
 .ends network
-
-* DC reference of the top plates
-* Each top plate is fed from VDD through 200 kohm of poly, the same device as a reset tap. With the taps to
-* VCM this holds TOP at 0.756 VDD (1.50 V at 1.98 V), the middle of the window in which no protection bank
-* passes 1 uA at 125 C and vddio 3.0 V. The ratio holds over the resistor corners, and the DC level stays
-* below VDD as the test taps and select switches require.
-.subckt network_bias TOP_P TOP_N VDD VSS
-XRFP VDD TOP_P VSS sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
-XRFN VDD TOP_N VSS sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
-.ends network_bias

@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 
 import numpy as np
 import pytest
@@ -34,14 +35,25 @@ def test_enables_of_each_code():
     assert model.enables(65) == ([0], [0])
 
 
-def test_the_deck_raises_each_line_once_at_its_code(tmp_path):
-    print("enable sources of the transistor deck")
+def deck(tmp_path, monkeypatch):
+    """Transistor deck on empty simulation files and a kit that holds only the standard-cell netlist."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    lines = model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    library = tmp_path / "pdk" / model.CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text("* standard cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+
+
+def test_the_deck_raises_each_line_once_at_its_code(tmp_path, monkeypatch):
+    print("enable sources of the transistor deck")
+    lines = deck(tmp_path, monkeypatch)
     assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
     sources = {line.split()[0]: line for line in lines if line.startswith(("VMSB", "VLSB"))}
     assert len(sources) == 21
+    assert sources["VMSB0"].split()[1:3] == ["en_msb0", "vss"]
+    assert sources["VLSB5"].split()[1:3] == ["en_lsb5", "vss"]
     assert sources["VMSB0"].endswith("{vdd}") and "pwl" not in sources["VMSB0"]
     assert f"{model.step_time(128):.6e} 0" in sources["VMSB1"]
     assert f"{model.step_time(512):.6e} 0" in sources["VMSB7"]
@@ -128,25 +140,59 @@ def test_bench_outside_signoff_fails(monkeypatch):
         model.main([])
 
 
-def test_the_deck_carries_the_shared_pins_and_package(tmp_path):
-    print("pins, package and supplies of the transistor deck")
+def test_the_deck_puts_the_die_in_transmit_on_the_shared_pins(tmp_path, monkeypatch):
+    print("die, pins and supplies of the transistor deck")
+    lines = deck(tmp_path, monkeypatch)
+    assert f".include {model.DIE}" in lines
+    assert f".include {tmp_path / 'pdk' / model.CELLS}" in lines
+    assert f".include {model.PINS}" in lines
+    assert "VDD vdd_board 0 {vdd}" in lines
+    assert "XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins" in lines
+
+    # the die's ports in order, the register outputs driven with no resistor between
+    start = next(index for index, line in enumerate(lines) if line.startswith("XDIE "))
+    ports = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:start + 4]]).split()[1:]
+    assert ports[:5] == ["vdd", "vss", "vddio", "ckin_p", "ckin_n"]
+    assert ports[5:26] == [f"en_msb{index}" for index in range(15)] + [f"en_lsb{index}" for index in range(6)]
+    assert ports[26:] == ["en_test", "en_rst", "en_sel_p", "en_sel_n", "ibias", "testout", "top_p", "top_n",
+                          "scpa_die"]
+    assert "VTEST en_test vss 0" in lines and "VRST en_rst vss {vdd}" in lines
+    assert "VSELP en_sel_p vss 0" in lines and "VSELN en_sel_n vss 0" in lines
+    assert sorted(line.split()[0] for line in lines if line.startswith("R")) == ["RCKN", "RCKP"]
+    assert not any(line.startswith(("CPAD", "XNET", "XFEED", "XDUT")) for line in lines)
+
+
+def test_the_deck_without_the_standard_cells_fails(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    lines = model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
-    assert f".include {model.PINS}" in lines
-    assert f".include {model.PACKAGE}" in lines
-    assert "VDD vdd_board 0 {vdd}" in lines
-    assert any(line.startswith("XPINS vdd vss vddio top_p top_n top_p top_n vdd_board") for line in lines)
-    assert not any(line.startswith(("CPAD", "RLOAD", "XNET")) for line in lines)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(blocks.BlockError, match="PDK_ROOT"):
+        model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(blocks.BlockError, match="missing"):
+        model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
 
 
-def test_pad_and_load_of_the_model_match_the_shared_pins():
-    print("pad and load in benches/pins.spice against the model's")
+def elements(path, names):
+    """Values of the named two-terminal elements of a netlist."""
     values = {}
-    for line in open(model.PINS):
+    for line in open(path):
         fields = line.split()
-        if fields and fields[0] in ("CPADP", "CPADN", "RLOAD"):
+        if fields and fields[0] in names:
             values[fields[0]] = blocks.spice_value(fields[3])
-    assert values["CPADP"] == pytest.approx(model.PAD)
-    assert values["CPADN"] == pytest.approx(model.PAD)
-    assert values["RLOAD"] == pytest.approx(model.LOAD)
+    return values
+
+
+def test_pad_and_load_of_the_model_match_the_die_and_the_pins():
+    print("pads in spice/scpa_die.spice and load in benches/pins.spice against the model's")
+    pads = elements(model.DIE, ("CPADP", "CPADN"))
+    assert pads["CPADP"] == pytest.approx(model.PAD)
+    assert pads["CPADN"] == pytest.approx(model.PAD)
+    assert elements(model.PINS, ("RLOAD",))["RLOAD"] == pytest.approx(model.LOAD)
+
+
+def test_the_bond_wire_of_the_model_is_the_one_of_the_pins():
+    print("package that benches/pins.spice includes")
+    included = [line.split()[1] for line in open(model.PINS) if line.lower().startswith(".include")]
+    paths = [os.path.normpath(os.path.join(os.path.dirname(model.PINS), name)) for name in included]
+    assert os.path.normpath(model.PACKAGE) in paths

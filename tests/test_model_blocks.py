@@ -226,3 +226,59 @@ def test_wiring_deck_without_its_netlist_fails(tmp_path):
     netlist.write_text("* netlist\n")
     with pytest.raises(blocks.BlockError, match="missing"):
         blocks.wiring_deck(str(header), str(netlist), str(tmp_path))
+
+
+def test_load_deck_opens_the_feed_at_sort(tmp_path):
+    print("feed of the load deck in transmit and at sort")
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    root = os.path.join(os.path.dirname(NETWORK), "..")
+    lines, figures = blocks.load_deck(str(header), str(netlist), root, blocks.read_network(NETWORK), 1.8)
+    assert f".include {os.path.join(root, 'spice', 'top_feed.spice')}" in lines
+    assert "XFEED feed_p feed_n test vdd 0 top_feed" in lines
+    assert "VTEST test 0 0" in lines
+    assert not any("network_bias" in line for line in lines)
+
+    # TEST high and RST low from the sort case's operating point on
+    sort = lines.index("alter vtest dc=1.8")
+    assert lines.index("alter vrst dc=0") < sort < lines.index("op", sort)
+    assert all(not line.startswith("ac ") or f"{blocks.SORT_FREQUENCY}" in line for line in lines[sort:])
+    for half in blocks.HALVES:
+        assert f"sort:feed:{half}" in figures and f"g:feed:{half}" in figures
+
+
+def load_values():
+    """Figures of the load deck, the N half unlike the P half."""
+    values = {}
+    for half, scale in (("p", 1.0), ("n", 2.0)):
+        for probe, conductance, capacitance in (("taps", 9e-6, 7.5e-15), ("pin", 3e-6, 143e-15),
+                                                ("feed", 18e-6, 1e-15), ("switch", 37e-6, 0.6e-15)):
+            values[f"g:{probe}:{half}"] = conductance * scale
+            values[f"c:{probe}:{half}"] = capacitance * scale
+        values[f"sort:taps:{half}"] = 118e-15 * scale
+        values[f"sort:pin:{half}"] = 144e-15 * scale
+        values[f"sort:feed:{half}"] = 4e-15 * scale
+    for element in blocks.read_network(NETWORK):
+        if element["kind"] == "mim":
+            values[f"mim:{element['instance']}"] = 2e-12
+    return values
+
+
+def test_load_parameters_take_the_feed_at_sort():
+    print("feed of 4 fF on P and 8 fF on N at sort")
+    rows = blocks.load_parameters(load_values(), blocks.read_network(NETWORK))
+    rows = {(name, half): value for name, half, _, value in rows}
+    assert rows[("c_feed_sort", "p")] == pytest.approx(4e-15)
+    assert rows[("c_feed_sort", "n")] == pytest.approx(8e-15)
+    assert rows[("c_pin_sort", "n")] == pytest.approx(288e-15)
+    assert rows[("g_feed", "p")] == pytest.approx(18e-6)
+    assert rows[("c_feed", "n")] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("value", [0.0, -4e-15])
+def test_feed_without_capacitance_at_sort_fails(value):
+    values = load_values()
+    values["sort:feed:n"] = value
+    with pytest.raises(blocks.BlockError, match="feed load of half n at sort"):
+        blocks.load_parameters(values, blocks.read_network(NETWORK))

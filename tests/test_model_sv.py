@@ -21,7 +21,8 @@ NAMED = {
 PER_HALF = {
     "c_bridge": 115e-15, "c_sub": 45e-15, "c_top": 150e-15, "g_sub_switch": 40e-6, "c_sub_switch": 1e-15,
     "g_taps": 9e-6, "c_taps": 8e-15, "g_pin": 3e-6, "c_pin": 143e-15, "g_feed": 18e-6, "c_feed": 1e-15,
-    "c_taps_sort": 118e-15, "c_pin_sort": 144e-15, "c_block": 20e-12, "l_series": 18.4e-9, "r_series": 7.05,
+    "c_taps_sort": 118e-15, "c_pin_sort": 144e-15, "c_feed_sort": 5e-15, "c_block": 20e-12, "l_series": 18.4e-9,
+    "r_series": 7.05,
 }
 BITS = [12e-15 * 2 ** b for b in range(6)]
 COUPLINGS = {(1, 2): 50e-15, (16, 15): 20e-15, (21, 13): 15e-15, (0, 21): 0.2e-15}
@@ -141,17 +142,21 @@ def test_code_zero_gives_no_output(table):
     assert result[0]["power_dbm"] == -math.inf
 
 
+def read_weights(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()[1:]
+    return {(side, name): float(value) for side, name, value in (line.split(",") for line in lines)}
+
+
 def test_test_pin_weights_round_trip(tmp_path):
     print("weights from capacitances and back")
     rows = parameters()
     write(tmp_path / "first.txt", rows)
     runner.run(str(tmp_path), str(tmp_path / "first.txt"), [1023], str(tmp_path / "a.csv"), weights=str(tmp_path / "w.csv"))
-    with open(tmp_path / "w.csv") as handle:
-        lines = handle.read().splitlines()[1:]
-    weights = {(side, name): float(value) for side, name, value in (line.split(",") for line in lines)}
+    weights = read_weights(tmp_path / "w.csv")
     assert len(weights) == 42
     # a segment over the top-plate total, with SUB in series behind the bridge
-    top = 15 * 97e-15 + 115e-15 + 150e-15 + 16e-15 + 0.2e-12 + 144e-15 + 118e-15
+    top = 15 * 97e-15 + 115e-15 + 150e-15 + 16e-15 + 0.2e-12 + 144e-15 + 118e-15 + 5e-15
     sub = sum(BITS) + 115e-15 + 45e-15 + 1e-15
     determinant = top * sub - 115e-15 ** 2
     assert weights[("p", "seg1")] == pytest.approx(VDD * 97e-15 * sub / determinant, rel=1e-6)
@@ -165,6 +170,21 @@ def test_test_pin_weights_round_trip(tmp_path):
     first = runner.read_table(str(tmp_path / "a.csv"))
     second = runner.run(str(tmp_path), str(tmp_path / "back.txt"), [1023], str(tmp_path / "b.csv"))
     assert second[1023]["amplitude"] == pytest.approx(first[1023]["amplitude"], rel=1e-6)
+
+
+def test_feed_at_sort_loads_its_own_top_plate(tmp_path):
+    print("feed of 300 fF at sort on the P top plate alone")
+    rows = [row for row in parameters() if row[0] != "c_feed_sort"]
+    rows += [("c_feed_sort", "p", 0, 300e-15), ("c_feed_sort", "n", 0, 0.0)]
+    write(tmp_path / "feed.txt", rows)
+    runner.run(str(tmp_path), str(tmp_path / "feed.txt"), [1023], str(tmp_path / "a.csv"), weights=str(tmp_path / "w.csv"))
+    weights = read_weights(tmp_path / "w.csv")
+    sub = sum(BITS) + 115e-15 + 45e-15 + 1e-15
+    for side, feed in (("p", 300e-15), ("n", 0.0)):
+        top = 15 * 97e-15 + 115e-15 + 150e-15 + 16e-15 + 0.2e-12 + 144e-15 + 118e-15 + feed
+        determinant = top * sub - 115e-15 ** 2
+        assert weights[(side, "seg1")] == pytest.approx(VDD * 97e-15 * sub / determinant, rel=1e-6)
+        assert weights[(side, "lsb0")] == pytest.approx(VDD * 12e-15 * 115e-15 / determinant, rel=1e-6)
 
 
 @pytest.mark.parametrize("line", ["c_bridge q 0 1e-13", "c_segment p 16 1e-13", "c_bit p 6 1e-14",

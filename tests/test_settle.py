@@ -17,7 +17,7 @@ def record(events, droop=0.0):
     for edge, height in events:
         inp = inp + np.where(time >= edge, height, 0.0)
         out = out + np.where(time >= edge, height * (1 - np.exp(-(time - edge) / TAU)), 0.0)
-    return {"time": time, "v(testout)": out, "v(xdut.bufin)": inp}
+    return {"time": time, "v(testout)": out, "v(xdie.xcore.bufin)": inp}
 
 
 def run(tmp_path, monkeypatch, columns, *events):
@@ -68,6 +68,6 @@ def test_garbled_event_is_refused():
 
 def test_missing_input_column_fails(tmp_path, monkeypatch):
     columns = record([(20e-6, 0.096)])
-    del columns["v(xdut.bufin)"]
+    del columns["v(xdie.xcore.bufin)"]
     with pytest.raises(SystemExit):
         run(tmp_path, monkeypatch, columns, "seg:20e-6:60e-6")

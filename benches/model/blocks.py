@@ -435,19 +435,20 @@ def wiring_parameters(values):
 def load_deck(header, netlist, root, network, vdd):
     """Loads on TOP and SUB outside the array, in transmit and at sort, and the network's MIMs."""
     lines = ["* Loads of the top plates and sub-array nodes, and the network's MIMs"] + header_lines(header, netlist)
-    lines += [f".include {os.path.join(root, 'spice', 'top_pin.spice')}",
-              f".include {os.path.join(root, 'spice', 'network.spice')}",
-              "VDD vdd 0 {vdd}", "VDDIO vddio 0 {vddio}",
+    lines += [f".include {os.path.join(root, 'spice', name)}" for name in ("top_pin.spice", "top_feed.spice",
+                                                                            "network.spice")]
+    lines += ["VDD vdd 0 {vdd}", "VDDIO vddio 0 {vddio}", "VTEST test 0 0",
               "VRST rst 0 {vdd}", "VSELP sel_p 0 0", "VSELN sel_n 0 0", "CBUF bufin 0 5f"]
     for half in HALVES:
         lines += [f"ITOP_{half} 0 top_{half} dc 0 ac 0", f"ISUB_{half} 0 sub_{half} dc 0 ac 0",
                   f"VTAPS_{half} top_{half} sw_top_{half} 0", f"VSWITCH_{half} sub_{half} sw_sub_{half} 0",
                   f"VPIN_{half} top_{half} pin_{half} 0", f"XPIN_{half} pin_{half} vddio 0 top_pin",
                   f"VFEED_{half} top_{half} feed_{half} 0"]
-    # The feed has a supply of its own, so that it can hold the top plates at mid-rail for the sort case.
+    # A hold of 100 Mohm sets the top plates at mid-rail at sort, where the reset leaves them, because the
+    # feed is open and the taps are off there. It is 500 times the feed, and no probe carries its current.
     lines += ["XSW sw_top_p sw_top_n sw_sub_p sw_sub_n bufin rst sel_p sel_n vdd 0 testsw",
-              "XBIAS feed_p feed_n feed_supply 0 network_bias",
-              "VFEEDSUPPLY feed_supply 0 {vdd}"]
+              "XFEED feed_p feed_n test vdd 0 top_feed",
+              "VHOLD hold 0 {vdd/2}", "RHOLD_p top_p hold 100meg", "RHOLD_n top_n hold 100meg"]
 
     # each MIM of the network alone
     mims = [element for element in network if element["kind"] == "mim"]
@@ -486,11 +487,11 @@ def load_deck(header, netlist, root, network, vdd):
                   f"alter @{source}[acmag]=0", "destroy all"]
         figures.append(f"mim:{element['instance']}")
 
-    # sort: reset released, top plate at mid-rail
-    lines += ["alter vrst dc=0", f"alter vfeedsupply dc={vdd / 2:.6g}", "op"]
+    # sort: reset released, feed open, top plate held at mid-rail
+    lines += ["alter vrst dc=0", f"alter vtest dc={vdd:.6g}", "op"]
     for half in HALVES:
         lines += [f"alter @itop_{half}[acmag]=1", f"ac lin 1 {SORT_FREQUENCY} {SORT_FREQUENCY}"]
-        for probe in ("taps", "pin"):
+        for probe in ("taps", "pin", "feed"):
             lines += [f"let c = imag(i(v{probe}_{half})/v(top_{half}))/(2*pi*{SORT_FREQUENCY})",
                       f'echo "figure sort:{probe}:{half} $&c"']
             figures.append(f"sort:{probe}:{half}")
@@ -507,7 +508,7 @@ def load_parameters(values, network):
             if conductance < 0 or capacitance <= 0:
                 raise BlockError(f"{probe} load of half {half}: {conductance:.3g} S, {capacitance:.3g} F")
             rows += [(f"g_{name}", half, 0, conductance), (f"c_{name}", half, 0, capacitance)]
-        for probe in ("taps", "pin"):
+        for probe in ("taps", "pin", "feed"):
             capacitance = values[f"sort:{probe}:{half}"]
             if capacitance <= 0:
                 raise BlockError(f"{probe} load of half {half} at sort: {capacitance:.3g} F")

@@ -25,10 +25,12 @@ PERIOD = 1 / blocks.FREQUENCY
 HOLD = 15
 SETTLE = 9
 ORDER = (64, 128, 256, 512, 1023)
-# Pads, protection, package, network and load, shared with the transmit testbenches. The pad and load
-# below must match it.
+# The die and the package, network and load of the transmit testbenches. The model's pad must match the
+# die's and its load the board's.
+DIE = os.path.join(ROOT, "spice", "scpa_die.spice")
 PINS = os.path.join(ROOT, "benches", "pins.spice")
 PACKAGE = os.path.join(ROOT, "spice", "package.spice")
+CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 PAD = 0.2e-12
 LOAD = 50.0
 
@@ -48,21 +50,30 @@ def enables(code):
     return list(range(code >> 6)), [bit for bit in range(6) if code >> bit & 1]
 
 
-def transistor_deck(header, netlist):
-    """Core, pins with protection and network in one burst through the codes."""
-    lines = ["* SCPA model bench: the transistors at codes 64 to 1023"] + blocks.header_lines(header, netlist)
-    lines += [f".include {os.path.join(ROOT, 'spice', name)}" for name in ("scpa_core.spice", "network.spice",
-                                                                            "top_pin.spice", "package.spice")]
-    lines += [f".include {PINS}"]
+def cell_netlist():
+    """Standard-cell netlist of the sequencer's output cells on the die."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise blocks.BlockError("PDK_ROOT is not set, so the die's output cells cannot be read")
+    path = os.path.join(pdk_root, CELLS)
+    if not os.path.isfile(path):
+        raise blocks.BlockError(f"standard-cell netlist {path} is missing")
+    return path
 
-    # supplies at the board end of the bond wires; carrier, bias and code on the die
+
+def transistor_deck(header, netlist):
+    """The die on its package, network and load in one burst through the codes."""
+    lines = ["* SCPA model bench: the transistors at codes 64 to 1023"] + blocks.header_lines(header, netlist)
+    lines += [f".include {DIE}", f".include {cell_netlist()}", f".include {PINS}"]
+
+    # supplies at the board end of the bond wires; carrier and bias on the die
     lines += ["VDD vdd_board 0 {vdd}", "VDDIO vddio_board 0 {vddio}", "VBIAS bias_supply vss {vdd}",
               "IBIAS bias_supply ibias 10u",
               f"VCKP ckp_source vss sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 0)",
               f"VCKN ckn_source vss sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 180)",
               "RCKP ckp_source ckin_p 25", "RCKN ckn_source ckin_n 25"]
 
-    # each enable line rises once, at the first code that holds it
+    # register outputs: each enable rises once, at the first code that holds it
     edge = 100e-12
     first_on = {}
     for code in ORDER:
@@ -74,19 +85,19 @@ def transistor_deck(header, netlist):
             raise blocks.BlockError(f"{line} is never enabled, so code 1023 is not reached")
         code = first_on[line]
         if code == ORDER[0]:
-            lines.append(f"V{line.upper()} {line}_drive vss {{vdd}}")
+            lines.append(f"V{line.upper()} en_{line} vss {{vdd}}")
         else:
             start = step_time(code)
-            lines.append(f"V{line.upper()} {line}_drive vss pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
-        lines.append(f"R{line.upper()} {line}_drive {line} 1k")
+            lines.append(f"V{line.upper()} en_{line} vss pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
 
-    lines += ["RTEST vss test 1k", "RRST vdd rst 1k", "RSELP vss sel_p 1k", "RSELN vss sel_n 1k",
-              "XDUT vdd vss ckin_p ckin_n",
-              "+ " + " ".join(f"msb{index}" for index in range(15)),
-              "+ " + " ".join(f"lsb{index}" for index in range(6)),
-              "+ test rst sel_p sel_n ibias testout top_p top_n scpa_core",
+    # die in transmit: TEST low with the feed on, RST high, both select lines low
+    lines += ["VTEST en_test vss 0", "VRST en_rst vss {vdd}", "VSELP en_sel_p vss 0", "VSELN en_sel_n vss 0",
+              "XDIE vdd vss vddio ckin_p ckin_n",
+              "+ " + " ".join(f"en_msb{index}" for index in range(15)),
+              "+ " + " ".join(f"en_lsb{index}" for index in range(6)),
+              "+ en_test en_rst en_sel_p en_sel_n ibias testout top_p top_n scpa_die",
               "CTESTOUT testout vss 52p",
-              "XPINS vdd vss vddio top_p top_n top_p top_n vdd_board vddio_board rfout pins",
+              "XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins",
               ".save v(rfout) i(vdd)",
               # A step of at most 10 ps agrees with a 5 ps step within a tenth of the row's margin.
               ".control",
@@ -187,6 +198,7 @@ def main(argv=None):
         print(f"sub_parasitic_p_ff = {values[('c_sub', 'p', 0)] * 1e15:.3f}")
         print(f"top_parasitic_p_ff = {values[('c_top', 'p', 0)] * 1e15:.3f}")
         print(f"pin_p_ff = {values[('c_pin', 'p', 0)] * 1e15:.3f}")
+        print(f"feed_sort_p_ff = {values[('c_feed_sort', 'p', 0)] * 1e15:.3f}")
         print(f"switch_up_msb_ohm = {values[('r_up_segment', '-', 0)]:.2f}")
         print(f"switch_down_msb_ohm = {values[('r_down_segment', '-', 0)]:.2f}")
 

@@ -8,6 +8,7 @@ import wavefile  # noqa: E402
 
 # Settling is judged on the output less the buffer input, so that droop of the top plate is not counted.
 DELAY = 10e-6
+BUFFER_INPUT = "v(xdie.xcore.bufin)"
 
 
 def event(text):
@@ -35,9 +36,9 @@ def main(argv=None):
     try:
         path = os.path.join(wavefile.run_dir(), args.file)
         print(f"reading {path}")
-        table = wavefile.read(path, ["time", "v(testout)", "v(xdut.bufin)"])
+        table = wavefile.read(path, ["time", "v(testout)", BUFFER_INPUT])
         for name, edge, final in args.event:
-            errors[name] = settling_error(table["time"], table["v(testout)"], table["v(xdut.bufin)"], edge, final)
+            errors[name] = settling_error(table["time"], table["v(testout)"], table[BUFFER_INPUT], edge, final)
             print(f"settle_{name}_uv = {errors[name] * 1e6:.3f}")
     except wavefile.WaveError as error:
         wavefile.fail(str(error))

@@ -25,13 +25,16 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 | slice_msb, slice_lsb0 to slice_lsb5 | xschem/slice_*.sch | NAND of CK and EN, tapered chain, inverter switch; the LSB slices are timed with the whole sub-array toggling |
 | cap_array | layout/cap_array.tcl, spice/cap_array.spice | both halves of unit MIM capacitors, bridges and trim, common-centroid with a dummy ring, drawn in Magic |
 | testsw | xschem/testsw.sch | reset and select taps through 200 kohm poly, thick-oxide SUB reset switches, mid-rail divider |
+| top_feed | spice/top_feed.spice | DC feed of each top plate, 200 kohm of poly from VDD behind a thick-oxide PMOS that TEST opens at sort |
 | testbuf | xschem/testbuf.sch | two-stage Miller op-amp in unity gain, NMOS low-VT input pair |
 | decap | xschem/decap.sch | supply decoupling across VDD and VSS: 200 pF of MOS behind 0.8 ohm and 50 pF of MIM stacked over it |
 | array_wiring | spice/array_wiring.spice | resistance of each bottom-plate net of the array, computed from the drawing by layout/wiring.py (generated) |
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
 | top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, four diode banks in series to VSS and to VDDIO |
-| network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15 (board), DC feed from VDD (die) |
-| package | spice/package.spice | bond wires of 1 nH and 0.1 ohm, pads, the pad ring's decoupling on VDDIO and the die attach |
+| pad_ring_decap | spice/pad_ring_decap.spice | 100 pF of MIM behind 3.3 ohm from VDDIO to VSS in the pad ring |
+| scpa_die | spice/scpa_die.spice | every block on the die: the sequencer's output cells, scpa_core, top_feed, the pads, top_pin and pad_ring_decap |
+| network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15 (board) |
+| package | spice/package.spice | bond wires of 1 nH and 0.1 ohm and the die attach |
 | scpa_ctrl | rtl/scpa_ctrl.sv | test sequencer in SystemVerilog on sky130_fd_sc_hd, through the stock OpenROAD flow |
 | scpa_model | model/scpa_model.sv | real-number model of envelope amplitude, output power and phase against the code (Icarus) |
 
@@ -107,6 +110,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection at the burst's start and at steady state, bounce of VDD and VSS at the core |
 | whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim up to the first test step of the N side on the probe card, with TCK at 100 kHz around the first step of each side and 1 MHz between, then transmit at codes 1023 and 64 on the package and the board |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
+| sort | benches/sort.sp | the same sequence run by the sequencer in Icarus through d_cosim at TCK 100 kHz, weights and major-carry DNL |
 | settle | benches/settle.sp | test-pin settling after the reset release, segment 1 and LSB 0 |
 | buffer_ac | benches/buffer_ac.sp | loop gain and phase margin of the test buffer at both ends of its input range |
 | rx_startup | benches/rx_startup.sp | supply ramp to a clean clock at the slices, receiver and idle slices alone |
@@ -120,7 +124,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 | model | benches/model/model.py | model parameters from the blocks, the model over all codes, and the transistors at codes 1023, 512, 256, 128 and 64: output power and phase of both, worst power error |
 
-The testbenches tx, whole, array_rf and the transistor run of the model bench take the pads, the protection with its probes, the DC feed, the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
+Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. The benches drive the die where the sequencer's registers drive its output cells, and whole and sort run the sequencer itself. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
 The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and network_bias at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
 
