@@ -2,7 +2,6 @@ SCPA transmit-mode carry from output phasors at static codes
 .param vdd=1.8
 .param period={1/915e6}
 .include ../spice/scpa_die.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pins.spice
 
 * supplies at the board end of the bond wires, buffer bias on the die
@@ -36,13 +35,40 @@ VSEG2 seg2_drive vss pwl(0 0 {t1} 0 {t1+edge} {vdd} {t5} {vdd} {t5+edge} 0)
 VSEG3 seg3_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t5} {vdd} {t5+edge} 0)
 VSEG8 seg8_drive vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 VSEG9 seg9_drive vss pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+RM0 seg1_drive msb0 1k
+RM1 seg2_drive msb1 1k
+RM2 seg3_drive msb2 1k
+RM3 seg3_drive msb3 1k
+RM4 seg3_drive msb4 1k
+RM5 seg3_drive msb5 1k
+RM6 seg3_drive msb6 1k
+RM7 seg8_drive msb7 1k
+RM8 seg9_drive msb8 1k
+RM9 seg9_drive msb9 1k
+RM10 seg9_drive msb10 1k
+RM11 seg9_drive msb11 1k
+RM12 seg9_drive msb12 1k
+RM13 seg9_drive msb13 1k
+RM14 seg9_drive msb14 1k
+RL0 sub_drive lsb0 1k
+RL1 sub_drive lsb1 1k
+RL2 sub_drive lsb2 1k
+RL3 sub_drive lsb3 1k
+RL4 sub_drive lsb4 1k
+RL5 sub_drive lsb5 1k
 
-* die in transmit: the sequencer passes the code, TEST low with the feed on, RST high, buffer off
+* transmit mode: TEST low with the feed on, RST high, buffer off
+RTEST vss test 1k
+RRST vdd rst 1k
+RSELP vss sel_p 1k
+RSELN vss sel_n 1k
+
+* die
 * The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
 XDIE vdd vss vddio ckin_p ckin_n
-+ seg1_drive seg2_drive seg3_drive seg3_drive seg3_drive seg3_drive seg3_drive seg8_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive seg9_drive
-+ sub_drive sub_drive sub_drive sub_drive sub_drive sub_drive
-+ vss vdd vss vss ibias testout top_p top_n scpa_die
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n ibias testout top_p top_n scpa_die
 CTESTOUT testout vss 52p
 
 * package, network and load

@@ -2,7 +2,6 @@ Test buffer loop gain at both ends of the input range, die at sort
 .param vdd=1.8
 .param shift=0.15
 .include ../spice/scpa_die.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * probe card: needles on the supply pads, buffer bias
 VDD vdd 0 {vdd}
@@ -13,18 +12,42 @@ IBIAS vdd ibias 10u
 RCKP 0 ckin_p 25
 RCKN 0 ckin_n 25
 
-* sequencer's register outputs: test mode, RST open, P side selected, every enable low
-VTEST en_test 0 {vdd}
-VRST en_rst 0 0
-VSELP en_sel_p 0 {vdd}
-VSELN en_sel_n 0 0
-VIDLE en_idle 0 0
+* sequencer's levels: test mode, RST open, P side selected, every enable low
+VTEST test_drive 0 {vdd}
+RTEST test_drive test 1k
+VRST rst_drive 0 0
+RRST rst_drive rst 1k
+VSELP sel_p_drive 0 {vdd}
+RSELP sel_p_drive sel_p 1k
+VSELN sel_n_drive 0 0
+RSELN sel_n_drive sel_n 1k
+RMSB0 0 msb0 1k
+RMSB1 0 msb1 1k
+RMSB2 0 msb2 1k
+RMSB3 0 msb3 1k
+RMSB4 0 msb4 1k
+RMSB5 0 msb5 1k
+RMSB6 0 msb6 1k
+RMSB7 0 msb7 1k
+RMSB8 0 msb8 1k
+RMSB9 0 msb9 1k
+RMSB10 0 msb10 1k
+RMSB11 0 msb11 1k
+RMSB12 0 msb12 1k
+RMSB13 0 msb13 1k
+RMSB14 0 msb14 1k
+RLSB0 0 lsb0 1k
+RLSB1 0 lsb1 1k
+RLSB2 0 lsb2 1k
+RLSB3 0 lsb3 1k
+RLSB4 0 lsb4 1k
+RLSB5 0 lsb5 1k
 
 * die at sort, no network
 XDIE vdd 0 vddio ckin_p ckin_n
-+ en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle en_idle
-+ en_idle en_idle en_idle en_idle en_idle en_idle
-+ en_test en_rst en_sel_p en_sel_n ibias testout top_p top_n scpa_die
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n ibias testout top_p top_n scpa_die
 CTESTOUT testout 0 52p
 
 * Hold each top plate with a 1e9 H coil on the probe card, so the P tap passes the plate's bias to the

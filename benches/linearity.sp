@@ -1,7 +1,6 @@
 SCPA weights read at the test pin
 .param vdd=1.8
 .include ../spice/scpa_die.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * probe card: needles on the supply pads, buffer bias
 VDD vdd 0 {vdd}
@@ -12,42 +11,67 @@ IBIAS vdd ibias 10u
 RCKP 0 ckin_p 25
 RCKN 0 ckin_n 25
 
-* sequencer's register outputs: test mode, taps and enables
+* sequencer's levels: test mode, taps and enables
 * Each weight takes three 20 us phases of TCK (reset, code zero, weight) from 10 us on. The P side runs
 * 15 segments, LSB 0 to 5 and a null step with no enable, then the N side repeats them from 1330 us.
-VTEST en_test 0 {vdd}
-VRST en_rst 0 pulse({vdd} 0 30u 1n 1n 39.999u 60u)
-VSELP en_sel_p 0 pwl(0 {vdd} 1330u {vdd} 1330.001u 0)
-VSELN en_sel_n 0 pwl(0 0 1330u 0 1330.001u {vdd})
+VTEST test_drive 0 {vdd}
+RTEST test_drive test 1k
+VRST rst_drive 0 pulse({vdd} 0 30u 1n 1n 39.999u 60u)
+RRST rst_drive rst 1k
+VSELP sel_p_drive 0 pwl(0 {vdd} 1330u {vdd} 1330.001u 0)
+RSELP sel_p_drive sel_p 1k
+VSELN sel_n_drive 0 pwl(0 0 1330u 0 1330.001u {vdd})
+RSELN sel_n_drive sel_n 1k
 
 * one enable a step, the same on both sides
-VMSB0 en_msb0 0 pulse(0 {vdd} 50u 1n 1n 19.999u 1320u)
-VMSB1 en_msb1 0 pulse(0 {vdd} 110u 1n 1n 19.999u 1320u)
-VMSB2 en_msb2 0 pulse(0 {vdd} 170u 1n 1n 19.999u 1320u)
-VMSB3 en_msb3 0 pulse(0 {vdd} 230u 1n 1n 19.999u 1320u)
-VMSB4 en_msb4 0 pulse(0 {vdd} 290u 1n 1n 19.999u 1320u)
-VMSB5 en_msb5 0 pulse(0 {vdd} 350u 1n 1n 19.999u 1320u)
-VMSB6 en_msb6 0 pulse(0 {vdd} 410u 1n 1n 19.999u 1320u)
-VMSB7 en_msb7 0 pulse(0 {vdd} 470u 1n 1n 19.999u 1320u)
-VMSB8 en_msb8 0 pulse(0 {vdd} 530u 1n 1n 19.999u 1320u)
-VMSB9 en_msb9 0 pulse(0 {vdd} 590u 1n 1n 19.999u 1320u)
-VMSB10 en_msb10 0 pulse(0 {vdd} 650u 1n 1n 19.999u 1320u)
-VMSB11 en_msb11 0 pulse(0 {vdd} 710u 1n 1n 19.999u 1320u)
-VMSB12 en_msb12 0 pulse(0 {vdd} 770u 1n 1n 19.999u 1320u)
-VMSB13 en_msb13 0 pulse(0 {vdd} 830u 1n 1n 19.999u 1320u)
-VMSB14 en_msb14 0 pulse(0 {vdd} 890u 1n 1n 19.999u 1320u)
-VLSB0 en_lsb0 0 pulse(0 {vdd} 950u 1n 1n 19.999u 1320u)
-VLSB1 en_lsb1 0 pulse(0 {vdd} 1010u 1n 1n 19.999u 1320u)
-VLSB2 en_lsb2 0 pulse(0 {vdd} 1070u 1n 1n 19.999u 1320u)
-VLSB3 en_lsb3 0 pulse(0 {vdd} 1130u 1n 1n 19.999u 1320u)
-VLSB4 en_lsb4 0 pulse(0 {vdd} 1190u 1n 1n 19.999u 1320u)
-VLSB5 en_lsb5 0 pulse(0 {vdd} 1250u 1n 1n 19.999u 1320u)
+VMSB0 msb0_drive 0 pulse(0 {vdd} 50u 1n 1n 19.999u 1320u)
+RMSB0 msb0_drive msb0 1k
+VMSB1 msb1_drive 0 pulse(0 {vdd} 110u 1n 1n 19.999u 1320u)
+RMSB1 msb1_drive msb1 1k
+VMSB2 msb2_drive 0 pulse(0 {vdd} 170u 1n 1n 19.999u 1320u)
+RMSB2 msb2_drive msb2 1k
+VMSB3 msb3_drive 0 pulse(0 {vdd} 230u 1n 1n 19.999u 1320u)
+RMSB3 msb3_drive msb3 1k
+VMSB4 msb4_drive 0 pulse(0 {vdd} 290u 1n 1n 19.999u 1320u)
+RMSB4 msb4_drive msb4 1k
+VMSB5 msb5_drive 0 pulse(0 {vdd} 350u 1n 1n 19.999u 1320u)
+RMSB5 msb5_drive msb5 1k
+VMSB6 msb6_drive 0 pulse(0 {vdd} 410u 1n 1n 19.999u 1320u)
+RMSB6 msb6_drive msb6 1k
+VMSB7 msb7_drive 0 pulse(0 {vdd} 470u 1n 1n 19.999u 1320u)
+RMSB7 msb7_drive msb7 1k
+VMSB8 msb8_drive 0 pulse(0 {vdd} 530u 1n 1n 19.999u 1320u)
+RMSB8 msb8_drive msb8 1k
+VMSB9 msb9_drive 0 pulse(0 {vdd} 590u 1n 1n 19.999u 1320u)
+RMSB9 msb9_drive msb9 1k
+VMSB10 msb10_drive 0 pulse(0 {vdd} 650u 1n 1n 19.999u 1320u)
+RMSB10 msb10_drive msb10 1k
+VMSB11 msb11_drive 0 pulse(0 {vdd} 710u 1n 1n 19.999u 1320u)
+RMSB11 msb11_drive msb11 1k
+VMSB12 msb12_drive 0 pulse(0 {vdd} 770u 1n 1n 19.999u 1320u)
+RMSB12 msb12_drive msb12 1k
+VMSB13 msb13_drive 0 pulse(0 {vdd} 830u 1n 1n 19.999u 1320u)
+RMSB13 msb13_drive msb13 1k
+VMSB14 msb14_drive 0 pulse(0 {vdd} 890u 1n 1n 19.999u 1320u)
+RMSB14 msb14_drive msb14 1k
+VLSB0 lsb0_drive 0 pulse(0 {vdd} 950u 1n 1n 19.999u 1320u)
+RLSB0 lsb0_drive lsb0 1k
+VLSB1 lsb1_drive 0 pulse(0 {vdd} 1010u 1n 1n 19.999u 1320u)
+RLSB1 lsb1_drive lsb1 1k
+VLSB2 lsb2_drive 0 pulse(0 {vdd} 1070u 1n 1n 19.999u 1320u)
+RLSB2 lsb2_drive lsb2 1k
+VLSB3 lsb3_drive 0 pulse(0 {vdd} 1130u 1n 1n 19.999u 1320u)
+RLSB3 lsb3_drive lsb3 1k
+VLSB4 lsb4_drive 0 pulse(0 {vdd} 1190u 1n 1n 19.999u 1320u)
+RLSB4 lsb4_drive lsb4 1k
+VLSB5 lsb5_drive 0 pulse(0 {vdd} 1250u 1n 1n 19.999u 1320u)
+RLSB5 lsb5_drive lsb5 1k
 
 * die at sort, its top plates floating on their feed, taps and protection, no network
 XDIE vdd 0 vddio ckin_p ckin_n
-+ en_msb0 en_msb1 en_msb2 en_msb3 en_msb4 en_msb5 en_msb6 en_msb7 en_msb8 en_msb9 en_msb10 en_msb11 en_msb12 en_msb13 en_msb14
-+ en_lsb0 en_lsb1 en_lsb2 en_lsb3 en_lsb4 en_lsb5
-+ en_test en_rst en_sel_p en_sel_n ibias testout top_p top_n scpa_die
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n ibias testout top_p top_n scpa_die
 * The datasheet allows 100 pA of pad leakage on each top-plate pin besides the protection's own. It is
 * pushed into the top plate, the direction in which the protection leaks, so the two add.
 ILEAKP 0 top_p 100p

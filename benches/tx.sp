@@ -1,7 +1,6 @@
 SCPA transmit at peak code and 6 dB back-off
 .param vdd=1.8
 .include ../spice/scpa_die.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pins.spice
 
 * supplies at the board end of the bond wires, buffer bias on the die
@@ -23,15 +22,40 @@ RCKN ckn_source ckin_n 25
 * ss_hot) in the last 40 ns.
 VCODEHI code_high vss pwl(0 0 5n 0 5.2n {vdd})
 VCODEDROP code_drop vss pwl(0 0 5n 0 5.2n {vdd} 105n {vdd} 105.2n 0)
+RM0 code_high msb0 1k
+RM1 code_high msb1 1k
+RM2 code_high msb2 1k
+RM3 code_high msb3 1k
+RM4 code_high msb4 1k
+RM5 code_high msb5 1k
+RM6 code_high msb6 1k
+RM7 code_high msb7 1k
+RM8 code_drop msb8 1k
+RM9 code_drop msb9 1k
+RM10 code_drop msb10 1k
+RM11 code_drop msb11 1k
+RM12 code_drop msb12 1k
+RM13 code_drop msb13 1k
+RM14 code_drop msb14 1k
+RL0 code_drop lsb0 1k
+RL1 code_drop lsb1 1k
+RL2 code_drop lsb2 1k
+RL3 code_drop lsb3 1k
+RL4 code_drop lsb4 1k
+RL5 code_drop lsb5 1k
 
-* die in transmit: the sequencer passes the code, TEST low with the feed on, RST high, buffer off
-* Segments 1 to 8 follow code_high and the rest code_drop. The nodes vdd, vss and vddio are the die's rails,
-* and the board's ground is 0.
+* transmit mode: TEST low with the feed on, RST high, buffer off
+RTEST vss test 1k
+RRST vdd rst 1k
+RSELP vss sel_p 1k
+RSELN vss sel_n 1k
+
+* die
+* The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.
 XDIE vdd vss vddio ckin_p ckin_n
-+ code_high code_high code_high code_high code_high code_high code_high code_high
-+ code_drop code_drop code_drop code_drop code_drop code_drop code_drop
-+ code_drop code_drop code_drop code_drop code_drop code_drop
-+ vss vdd vss vss ibias testout top_p top_n scpa_die
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n ibias testout top_p top_n scpa_die
 CTESTOUT testout vss 52p
 
 * package, network and load

@@ -148,3 +148,8 @@ run or test that now covers the case. A row whose run is not built yet names the
      - tx, array_rf and the model bench's transistor run at every corner, and whole in transmit; tx prints
        the bounce of VDD and VSS at the core under row supply_bounce (in signoff/pending, 236 mV at
        ff_cold against 200 mV); supply_ac for the resonance
+   * - U4
+     - The top-plate feed stayed on at sort, so segment steps read 0.6 uV and the DNL 137 LSB.
+     - blocker
+     - A thick-oxide PMOS on TEST opens the feed at sort.
+     - sort on the die netlist, row sort_carry_dnl

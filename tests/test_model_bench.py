@@ -35,25 +35,22 @@ def test_enables_of_each_code():
     assert model.enables(65) == ([0], [0])
 
 
-def deck(tmp_path, monkeypatch):
-    """Transistor deck on empty simulation files and a kit that holds only the standard-cell netlist."""
+def deck(tmp_path):
+    """Transistor deck on empty simulation files."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    library = tmp_path / "pdk" / model.CELLS
-    library.parent.mkdir(parents=True)
-    library.write_text("* standard cells\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     return model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
 
 
-def test_the_deck_raises_each_line_once_at_its_code(tmp_path, monkeypatch):
+def test_the_deck_raises_each_line_once_at_its_code(tmp_path):
     print("enable sources of the transistor deck")
-    lines = deck(tmp_path, monkeypatch)
+    lines = deck(tmp_path)
     assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
     sources = {line.split()[0]: line for line in lines if line.startswith(("VMSB", "VLSB"))}
     assert len(sources) == 21
-    assert sources["VMSB0"].split()[1:3] == ["en_msb0", "vss"]
-    assert sources["VLSB5"].split()[1:3] == ["en_lsb5", "vss"]
+    assert sources["VMSB0"].split()[1:3] == ["msb0_drive", "vss"]
+    assert sources["VLSB5"].split()[1:3] == ["lsb5_drive", "vss"]
+    assert "RMSB0 msb0_drive msb0 1k" in lines and "RLSB5 lsb5_drive lsb5 1k" in lines
     assert sources["VMSB0"].endswith("{vdd}") and "pwl" not in sources["VMSB0"]
     assert f"{model.step_time(128):.6e} 0" in sources["VMSB1"]
     assert f"{model.step_time(512):.6e} 0" in sources["VMSB7"]
@@ -140,37 +137,23 @@ def test_bench_outside_signoff_fails(monkeypatch):
         model.main([])
 
 
-def test_the_deck_puts_the_die_in_transmit_on_the_shared_pins(tmp_path, monkeypatch):
+def test_the_deck_puts_the_die_in_transmit_on_the_shared_pins(tmp_path):
     print("die, pins and supplies of the transistor deck")
-    lines = deck(tmp_path, monkeypatch)
+    lines = deck(tmp_path)
     assert f".include {model.DIE}" in lines
-    assert f".include {tmp_path / 'pdk' / model.CELLS}" in lines
     assert f".include {model.PINS}" in lines
     assert "VDD vdd_board 0 {vdd}" in lines
     assert "XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins" in lines
 
-    # the die's ports in order, the register outputs driven with no resistor between
+    # the die's ports in order, each logic pin through 1 kohm
     start = next(index for index, line in enumerate(lines) if line.startswith("XDIE "))
     ports = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:start + 4]]).split()[1:]
     assert ports[:5] == ["vdd", "vss", "vddio", "ckin_p", "ckin_n"]
-    assert ports[5:26] == [f"en_msb{index}" for index in range(15)] + [f"en_lsb{index}" for index in range(6)]
-    assert ports[26:] == ["en_test", "en_rst", "en_sel_p", "en_sel_n", "ibias", "testout", "top_p", "top_n",
-                          "scpa_die"]
-    assert "VTEST en_test vss 0" in lines and "VRST en_rst vss {vdd}" in lines
-    assert "VSELP en_sel_p vss 0" in lines and "VSELN en_sel_n vss 0" in lines
-    assert sorted(line.split()[0] for line in lines if line.startswith("R")) == ["RCKN", "RCKP"]
+    assert ports[5:26] == [f"msb{index}" for index in range(15)] + [f"lsb{index}" for index in range(6)]
+    assert ports[26:] == ["test", "rst", "sel_p", "sel_n", "ibias", "testout", "top_p", "top_n", "scpa_die"]
+    assert "RTEST vss test 1k" in lines and "RRST vdd rst 1k" in lines
+    assert "RSELP vss sel_p 1k" in lines and "RSELN vss sel_n 1k" in lines
     assert not any(line.startswith(("CPAD", "XNET", "XFEED", "XDUT")) for line in lines)
-
-
-def test_the_deck_without_the_standard_cells_fails(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(blocks.BlockError, match="PDK_ROOT"):
-        model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(blocks.BlockError, match="missing"):
-        model.transistor_deck(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
 
 
 def elements(path, names):

@@ -30,7 +30,6 @@ ORDER = (64, 128, 256, 512, 1023)
 DIE = os.path.join(ROOT, "spice", "scpa_die.spice")
 PINS = os.path.join(ROOT, "benches", "pins.spice")
 PACKAGE = os.path.join(ROOT, "spice", "package.spice")
-CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 PAD = 0.2e-12
 LOAD = 50.0
 
@@ -50,21 +49,10 @@ def enables(code):
     return list(range(code >> 6)), [bit for bit in range(6) if code >> bit & 1]
 
 
-def cell_netlist():
-    """Standard-cell netlist of the sequencer's output cells on the die."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise blocks.BlockError("PDK_ROOT is not set, so the die's output cells cannot be read")
-    path = os.path.join(pdk_root, CELLS)
-    if not os.path.isfile(path):
-        raise blocks.BlockError(f"standard-cell netlist {path} is missing")
-    return path
-
-
 def transistor_deck(header, netlist):
     """The die on its package, network and load in one burst through the codes."""
     lines = ["* SCPA model bench: the transistors at codes 64 to 1023"] + blocks.header_lines(header, netlist)
-    lines += [f".include {DIE}", f".include {cell_netlist()}", f".include {PINS}"]
+    lines += [f".include {DIE}", f".include {PINS}"]
 
     # supplies at the board end of the bond wires; carrier and bias on the die
     lines += ["VDD vdd_board 0 {vdd}", "VDDIO vddio_board 0 {vddio}", "VBIAS bias_supply vss {vdd}",
@@ -73,7 +61,7 @@ def transistor_deck(header, netlist):
               f"VCKN ckn_source vss sin(0 0.4 {blocks.FREQUENCY:.6g} 0 0 180)",
               "RCKP ckp_source ckin_p 25", "RCKN ckn_source ckin_n 25"]
 
-    # register outputs: each enable rises once, at the first code that holds it
+    # each enable line rises once, at the first code that holds it
     edge = 100e-12
     first_on = {}
     for code in ORDER:
@@ -85,17 +73,18 @@ def transistor_deck(header, netlist):
             raise blocks.BlockError(f"{line} is never enabled, so code 1023 is not reached")
         code = first_on[line]
         if code == ORDER[0]:
-            lines.append(f"V{line.upper()} en_{line} vss {{vdd}}")
+            lines.append(f"V{line.upper()} {line}_drive vss {{vdd}}")
         else:
             start = step_time(code)
-            lines.append(f"V{line.upper()} en_{line} vss pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
+            lines.append(f"V{line.upper()} {line}_drive vss pwl(0 0 {start:.6e} 0 {start + edge:.6e} {{vdd}})")
+        lines.append(f"R{line.upper()} {line}_drive {line} 1k")
 
     # die in transmit: TEST low with the feed on, RST high, both select lines low
-    lines += ["VTEST en_test vss 0", "VRST en_rst vss {vdd}", "VSELP en_sel_p vss 0", "VSELN en_sel_n vss 0",
+    lines += ["RTEST vss test 1k", "RRST vdd rst 1k", "RSELP vss sel_p 1k", "RSELN vss sel_n 1k",
               "XDIE vdd vss vddio ckin_p ckin_n",
-              "+ " + " ".join(f"en_msb{index}" for index in range(15)),
-              "+ " + " ".join(f"en_lsb{index}" for index in range(6)),
-              "+ en_test en_rst en_sel_p en_sel_n ibias testout top_p top_n scpa_die",
+              "+ " + " ".join(f"msb{index}" for index in range(15)),
+              "+ " + " ".join(f"lsb{index}" for index in range(6)),
+              "+ test rst sel_p sel_n ibias testout top_p top_n scpa_die",
               "CTESTOUT testout vss 52p",
               "XPINS vdd vss vddio top_p top_n vdd_board vddio_board rfout pins",
               ".save v(rfout) i(vdd)",

@@ -9,15 +9,16 @@ This is a differential 10-bit split-array switched-capacitor power amplifier (SC
                                        |
                                        v
                                    scpa_ctrl --> step_side, step_weight, step_phase, done
-                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
+                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw, testbuf and top_feed)
                                         v  v
  CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> bond wire, network (board) --> RFOUT, 50 ohm
                                                        |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
+                                                       |                  +--> top_feed (200 kohm from VDD, open while TEST is high)
                                                      testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
                                        VCM (mid-rail)        IBIAS (10 uA) --^
 ```
 
-TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N drive the reset and select taps of testsw.
+TEST holds both carrier clocks high, enables testbuf and opens top_feed. RST, SEL_P and SEL_N drive the reset and select taps of testsw.
 
 | Block | Source | Content |
 | --- | --- | --- |
@@ -32,7 +33,7 @@ TEST holds both carrier clocks high and enables testbuf. RST, SEL_P and SEL_N dr
 | scpa_core | spice/scpa_core.spice | the core above the leaves |
 | top_pin | spice/top_pin.spice | protection of TOP_P and TOP_N, four diode banks in series to VSS and to VDDIO |
 | pad_ring_decap | spice/pad_ring_decap.spice | 100 pF of MIM behind 3.3 ohm from VDDIO to VSS in the pad ring |
-| scpa_die | spice/scpa_die.spice | every block on the die: the sequencer's output cells, scpa_core, top_feed, the pads, top_pin and pad_ring_decap |
+| scpa_die | spice/scpa_die.spice | every analog block on the die with its pads: scpa_core, top_feed, top_pin and pad_ring_decap |
 | network | spice/network.spice | DC blocks, series coils, lattice balun and L-match, coils of Q 15 (board) |
 | package | spice/package.spice | bond wires of 1 nH and 0.1 ohm and the die attach |
 | scpa_ctrl | rtl/scpa_ctrl.sv | test sequencer in SystemVerilog on sky130_fd_sc_hd, through the stock OpenROAD flow |
@@ -124,7 +125,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 | model | benches/model/model.py | model parameters from the blocks, the model over all codes, and the transistors at codes 1023, 512, 256, 128 and 64: output power and phase of both, worst power error |
 
-Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. The benches drive the die where the sequencer's registers drive its output cells, and whole and sort run the sequencer itself. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
+Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. whole and sort run the sequencer itself with its output cells, and the other testbenches hold its outputs at logic levels through 1 kohm. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
 The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and network_bias at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
 

@@ -7,15 +7,16 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
                                        |
                                        v
                                    scpa_ctrl --> step_side, step_weight, step_phase, done
-                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw and testbuf)
+                          MSB, LSB (EN) |  |  TEST, RST, SEL_P, SEL_N (to rx, testsw, testbuf and top_feed)
                                         v  v
  CKIN_P/N --> rx --CKP/CKN--> 2 x 21 slices --BP--> cap_array --TOP_P/N--+--> bond wire, network (board) --> RFOUT, 50 ohm
                                                        |  SUB_P/N         +--> top_pin (to VSS and VDDIO)
+                                                       |                  +--> top_feed (200 kohm from VDD, open while TEST is high)
                                                      testsw --BUFIN--> testbuf --> TESTOUT (50 pF)
                                        VCM (mid-rail)        IBIAS (10 uA) --^
 ```
 
-TEST holds both carrier clocks high and enables testbuf. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS.
+TEST holds both carrier clocks high, enables testbuf and opens top_feed. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS. The die netlist (scpa_die) adds the DC feed of the top plates (top_feed), the pads, the pin protection and the pad ring's decoupling. Every testbench of the core instantiates it, with only the sequencer, the probe card, the tester, the package and the board around it.
 
 Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. Figures that name an earlier run were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
 
@@ -30,7 +31,7 @@ Unless a table or paragraph names another run, the figures on this page come fro
 | CKIN_P, CKIN_N | in | carrier at 915 MHz, AC-coupled inside the receiver |
 | MSB0 to MSB14 | in | thermometer code of the 15 segments |
 | LSB0 to LSB5 | in | binary code of the sub-array |
-| TEST | in | sort mode, holds the carrier clocks high and enables the test buffer |
+| TEST | in | sort mode, holds the carrier clocks high, enables the test buffer and opens the DC feed of the top plates |
 | RST | in | resets the top plates (through 200 kohm) and the sub-array nodes to VCM, high in transmit |
 | SEL_P, SEL_N | in | connect the test buffer to the P or the N top plate, both low in transmit |
 | IBIAS | in | bias current of the test buffer, into the pin |
@@ -73,7 +74,7 @@ Connect the outputs msb, lsb, test, rst, sel_p and sel_n of scpa_ctrl to the cor
 
 Each of TOP_P and TOP_N is protected by four diode banks in series to VSS and four to VDDIO, which adds 0.112 pF at 0.9 V. No junction of the core touches a top plate, so the pin may swing by up to four diode drops beyond either rail before the protection conducts. A bank counts as conducting once it passes 1 uA, which it does at 0.29 V at 125 C. VDD and VDDIO are independent, so the window must hold at every pairing of the two, and it is narrowest with VDDIO at 3.0 V and VDD at 1.98 V. doc/pin_protection.md gives the window at each temperature and the ESD trade-off of the fourth bank.
 
-The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. network_bias, on the die at each pad, feeds each top plate from VDD through 200 kohm of the same poly as the reset taps, behind the network's 20 pF DC block. This holds the top plates at 0.756 VDD, in the middle of the protection's window at 125 C and VDDIO 3.0 V, over the resistor corners. The reset taps then pull VCM up to 0.512 VDD in transmit. The level settles with a time constant of about 2.2 us, and a burst's first edges lift it by up to 0.1 V, which then decays.
+The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. top_feed, on the die at each pad, feeds each top plate from VDD through 200 kohm of the same poly as the reset taps, behind the network's 20 pF DC block. A thick-oxide PMOS at the VDD end of each feed resistor is on while TEST is low and opens the feed at sort. This holds the top plates at 0.756 VDD, in the middle of the protection's window at 125 C and VDDIO 3.0 V, over the resistor corners. The reset taps then pull VCM up to 0.512 VDD in transmit. The level settles with a time constant of about 2.2 us, and a burst's first edges lift it by up to 0.1 V, which then decays.
 
 The test buffer draws about 145 uA while TEST is high (schematic). While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
 
@@ -118,7 +119,7 @@ The model gives output power and phase at every code, but no DC power, so the sy
 | Element | Value |
 | --- | --- |
 | DC block at each top plate | 20 pF |
-| DC feed of each top plate, on the die | 200 kohm from VDD (res_high_po) |
+| DC feed of each top plate, on the die | 200 kohm from VDD (res_high_po) behind a pfet_g5v0d10v5 of 4 by 0.5 um, open while TEST is high |
 | Bond wire at each top plate | 1 nH, 0.1 ohm (package) |
 | Series coil at each top plate | 17.4 nH, Q 15 |
 | Lattice balun, 72 ohm differential to 72 ohm | 12.5 nH (Q 15) and 2.42 pF arms |
@@ -129,7 +130,7 @@ The series coils resonate with about 2.0 pF at each top plate, which counts the 
 
 ### Package and supply
 
-The network sits on the board, behind the bond wires of TOP_P and TOP_N. The pin protection and the DC feed (network_bias) sit on the die at the TOP_P and TOP_N pads. The package model (spice/package.spice) gives every pin in use a pad and a bond wire of 1 nH and 0.1 ohm, and the testbenches draw the wires one by one without mutual inductance.
+The network sits on the board, behind the bond wires of TOP_P and TOP_N. The pin protection and the DC feed (top_feed) sit on the die at the TOP_P and TOP_N pads. The die netlist gives every pin in use a pad, and the package model (spice/package.spice) a bond wire of 1 nH and 0.1 ohm, and the testbenches draw the wires one by one without mutual inductance.
 
 | Pin | Bond wires | Pad | Notes |
 | --- | --- | --- | --- |
@@ -231,7 +232,7 @@ The switches and the wiring come from the model bench of the CI run of commit 55
 
 ## Wafer sort
 
-At sort the network is not attached. Each top plate then sees its array, its wiring, its two test taps and its pin with the protection, about 2.2 pF. The tester reads each weight in three phases of TCK. A reset phase sets the top plates to VCM through 200 kohm and the sub-array nodes through their own switches. A code-zero phase releases RST, and you read V0. A weight phase raises the one enable of the weight under test, and you read V1. The weight is V1 - V0. Both readings follow the same reset, so the kT/C noise that RST leaves on the top plate and the offset of the test buffer cancel in the difference.
+At sort the network is not attached and TEST opens the DC feed. Each top plate then sees its array, its wiring, its two test taps, its open feed and its pin with the protection, about 2.2 pF. The tester reads each weight in three phases of TCK. A reset phase sets the top plates to VCM through 200 kohm and the sub-array nodes through their own switches. A code-zero phase releases RST, and you read V0. A weight phase raises the one enable of the weight under test, and you read V1. The weight is V1 - V0. Both readings follow the same reset, so the kT/C noise that RST leaves on the top plate and the offset of the test buffer cancel in the difference.
 
 ### Running the sequence
 
@@ -300,7 +301,7 @@ The table comes from the linearity, settle, buffer_ac and whole testbenches of t
 
 ### Noise at the test pin
 
-The transient testbenches are noiseless, so the carry DNL above holds for a noiseless reading. ngspice has no periodic noise analysis, so the figures below are an estimate from .noise on the test path held in its code-zero state (TEST high, SEL_P high, RST low, every enable low). The testbench testpin_noise contains the whole core with the extracted array, the pin protection, 0.2 pF of pad on each top plate, the buffer with its 10 uA and 52 pF at TESTOUT. It leaves out the 100 pA of pad leakage, because an ideal source makes no noise. The figures come from `signoff sim signoff/scpa.toml testpin_noise` at every corner on commit 7a496cc, whose circuits are those of commit f70f31f, before the slices were balanced (extracted array, other blocks schematic). `signoff run` skips this design bench, because no row uses it, so the CI run of commit edeb3a4 did not repeat it.
+The transient testbenches are noiseless, so the carry DNL above holds for a noiseless reading. ngspice has no periodic noise analysis, so the figures below are an estimate from .noise on the test path held in its code-zero state (TEST high, SEL_P high, RST low, every enable low). The testbench testpin_noise contains the whole die with the extracted array, the open feed, the pin protection and 0.2 pF of pad on each top plate, the buffer with its 10 uA and 52 pF at TESTOUT. It leaves out the 100 pA of pad leakage, because an ideal source makes no noise. The figures come from `signoff sim signoff/scpa.toml testpin_noise` at every corner on commit 7a496cc, whose circuits are those of commit f70f31f, before the slices were balanced (extracted array, other blocks schematic). `signoff run` skips this design bench, because no row uses it, so the CI run of commit edeb3a4 did not repeat it. On the die of commit ed64af3 at tt, with the feed open, `signoff sim signoff/scpa.toml testpin_noise --corner tt` gives 118.6 uV for an instantaneous sample, 74.7 uV of it from the select tap and 0.22 uV from the feed's resistor, and a top plate of 2.22 pF.
 
 The output noise is integrated from 1 kHz, below which the difference of two readings 20 us apart cancels most of it. Two upper bounds are given. An instantaneous sample takes everything the buffer passes, so that band runs to 100 MHz, well past the buffer's closed-loop bandwidth into 52 pF. A reading averaged over the last 10 us of a 20 us phase has a noise bandwidth of 50 kHz.
 
@@ -323,9 +324,9 @@ The kT/C noise that RST freezes on the top plate does not reach the weights, bec
 
 The select tap's 200 kohm is the largest single source at every corner but ss_cold, and the bias reference and the input pair of the buffer come next. At ss_cold the transmission gates of the select and reset taps sit in weak inversion at mid-rail of 1.62 V, and their channels take over. In a scratch deck that the project does not keep, the pair of one tap measured 3.7 Mohm there (gates at 1.62 V and 0 V, channel at 0.81 V). The kit's MOS noise model also reads below 4kT/R at zero drain voltage in that state. Integrated on 1 pF, the tap NMOS gave 48.9 uV and the tap PMOS 47.3 uV, against the 56.7 uV of kT/C. This is why the .noise figure of the reset state lies under kT/C at ss_cold. Take the capacitance row as the kT/C at that corner, and the reading noise at ss_cold as a lower estimate. A copy of the testbench printed every device's share at each corner, and every poly resistor made noise and no share was negative.
 
-### Direct drive
+### Sort testbenches
 
-The linearity and settle testbenches drive the core pins directly with the same sequence at 50 kHz, from sources behind 1 kohm. You can do the same if the chip brings the core pins out, with the timing above.
+The sort testbench runs scpa_ctrl in Icarus through d_cosim on the whole die at TCK 100 kHz, the fastest clock above, and reads every level 0.1 us before the next rising edge. The row sort_carry_dnl holds the major-carry DNL of its weights, on the die without mismatch, to 0.5 LSB at every corner. The linearity and settle testbenches drive the die's logic pins with the sequence above at 50 kHz, from sources behind 1 kohm in place of the sequencer, and linearity runs six mismatch samples at every corner.
 
 ## Results by corner
 
@@ -335,45 +336,46 @@ The tables below are written by doc/rows.py from the spec/table.md and spec/valu
 
 <!-- rows: begin, written by doc/rows.py -->
 
-Rows of signoff/scpa.toml, with the tree at commit 5531936. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/scpa.toml, with the tree at commit ed64af3. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/scpa.toml`
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Peak output power into 50 ohm through the lumped network | at least 7 | 10.03 | 8.009 | 8.224 | 10.55 | 10.39 | dBm | schematic | met on the schematic |
-| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.7 | 26.21 | 29.18 | 27.51 | 24.56 | % | schematic | met on the schematic |
+| Peak output power into 50 ohm through the lumped network | at least 7 | 10.03 | 8.009 | 8.225 | 10.55 | 10.39 | dBm | schematic | met on the schematic |
+| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.71 | 26.21 | 29.19 | 27.5 | 24.56 | % | schematic | met on the schematic |
 | DC power at peak code | at most 40 | 33.91 |  |  |  |  | mW | schematic | met on the schematic |
-| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2492 to 0.3404 | 0.2098 to 0.2965 | 0.2066 to 0.2844 | 0.3 to 0.3933 | 0.3021 to 0.394 | LSB | schematic | met on the schematic |
-| Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.278 | 0.617 | 0.24 | 0.301 | 1.108 | uV | schematic | met on the schematic |
-| Test buffer phase margin in unity gain, 50 pF load | at least 55 | 78.64 | 82.52 | 86.85 | 73.91 | 70.48 | deg | schematic | met on the schematic |
-| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.417 to 1.553 | 4.352 to 4.552 | 3.498 to 3.711 | 0.9098 to 1.034 | 2.971 to 3.119 | LSB | schematic | missed on the schematic |
-| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.1134 | 0.2436 | 0.2001 | 0.0641 | 0.0948 | dB | schematic | met on the schematic |
-| Second harmonic at peak code (stretch) | at most -40 | -51.73 | -38.9 | -44.38 | -46.15 | -45.84 | dBc | schematic | missed on the schematic (stretch) |
+| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2556 to 0.3298 | 0.2157 to 0.2882 | 0.2154 to 0.2739 | 0.3055 to 0.3835 | 0.3071 to 0.3843 | LSB | schematic | met on the schematic |
+| Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.279 | 0.623 | 0.24 | 0.302 | 1.18 | uV | schematic | met on the schematic |
+| Test buffer phase margin in unity gain, 50 pF load | at least 55 | 79.13 | 81.85 | 77.13 | 75.72 | 71.86 | deg | schematic | met on the schematic |
+| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.422 to 1.587 | 4.292 to 4.429 | 3.463 to 3.63 | 0.8519 to 1.096 | 2.832 to 3.155 | LSB | schematic | missed on the schematic |
+| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.1136 | 0.2439 | 0.2001 | 0.0641 | 0.0949 | dB | schematic | met on the schematic |
+| Second harmonic at peak code (stretch) | at most -40 | -52.76 | -39.21 | -45.65 | -46.27 | -45.68 | dBc | schematic | missed on the schematic (stretch) |
 | System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.39 | 12.33 | 13.85 | 14.59 | 12.73 | % | schematic | missed on the schematic (stretch) |
-| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0812 |  |  |  |  | dB | schematic | met on the schematic |
-| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0812 | 0.1919 | 0.1024 | 0.0268 | 0.0932 | dB | schematic | met on the schematic |
+| Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0813 |  |  |  |  | dB | schematic | met on the schematic |
+| Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0813 | 0.1927 | 0.1031 | 0.027 | 0.0932 | dB | schematic | met on the schematic |
 | Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.09 | 78.15 | 94.43 | 66.02 | 52 | ns | schematic | met on the schematic |
 | Self-checking bench of the control logic around the model | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Routing violations of the control logic after the stock flow | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 9.379 |  |  |  |  | ns | configured | met |
 | Worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.3313 |  |  |  |  | ns | configured | met |
-| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 917.8 to 918.5 | 1978 to 1980 | 798.1 to 798.9 | 1052 to 1053 | 2602 to 2604 | uV | schematic | met on the schematic |
-| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 921.2 to 921.7 | 1985 to 1986 | 800.8 to 801.4 | 1057 to 1057 | 2613 to 2614 | uV | schematic | met on the schematic |
-| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.4901 | 0.4566 | 0.4904 | 0.5222 | 0.4457 | V | schematic | met on the schematic |
-| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.648 | 2.389 | 2.403 | 2.883 | 2.861 | V | schematic | met on the schematic |
+| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 922.2 to 923 | 2000 to 2006 | 801.1 to 801.9 | 1058 to 1059 | 2767 to 2822 | uV | schematic | met on the schematic |
+| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 925.3 to 926.2 | 2008 to 2012 | 803.6 to 804.3 | 1063 to 1064 | 2787 to 2829 | uV | schematic | met on the schematic |
+| Major-carry DNL from the weights that the sequencer reads on the whole die at TCK 100 kHz (project) | at most 0.5 | 0.2239 | 0.1812 | 0.1831 | 0.2752 | 0.2764 | LSB | schematic | met on the schematic |
+| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.4893 | 0.4677 | 0.5241 | 0.5227 | 0.4437 | V | schematic | met on the schematic |
+| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.648 | 2.386 | 2.393 | 2.881 | 2.859 | V | schematic | met on the schematic |
 | Most that a test tap node goes beyond either rail in a burst (project) | at most 0.1 | 0 | 0 | 0 | 0 | 0 | V | schematic | met on the schematic |
-| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.207 | 0.8514 | 0.774 | 0.2732 | 0.1583 | LSB | schematic | missed on the schematic |
-| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.119 | -1.393 | 0.015 | 0.235 | -0.423 | deg | schematic | met on the schematic (stretch) |
-| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.62 | 74.77 | 74.37 | 83.97 | 84.47 | mV | schematic | met on the schematic |
-| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.96 | 75.04 | 74.65 | 84.39 | 84.89 | mV | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1666 |  |  | 0.251 | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2263 |  |  |  |  | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1341 | 0.2697 |  | V | schematic | met on the schematic |
-| Largest peak-to-peak bounce of VDD or VSS at the core in a burst, four bond wires each, decoupling on (project) | at most 200 | 138.5 | 93.85 | 95.67 | 236.1 | 177.2 | mV | schematic | missed on the schematic |
+| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.2042 | 0.8561 | 0.7671 | 0.2711 | 0.1618 | LSB | schematic | missed on the schematic |
+| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.116 | -1.39 | 0.018 | 0.285 | -0.407 | deg | schematic | met on the schematic (stretch) |
+| First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.26 | 74.43 | 74.06 | 83.61 | 84.2 | mV | schematic | met on the schematic |
+| First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.6 | 74.71 | 74.31 | 84.02 | 84.62 | mV | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1925 |  |  | 0.2453 | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2222 |  |  |  |  | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1822 | 0.2585 |  | V | schematic | met on the schematic |
+| Largest peak-to-peak bounce of VDD or VSS at the core in a burst, four bond wires each, decoupling on (project) | at most 200 | 138.8 | 80.1 | 93.01 | 233.2 | 176.4 | mV | schematic | missed on the schematic |
 
-Rows of signoff/cap_array.toml, with the tree at commit 5531936. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/cap_array.toml, with the tree at commit ed64af3. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/cap_array.toml`
 

@@ -29,7 +29,9 @@ The rows protection_off_hot, protection_off_typical and protection_off_cold hold
 
 ## Network and DC level
 
-The network (spice/network.spice) blocks DC at each top plate with 20 pF, and `network_bias` feeds each top plate from VDD through 200 kohm of res_high_po, the same device as the core's reset taps. Together with the reset taps to VCM, this holds the top plates at 0.756 VDD, which is 1.50 V at 1.98 V and the middle of the window above. Because both resistors are the same device, the ratio holds over the resistor corners and temperature. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps pull VCM up to 0.512 VDD in transmit.
+The network (spice/network.spice) blocks DC at each top plate with 20 pF, and top_feed (spice/top_feed.spice), on the die, feeds each top plate from VDD through 200 kohm of res_high_po, the same device as the core's reset taps. Together with the reset taps to VCM, this holds the top plates at 0.756 VDD, which is 1.50 V at 1.98 V and the middle of the window above. Because both resistors are the same device, the ratio holds over the resistor corners and temperature. The DC level stays below VDD, as the test taps and select switches require. By the resistor values, the reset taps pull VCM up to 0.512 VDD in transmit.
+
+A thick-oxide PMOS (pfet_g5v0d10v5, W 4 um, L 0.5 um) sits at the VDD end of each feed resistor with its gate on TEST. In transmit it is on and adds 3.7 kohm at tt, 5.5 kohm at ss and 125 C and 3.4 kohm at ff and 125 C. At sort TEST opens it, because the top plates float there and must hold each weight's step for a whole phase. Off, with its drain at mid-rail, it leaks 0.9 pA at tt and 20 pA at ff and 125 C into the top plate, which adds to the protection's leakage and which the null step removes. A 1.8 V PMOS of the same width would leak about 0.1 uA there. These figures come from DC runs of one switch in a deck that the project does not keep. The swing table below gives the extremes of the switch's drain in a burst.
 
 The DC level settles through 100 kohm and the DC block, with a time constant of about 2.2 us. A burst starts from code zero with every bottom plate at VSS, so its first edges lift the average of the top plates by up to 0.1 V, and that lift decays over the next few microseconds. The highest top-plate voltage therefore falls at the start of a burst, and the lowest at steady state.
 
