@@ -115,7 +115,7 @@ run or test that now covers the case. A row whose run is not built yet names the
      - major
      - Both fast corners take vddio at 3.0 V. Each pin has four banks each way (0.112 pF at 0.9 V,
        clamp at 1 A raised from 10.7 to 14.3 V), which widens the window at 125 C to -1.16 V to
-       vddio + 1.16 V on the row's 0.29 V a bank. network_bias feeds each top plate through 200 kohm,
+       vddio + 1.16 V on the row's 0.29 V a bank. top_feed feeds each top plate through 200 kohm,
        the tap's own device, which holds it at 0.756 VDD in the middle of that window. tx holds code
        1023 for 100 ns and takes the extremes at the burst's start and at steady state, the top plates'
        from the operating point and the swing about the mean. See doc/pin_protection.md.

@@ -41,50 +41,51 @@ TEST holds both carrier clocks high, enables testbuf and opens top_feed. RST, SE
 
 ## Results
 
-Every figure below comes from .ci/run on a clean clone of commit 5531936, which ran `make test`, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`. That run ended in SIGNOFF FAIL for signoff/scpa.toml, because the new row supply_bounce missed and was not yet in signoff/pending. Commit ab21a4c adds that row to signoff/pending and takes the net list of layout/wiring.py from layout/couplings.py (its netlist came out the same), and .ci/run on a clean clone of it passed with every figure the same, ending in SIGNOFF PASS for signoff/cap_array.toml and SIGNOFF OPEN for signoff/scpa.toml. The commits after it change docs and the plot script alone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing by layout/wiring.py and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package (bond wires and pads), the core's decoupling and the pin protection. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
+Every figure below comes from .ci/run on a clean clone of commit 42de59f, which ran `make test`, and with it `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml`, and ended in SIGNOFF PASS for signoff/cap_array.toml and SIGNOFF OPEN for signoff/scpa.toml. The commits after it change docs and plots alone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing by layout/wiring.py and not extracted, and every other block from its schematic netlist. Every testbench of the core instantiates the die netlist (spice/scpa_die.spice), which carries the pads, the pin protection, the DC feed of the top plates and the decoupling, and the transmit testbenches add the package. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on the same netlists at each corner. The row array_dnl comes from signoff/cap_array.toml, on the extracted array alone. The worst value over the five corners is given, and over six fixed-seed mismatch samples a corner where the row has them. doc/datasheet.md gives each corner.
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| Peak output power into 50 ohm | at least 7 dBm | 8.0086 dBm | ss_hot | met |
-| System efficiency at peak code | at least 20 % | 24.563 % | ff_hot | met |
+| Peak output power into 50 ohm | at least 7 dBm | 8.0092 dBm | ss_hot | met |
+| System efficiency at peak code | at least 20 % | 24.564 % | ff_hot | met |
 | DC power at peak code (typical) | at most 40 mW | 33.906 mW | tt | met |
 | Major-carry DNL at the test pin, no trim | at most 0.5 LSB | 0.394 LSB | ff_hot sample 1 | met |
-| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.108 uV | ff_hot | met |
-| Test buffer phase margin | at least 55 deg | 70.483 deg | ff_hot | met |
-| Envelope INL on the model | at most 2 LSB | 4.5521 LSB | ss_hot sample 1 | missed |
-| Model against transistors, output power | at most 0.3 dB | 0.2436 dB | ss_hot | met |
-| Second harmonic (stretch) | at most -40 dBc | -38.901 dBc | ss_hot | missed |
+| Test-pin settling 10 us after a step, 50 pF | at most 50 uV | 1.18 uV | ff_hot | met |
+| Test buffer phase margin | at least 55 deg | 71.857 deg | ff_hot | met |
+| Envelope INL on the model | at most 2 LSB | 4.539 LSB | ss_hot sample 6 | missed |
+| Model against transistors, output power | at most 0.3 dB | 0.2438 dB | ss_hot | met |
+| Second harmonic (stretch) | at most -40 dBc | -39.113 dBc | ss_hot | missed |
 | Efficiency at 6 dB back-off (stretch) | at least 15 % | 12.329 % | ss_hot | missed |
-| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0812 dB | tt | met |
-| Whole circuit at every corner, the same step | at most 0.5 dB | 0.1919 dB | ss_hot | met |
+| Whole circuit at tt, power step 1023 to 64 against 24.07 dB | at most 0.5 dB | 0.0813 dB | tt | met |
+| Whole circuit at every corner, the same step | at most 0.5 dB | 0.1927 dB | ss_hot | met |
 | Receiver start-up to 45 to 55 % duty | at most 1000 ns | 94.434 ns | ss_cold | met |
 | Sequencer bench | at most 0 | 0 | logic | met |
 | Sequencer reset test | at most 0 | 0 | logic | met |
 | Sequencer routing | at most 0 | 0 | flow | met |
 | Sequencer setup slack | at least 0 ns | 9.379 ns | flow, slow and fast | met |
 | Sequencer hold slack | at least 0 ns | 0.3313 ns | flow, slow and fast | met |
-| Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 798.11 uV | ss_cold sample 3 | met |
-| Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 800.83 uV | ss_cold sample 3 | met |
-| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.44575 V | ff_hot | met |
-| Highest SUB voltage in a burst (project) | at most 5 V | 2.8832 V | ff_cold | met |
+| Leakage rise on the P null step (project) | at least 500, at most 5000 uV | 800.76 uV | ss_cold sample 3 | met |
+| Leakage rise on the N null step (project) | at least 500, at most 5000 uV | 803.51 uV | ss_cold sample 3 | met |
+| Major-carry DNL read by the sequencer on the die at TCK 100 kHz, no mismatch (project) | at most 0.5 LSB | 0.2764 LSB | ff_hot | met |
+| Lowest SUB voltage in a burst (project) | at least -0.3 V | 0.44526 V | ff_hot | met |
+| Highest SUB voltage in a burst (project) | at most 5 V | 2.8827 V | ff_cold | met |
 | Test taps beyond a rail (project) | at most 0.1 V | 0 V | tt | met |
-| Transmit carry DNL (project) | at most 0.5 LSB | 0.8514 LSB | ss_hot | missed |
+| Transmit carry DNL (project) | at most 0.5 LSB | 0.8549 LSB | ss_hot | missed |
 | Phase step at the major carry (project, stretch) | at least -2, at most 2 deg | -1.393 deg | ss_hot | met |
-| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 84.472 mV | ff_hot | met |
-| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 84.891 mV | ff_hot | met |
-| Protection bias at 125 C, burst and steady state (project) | at most 0.29 V | 0.25097 V | ff_hot | met |
-| Protection bias at 25 C (project) | at most 0.46 V | 0.22634 V | tt | met |
-| Protection bias at -40 C (project) | at most 0.56 V | 0.26973 V | ff_cold | met |
-| Supply bounce of VDD or VSS at the core (project) | at most 200 mV | 236.06 mV | ff_cold | missed |
+| Test step of the P side, whole circuit (project) | at least 60, at most 95 mV | 84.201 mV | ff_hot | met |
+| Test step of the N side, whole circuit (project) | at least 60, at most 95 mV | 84.617 mV | ff_hot | met |
+| Protection bias at 125 C, burst and steady state (project) | at most 0.29 V | 0.25207 V | ff_hot | met |
+| Protection bias at 25 C (project) | at most 0.46 V | 0.22739 V | tt | met |
+| Protection bias at -40 C (project) | at most 0.56 V | 0.26885 V | ff_cold | met |
+| Supply bounce of VDD or VSS at the core (project) | at most 200 mV | 232.9 mV | ff_cold | missed |
 | Major-carry DNL of the drawn array, read at its top plates (signoff/cap_array.toml) | at most 0.5 LSB | 0.3781 LSB | ff_cold sample 6 | met |
 
 Every extreme corner takes the pad ring's supply at 3.0 V, its lowest value, because VDD and VDDIO are independent and that pairing leaves the protection of TOP_P and TOP_N the least room. The protection has four diode banks each way and the top plates sit at 0.756 VDD (doc/pin_protection.md). At tt each of the 30 segments sees 10.3 to 11.6 ohm of bottom-plate wiring, about 12 % of its 88 ohm switch and within 1.3 ohm of the others, and each LSB bit 6 % of its own switch or less (model bench at tt).
 
 `signoff run signoff/scpa.toml` catches both of its planted faults and ends in SIGNOFF OPEN, because three binding rows and one row of the project's own miss and stay open in signoff/pending:
 
-- envelope_inl: the model's envelope with the run's weights, switches and bottom-plate wiring misses 2 LSB at ss_hot (4.55 LSB), ss_cold (3.71) and ff_hot (3.12), and meets it at tt (1.55) and ff_cold (1.03). The balance of the pull-up and the pull-down moves with temperature, and the wiring resistance in series with every switch adds to the bow (doc/failures/model-envelope-inl.md).
-- array_rf_carry: the transmit carry misses 0.5 LSB at ss_hot (0.85 LSB) and ss_cold (0.77), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
-- supply_bounce: VDD and VSS at the core move together against the board's ground by up to 236 mV peak to peak at ff_cold at the start of a burst, while the core's own supply stays within 61 mV.
+- envelope_inl: the model's envelope with the run's weights, switches and bottom-plate wiring misses 2 LSB at ss_hot (4.54 LSB), ss_cold (3.65) and ff_hot (3.12), and meets it at tt (1.54) and ff_cold (1.03). The balance of the pull-up and the pull-down moves with temperature, and the wiring resistance in series with every switch adds to the bow (doc/failures/model-envelope-inl.md).
+- array_rf_carry: the transmit carry misses 0.5 LSB at ss_hot (0.85 LSB) and ss_cold (0.79), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
+- supply_bounce: VDD and VSS at the core move together against the board's ground by up to 233 mV peak to peak at ff_cold at the start of a burst, while the core's own supply stays within 61 mV.
 
 signoff/pending also lists the two stretch rows that miss and the model's DC power, which is not written yet. CI prints signoff/pending after the runs.
 
@@ -102,13 +103,13 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 19 min 49 s of wall time and 129.9 CPU-minutes (128.2 user and 1.7 system) on 8 cores for .ci/run on a clean clone of commit ab21a4c with an empty HOME, measured with `/usr/bin/time -v`, and 17 min 1 s and 107.9 CPU-minutes for commit 5531936, whose simulations are the same and gave the same figures. The CPU time of a run grows when every core is busy, so it varies by a fifth from run to run, and the aim of 110 CPU-minutes is not met with margin. doc/ci_time.md gives the time of each testbench. The transmit part of the whole testbench, where the sequencer runs in d_cosim at every time step, is the largest single cost. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on 8 cores for .ci/run on a clean clone of commit 42de59f with an empty HOME, measured with `/usr/bin/time -v`. On the same machine and day, the tree before the die netlist (commit 4b22b5a) took 13 min 5 s and 87.0 CPU-minutes, so the die netlist and the sort testbench cost 16.3 CPU-minutes. The CPU time of the same run varies by a fifth from day to day, so compare commits only side by side. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
 | Bench | Deck | Figures |
 | --- | --- | --- |
-| tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps and the protection at the burst's start and at steady state, bounce of VDD and VSS at the core |
+| tx | benches/tx.sp | a burst from code zero: output power, efficiency, DC power and second harmonic at code 1023, efficiency at code 512, extremes of the top plates, SUB, the taps, the feed switches and the protection at the burst's start and at steady state, bounce of VDD and VSS at the core |
 | whole | benches/whole.sp | supply start-up, the sequencer in Icarus through d_cosim up to the first test step of the N side on the probe card, with TCK at 100 kHz around the first step of each side and 1 MHz between, then transmit at codes 1023 and 64 on the package and the board |
 | linearity | benches/linearity.sp | 42 weights and a null step on each side at TCK 50 kHz, major-carry DNL, envelope INL of the model with those weights |
 | sort | benches/sort.sp | the same sequence run by the sequencer in Icarus through d_cosim at TCK 100 kHz, weights and major-carry DNL |
@@ -127,7 +128,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
 Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. whole and sort run the sequencer itself with its output cells, and the other testbenches hold its outputs at logic levels through 1 kohm. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
-The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and network_bias at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
+The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and top_feed at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
 
 To run the model alone on a parameter file, at every code or at the codes listed one a line in a file:
 

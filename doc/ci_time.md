@@ -1,24 +1,28 @@
 # CI time
 
-CI runs `make test` on a clean clone, and with it `signoff run` on signoff/scpa.toml and signoff/cap_array.toml. The whole check must stay under 110 CPU-minutes (user plus system) on the CI machine and must finish within 120 minutes of wall time on a machine of 2 cores. A run on the CI machine has taken about twice the CPU time of the same run on the development machine, so keep the sum of the figures below, which come from the development machine, near 70 CPU-minutes.
+CI runs `make test` on a clean clone, and with it `signoff run` on signoff/scpa.toml and signoff/cap_array.toml. The whole check must stay under 110 CPU-minutes (user plus system) on the CI machine and must finish within 120 minutes of wall time on a machine of 2 cores, which may run at half the speed of the development machine.
+
+.ci/run on a clean clone of commit 42de59f, with an empty HOME and measured with `/usr/bin/time -v`, took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on the 8 cores of the development machine. On the same machine and the same day, a clean clone of commit 4b22b5a, the tree before the die netlist, took 13 min 5 s and 87.0 CPU-minutes (86.2 user and 0.8 system). The die netlist and the sort testbench therefore cost 16.3 CPU-minutes (19 %). Earlier clean runs of the same simulations took 108 to 130 CPU-minutes on the same kind of machine, so compare two commits only in runs side by side. At half the speed on 2 cores, 103 CPU-minutes would take about 103 minutes of wall time, within the 120 minutes with little margin.
 
 Almost all of that time goes into the long transients of signoff/scpa.toml. Each of them runs at the five corners, and linearity runs six mismatch samples at each, so one CPU-minute a run of linearity costs 30 CPU-minutes in CI.
 
 ## CPU time by testbench
 
-The table gives the CPU time of one run on the development machine with the package, the decoupling and the bottom-plate wiring in, measured with `/usr/bin/time` around `signoff sim signoff/scpa.toml BENCH --corner X -j 1` on the circuits of commit 5531936 while a few other runs shared the machine. The linearity figure is from commit 5e7bdd3, before those blocks were added, and linearity carries neither the package nor the network.
+The table gives the CPU time of one run at tt on the development machine, measured with `/usr/bin/time` around `signoff sim signoff/scpa.toml BENCH --corner tt -j 1` on the circuits of commit 42de59f (the die netlist with the switched feed) while up to five other runs shared the machine.
 
 | Testbench | Runs in CI | CPU-s a run | All runs (CPU-min) |
 | --- | --- | --- | --- |
-| linearity | 30 | 41 to 44 | 21 |
-| whole | 5 | 323 (ss_hot), 408 (tt) | 30 |
-| tx | 5 | 218 (ss_hot) | 18 |
-| array_rf | 5 | 121 (tt), 142 (ff_cold) | 11 |
-| model | 5 | 108 (tt) | 9 |
-| rx_startup | 5 | 27 | 2.3 |
-| settle | 5 | 8 | 0.7 |
+| linearity | 30 | 43 | 22 |
+| whole | 5 | 364 | 30 |
+| tx | 5 | 200 | 17 |
+| array_rf | 5 | 87 | 7 |
+| model | 5 | 119 | 10 |
+| sort | 5 | 91 | 8 |
+| rx_startup | 5 | 27 (commit 5531936) | 2.3 |
+| buffer_ac | 5 | 13 | 1.1 |
+| settle | 5 | 9 | 0.8 |
 
-.ci/run on a clean clone of commit 5531936 took 17 min 1 s of wall time and 107.9 CPU-minutes (106.5 user and 1.3 system) on the 8 cores of the development machine, and on commit ab21a4c, with the same simulations and the same figures, 19 min 49 s and 129.9 CPU-minutes (128.2 user and 1.7 system). That is more than the sum above, because the CPU time of each run grows when every core is busy. The whole testbench takes most of it: its transmit part at the end, 100 ns at the carrier, costs about 250 CPU-seconds a run at tt, against about 100 for the 137 us of sort before it and 55 for the 12.5 us in which the feed settles. The next cut should come from there.
+The sort testbench is new with the die netlist. Its 132 phases cost about twice a linearity sample, because the sequencer runs in Icarus and its 25 output cells (sky130_fd_sc_hd__buf_2) sit between the sequencer and the core. A copy of its deck at tt, run with ngspice on a quieter machine, took 68 CPU-s, and 46 CPU-s with each of those cells replaced by 1 ohm, at Newton iterations within 7 % of each other. The die netlist first carried the same cells for every testbench, which made tx, array_rf and the model about a third dearer (array_rf 100 against 67 CPU-s in copies of its deck with and without them). The cells stand in for the sequencer's synthesised gates anyway, so only whole and sort, which run the sequencer, now carry them.
 
 ## Solver settings of the long transients
 

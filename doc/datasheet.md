@@ -18,7 +18,7 @@ The SCPA is a differential 10-bit switched-capacitor power amplifier for 915 MHz
 
 TEST holds both carrier clocks high, enables testbuf and opens top_feed. RST and SEL_P, SEL_N drive the reset and select taps of testsw. The core (scpa_core) contains everything above except scpa_ctrl, the network and the pin protection, and it also contains the supply decoupling (decap) across VDD and VSS. The die netlist (scpa_die) adds the DC feed of the top plates (top_feed), the pads, the pin protection and the pad ring's decoupling. Every testbench of the core instantiates it, with only the sequencer, the probe card, the tester, the package and the board around it.
 
-Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 5531936, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. Figures that name an earlier run were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 5531936. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
+Unless a table or paragraph names another run, the figures on this page come from the CI run of commit 42de59f, in which .ci/run ran `signoff run signoff/scpa.toml` and `signoff run signoff/cap_array.toml` on a clean clone. In signoff/scpa.toml the capacitor array is simulated from its extracted layout, with the resistance of its bottom-plate wiring computed from the drawing and not extracted, and every other block from its schematic netlist. The transmit testbenches carry the package, the decoupling and the protection of TOP_P and TOP_N. Figures that name an earlier run were taken before the package, the decoupling, the bottom-plate wiring and the fourth protection bank were added, and Results by corner gives every row of the run of commit 42de59f. Figures marked as from the model come from the real-number model, whose parameters the model bench measures on those same netlists at each corner. The corners are tt (1.80 V, 25 C, VDDIO 3.3 V), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), the last four with VDDIO at 3.0 V. The slow corners carry high resistance and capacitance, the fast ones low.
 
 ## Pins
 
@@ -91,22 +91,22 @@ Start every burst from code zero with the carrier running. The figures below are
 | Output power at code 1023 | 10.03 | 8.01 | 8.22 | 10.55 | 10.39 | dBm |
 | System efficiency at code 1023 | 29.7 | 26.2 | 29.2 | 27.5 | 24.6 | % |
 | DC power at code 1023 | 33.9 | 24.1 | 22.8 | 41.3 | 44.5 | mW |
-| Second harmonic at code 1023 | -51.7 | -38.9 | -44.4 | -46.1 | -45.8 | dBc |
+| Second harmonic at code 1023 | -52.7 | -39.1 | -45.0 | -46.4 | -45.8 | dBc |
 | Output power at code 512 | 4.01 | 1.97 | 2.22 | 4.54 | 4.35 | dBm |
-| System efficiency at code 512 | 15.39 | 12.33 | 13.85 | 14.59 | 12.73 | % |
-| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.081 | 0.192 | 0.102 | 0.027 | 0.093 | dB |
+| System efficiency at code 512 | 15.39 | 12.33 | 13.85 | 14.60 | 12.73 | % |
+| Power step from code 1023 to 64, error against 24.07 dB (whole circuit) | 0.081 | 0.193 | 0.103 | 0.027 | 0.093 | dB |
 | Receiver and clock distribution, slices idle | 0.98 | 0.80 | 0.72 | 1.23 | 1.98 | mW |
 | Supply ramp to a clean carrier clock at the slices | 72 | 78 | 94 | 66 | 52 | ns |
 
-The table comes from the tx, whole and rx_startup testbenches of the CI run of commit 5531936 (extracted array with the bottom-plate wiring computed from the drawing, other blocks schematic). The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim on the probe card, with TCK at 100 kHz around the two test steps that it reads, and then transmits on the package. Note that the DC power at code 1023 passes 40 mW at the fast corners, where the specification sets no limit.
+The table comes from the tx, whole and rx_startup testbenches of the CI run of commit 42de59f (extracted array with the bottom-plate wiring computed from the drawing, other blocks schematic). The power step comes from the whole-circuit testbench, which runs the sequencer in Icarus through d_cosim on the probe card, with TCK at 100 kHz around the two test steps that it reads, and then transmits on the package. Note that the DC power at code 1023 passes 40 mW at the fast corners, where the specification sets no limit.
 
 The final inverter of every slice has its pull-up equal to its pull-down at tt, and the stage before it is sized so that BP rises and falls together (doc/failures/slice-edge-balance.md). The second harmonic still misses its stretch limit of -40 dBc at ss_hot, where the pull-down is the weaker switch (see Envelope against code below). `signoff run` skips the design bench slice_delay, because no row uses it. Run `signoff sim signoff/scpa.toml slice_delay --corner tt` for the delays, edges and power of the slices.
 
-![Output at code 1023, then 512, at tt (CI run of commit 5531936, extracted array, other blocks schematic)](plots/transmit.png)
+![Output at code 1023, then 512, at tt (CI run of commit 42de59f, extracted array, other blocks schematic)](plots/transmit.png)
 
-The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit 5531936.
+The plot shows RFOUT in the tx testbench at tt, drawn by `make plots` from the CI run of commit 42de59f.
 
-The model gives output power and phase at every code, but no DC power, so the system efficiency against code comes from the transistors of the model bench at its five codes. The power and phase curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.24 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit 5531936). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.4 deg at tt and by 13.1 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
+The model gives output power and phase at every code, but no DC power, so the system efficiency against code comes from the transistors of the model bench at its five codes. The power and phase curves below come from the model, drawn by `make model-curves`, and doc/model_curves.md names the run that made them and gives the model's figures at each corner. The model's output power follows the transistors within 0.24 dB at codes 1023, 512, 256, 128 and 64 at every corner (row model_agreement, CI run of commit 42de59f). Its phase does not. From code 1023 to 64 the transistors' output phase falls by 6.4 deg at tt and by 13.1 deg at ss_cold, while the model's moves by less than 1.2 deg at any corner (model bench of the same run). doc/failures/model-am-pm.md gives the likely cause. Take the AM-PM plot as the model's and not the chip's.
 
 ![Output power against code, model with the transistors at five codes](plots/model_am_am.png)
 
@@ -169,21 +169,21 @@ The tx testbench prints the bounce of VDD and VSS at the core against the board'
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| VDD bounce at the start of the burst | 135.2 | 87.4 | 95.7 | 236.1 | 173.5 | mV pp |
-| VDD bounce in the steady part | 69.2 | 76.9 | 61.3 | 178.7 | 135.9 | mV pp |
-| VSS bounce at the start of the burst | 138.5 | 93.8 | 95.2 | 235.5 | 177.2 | mV pp |
-| VSS bounce in the steady part | 52.4 | 70.5 | 52.6 | 157.0 | 120.0 | mV pp |
+| VDD bounce at the start of the burst | 135.1 | 89.3 | 93.8 | 232.9 | 173.2 | mV pp |
+| VDD bounce in the steady part | 65.3 | 75.5 | 57.7 | 173.5 | 135.9 | mV pp |
+| VSS bounce at the start of the burst | 138.5 | 93.2 | 95.2 | 232.6 | 176.9 | mV pp |
+| VSS bounce in the steady part | 48.2 | 68.9 | 49.0 | 152.7 | 120.0 | mV pp |
 | Highest VDD at the core | 1.852 | 1.652 | 1.653 | 2.066 | 2.043 | V |
-| Lowest VDD at the core | 1.717 | 1.565 | 1.557 | 1.830 | 1.869 | V |
+| Lowest VDD at the core | 1.717 | 1.563 | 1.559 | 1.833 | 1.870 | V |
 | Highest VSS at the core | 0.079 | 0.057 | 0.054 | 0.114 | 0.096 | V |
-| Lowest VSS at the core | -0.059 | -0.038 | -0.041 | -0.122 | -0.081 | V |
+| Lowest VSS at the core | -0.059 | -0.037 | -0.041 | -0.119 | -0.081 | V |
 | Highest VDD against VSS at the core | 1.812 | 1.630 | 1.629 | 1.994 | 1.995 | V |
 | Lowest VDD against VSS at the core | 1.764 | 1.592 | 1.590 | 1.933 | 1.932 | V |
-| VDDIO bounce on the die over the burst | 134.9 | 94.1 | 92.6 | 226.3 | 169.6 | mV pp |
+| VDDIO bounce on the die over the burst | 134.9 | 95.3 | 91.0 | 223.8 | 169.4 | mV pp |
 
-The table comes from the tx testbench of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at every corner. The bounce of each rail is largest at ff_cold, where the edges are fastest. When the package and the decoupling were first added (tx on the circuits of commit b9acd46, before the wiring resistance and the fourth protection bank), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot against ideal supplies at the core's pins, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm.
+The table comes from the tx testbench of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). VDD and VSS move mostly together, because the die rings against the board's ground through its wires and the die attach (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at every corner. The bounce of each rail is largest at ff_cold, where the edges are fastest. When the package and the decoupling were first added (tx on the circuits of commit b9acd46, before the wiring resistance and the fourth protection bank), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot against ideal supplies at the core's pins, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm.
 
-The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package, the decoupling and the wiring in the transistor run of the model bench, the model's output power follows the transistors within 0.244 dB at every corner (row model_agreement, CI run of commit 5531936).
+The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package, the decoupling and the wiring in the transistor run of the model bench, the model's output power follows the transistors within 0.244 dB at every corner (row model_agreement, CI run of commit 42de59f).
 
 ### Swing at the pins
 
@@ -191,18 +191,20 @@ The top plates swing beyond both rails around their DC level. The tx testbench h
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Lowest top-plate voltage in a burst | -0.91 | -0.67 | -0.54 | -1.07 | -1.00 | V |
-| Highest top-plate voltage in a burst | 3.89 | 3.35 | 3.48 | 4.08 | 4.00 | V |
-| Lowest top-plate voltage at steady state | -0.84 | -0.53 | -0.47 | -0.92 | -0.86 | V |
-| Highest top-plate voltage at steady state | 3.64 | 3.10 | 3.22 | 3.89 | 3.81 | V |
-| Largest forward bias on a protection bank in a burst | 0.226 | 0.167 | 0.134 | 0.270 | 0.251 | V |
-| Largest forward bias on a protection bank at steady state | 0.209 | 0.132 | 0.119 | 0.230 | 0.215 | V |
+| Lowest top-plate voltage in a burst | -0.91 | -0.67 | -0.54 | -1.07 | -1.01 | V |
+| Highest top-plate voltage in a burst | 3.89 | 3.34 | 3.48 | 4.07 | 3.99 | V |
+| Lowest top-plate voltage at steady state | -0.84 | -0.53 | -0.48 | -0.92 | -0.87 | V |
+| Highest top-plate voltage at steady state | 3.63 | 3.09 | 3.22 | 3.88 | 3.80 | V |
+| Largest forward bias on a protection bank in a burst | 0.227 | 0.167 | 0.135 | 0.269 | 0.252 | V |
+| Largest forward bias on a protection bank at steady state | 0.210 | 0.133 | 0.120 | 0.231 | 0.216 | V |
 | Lowest SUB voltage in a burst | 0.49 | 0.46 | 0.49 | 0.52 | 0.45 | V |
 | Lowest SUB voltage over the last 40 ns of code 1023 | 0.53 | 0.52 | 0.54 | 0.55 | 0.52 | V |
 | Highest SUB voltage in a burst | 2.65 | 2.39 | 2.40 | 2.88 | 2.86 | V |
 | Most that a test tap goes beyond a rail | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | V |
+| Feed switch drain above VDD, start of the burst and steady state | 0.037, 0.035 | 0.035, 0.031 | 0.038, 0.034 | 0.026, 0.025 | 0.031, 0.029 | V |
+| Feed switch drain below VDD, start of the burst and steady state | 0.055, 0.051 | 0.059, 0.055 | 0.052, 0.051 | 0.043, 0.040 | 0.051, 0.048 | V |
 
-The figures come from the tx testbench of the CI run of commit 5531936 (extracted array, other blocks schematic). SUB restores its DC level with a time constant of up to 160 ns, so it goes on falling in a longer burst: a scratch run that held code 1023 for 500 ns at ss_hot reached 0.42 V at steady state and 0.36 V just after the step to code 512.
+The figures come from the tx testbench of the CI run of commit 42de59f (extracted array, other blocks schematic). SUB restores its DC level with a time constant of up to 160 ns, so it goes on falling in a longer burst: a scratch run that held code 1023 for 500 ns at ss_hot reached 0.42 V at steady state and 0.36 V just after the step to code 512.
 
 ### Transmit carry
 
@@ -210,12 +212,12 @@ The testbench array_rf steps the code through 64, 128, 512, 1023, 511, 127 and 6
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Carry DNL 63 to 64 | -0.17 | -0.85 | -0.04 | 0.08 | -0.16 | LSB |
-| Carry DNL 127 to 128 | 0.21 | -0.09 | 0.77 | 0.27 | 0.07 | LSB |
-| Carry DNL 511 to 512 | -0.04 | -0.56 | 0.37 | 0.06 | -0.12 | LSB |
-| Phase step from code 63 to 64 | 0.12 | -1.39 | 0.02 | 0.24 | -0.42 | deg |
+| Carry DNL 63 to 64 | -0.18 | -0.85 | -0.04 | 0.08 | -0.16 | LSB |
+| Carry DNL 127 to 128 | 0.21 | -0.09 | 0.79 | 0.28 | 0.07 | LSB |
+| Carry DNL 511 to 512 | -0.04 | -0.56 | 0.37 | 0.08 | -0.12 | LSB |
+| Phase step from code 63 to 64 | 0.12 | -1.39 | 0.02 | 0.28 | -0.41 | deg |
 
-The figures come from the array_rf testbench of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic, package and decoupling in). The transmit carry misses 0.5 LSB at ss_hot and ss_cold, and the row array_rf_carry stays open in signoff/pending. doc/failures/array-bottom-plate-shields.md records the attempts to close it. Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it (at most 0.30 LSB at ss_hot in the same run). The static test therefore does not screen the transmit carry.
+The figures come from the array_rf testbench of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic, package and decoupling in). The transmit carry misses 0.5 LSB at ss_hot and ss_cold, and the row array_rf_carry stays open in signoff/pending. doc/failures/array-bottom-plate-shields.md records the attempts to close it. Note that the transmit carry can miss 0.5 LSB where the carry read statically at the test pin meets it (at most 0.30 LSB at ss_hot in the same run). The static test therefore does not screen the transmit carry.
 
 ### Envelope against code
 
@@ -226,9 +228,9 @@ The output amplitude follows the code closely but not exactly. A selected switch
 | Segment switch, pull-up | 88 | 108 | 109 | 74 | 77 | ohm |
 | Segment switch, pull-down | 88 | 134 | 88 | 64 | 96 | ohm |
 | Bottom-plate wiring of segment P1, computed from the drawing | 11.4 | 20.1 | 12.9 | 7.1 | 11.4 | ohm |
-| Envelope INL, endpoint fit, six mismatch samples (model) | 1.42 to 1.55 | 4.35 to 4.55 | 3.50 to 3.71 | 0.91 to 1.03 | 2.97 to 3.12 | LSB |
+| Envelope INL, endpoint fit, six mismatch samples (model) | 1.41 to 1.54 | 4.24 to 4.54 | 3.40 to 3.65 | 0.91 to 1.03 | 2.97 to 3.12 | LSB |
 
-The switches and the wiring come from the model bench of the CI run of commit 5531936, which measures the switches on the slices' schematics and takes the wiring from spice/array_wiring.spice at the corner's temperature and resistor corner. The envelope INL comes from the model with the weights and switch probes of the linearity testbench of the same run (extracted array, other blocks schematic), with each bit's wiring in series with its switch. The specification holds the envelope INL to 2 LSB (row envelope_inl). It misses at ss_hot, ss_cold and ff_hot and stays open in signoff/pending, and doc/failures/model-envelope-inl.md gives the cause and the attempts to close it. doc/model_curves.md compares the model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots, from runs before the wiring and the package were added.
+The switches and the wiring come from the model bench of the CI run of commit 42de59f, which measures the switches on the slices' schematics and takes the wiring from spice/array_wiring.spice at the corner's temperature and resistor corner. The envelope INL comes from the model with the weights and switch probes of the linearity testbench of the same run (extracted array, other blocks schematic), with each bit's wiring in series with its switch. The specification holds the envelope INL to 2 LSB (row envelope_inl). It misses at ss_hot, ss_cold and ff_hot and stays open in signoff/pending, and doc/failures/model-envelope-inl.md gives the cause and the attempts to close it. doc/model_curves.md compares the model with the transistors at each corner and gives the AM-AM, AM-PM and INL plots, from runs before the wiring and the package were added.
 
 ## Wafer sort
 
@@ -262,22 +264,22 @@ Each weight takes three phases.
 
 ### Timing
 
-The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.1 uV at ff_hot in the CI run of commit 5531936), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
+The sequence has 2 x 22 x 3 = 132 phases. With the first TCK rising edge at t1 and a period T, phase n (0 to 131) runs from t1 + nT to t1 + (n + 1)T. Weight w (step_weight) of side s (0 for P, 1 for N) has its reset phase at n = 66 s + 3 w, so read V0 just before t1 + (n + 2)T and V1 just before t1 + (n + 3)T. Done rises at t1 + 132 T. At 50 kHz with t1 at 10 us, phase n begins at 10 + 20 n us and done rises at 2650 us, as in the linearity testbench, which reads each level 0.1 us before the edge. Every step settles within 50 uV in 10 us into 52 pF (row test_pin_settling, worst 1.2 uV at ff_hot in the CI run of commit 42de59f), so you may read at 100 kHz too. The step pins change once a phase, on the rising edge, so the tester can check that it reads the phase it expects.
 
 ### Weights and carry DNL
 
 For each side, compute the weights as follows.
 
 1. Take V1 - V0 of each of the 22 steps.
-2. Subtract the null step's V1 - V0 from each of the other 21. The null step holds the rise that leakage into the top plate adds to every phase, up to 2.6 mV at 125 C.
+2. Subtract the null step's V1 - V0 from each of the other 21. The null step holds the rise that leakage into the top plate adds to every phase, up to 2.8 mV at 125 C.
 3. Take the LSB as the sum of the 21 weights over 1023.
 4. The major-carry DNL of segment k is (W_seg k - (W_lsb 0 + ... + W_lsb 5)) / LSB - 1, for k = 1 to 15.
 
 The row major_carry_dnl takes the largest magnitude over both sides and all 15 carries. To draw the static transfer, take the level of code c = 64 m + l as the sum of the first m segment weights and the LSB weights of the bits set in l. The DNL and INL then follow from the endpoint line through codes 0 and 1023.
 
-![Static test-pin transfer at tt (CI run of commit 5531936, extracted array, other blocks schematic)](plots/linearity.png)
+![Static test-pin transfer at tt (CI run of commit 42de59f, extracted array, other blocks schematic)](plots/linearity.png)
 
-The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt in the linearity testbench of the CI run of commit 5531936 (extracted array, other blocks schematic), drawn by `make plots`. It is not the transmit transfer, whose carries the testbench array_rf reads.
+The plot shows DNL and INL against code for the static test-pin transfer of both sides, built from the weights of the 6 fixed-seed mismatch samples at tt in the linearity testbench of the CI run of commit 42de59f (extracted array, other blocks schematic), drawn by `make plots`. It is not the transmit transfer, whose carries the testbench array_rf reads.
 
 The model turns the same weights into the envelope INL, endpoint fit, which the row envelope_inl holds within 2 LSB (see Envelope against code above). The plot below is the model's INL on the nominal extracted array, without mismatch, from `make model-curves`, whose run doc/model_curves.md names.
 
@@ -287,17 +289,20 @@ The model turns the same weights into the envelope INL, endpoint fit, which the 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Segment step at TESTOUT, mean of six mismatch samples, both sides | 79.80 | 74.33 | 74.53 | 84.20 | 83.92 | mV |
-| LSB 0 step at TESTOUT, mean of six mismatch samples, both sides | 1.267 | 1.177 | 1.180 | 1.341 | 1.337 | mV |
+| Segment step at TESTOUT, mean of six mismatch samples, both sides | 79.44 | 73.98 | 74.19 | 83.84 | 83.56 | mV |
+| LSB 0 step at TESTOUT, mean of six mismatch samples, both sides | 1.261 | 1.171 | 1.175 | 1.336 | 1.331 | mV |
 | Major-carry DNL, worst of six mismatch samples | 0.34 | 0.30 | 0.28 | 0.39 | 0.39 | LSB |
-| Leakage rise on the null step (P side, sample 1) | 0.92 | 1.98 | 0.80 | 1.05 | 2.60 | mV |
-| Settling error 10 us after a step, 52 pF | 0.28 | 0.62 | 0.24 | 0.30 | 1.11 | uV |
-| Buffer phase margin, worse end of the input range | 78.6 | 82.5 | 86.8 | 73.9 | 70.5 | deg |
-| First segment step in the whole circuit, P side | 79.6 | 74.8 | 74.4 | 84.0 | 84.5 | mV |
+| Leakage rise on the null step (P side, sample 1) | 0.92 | 2.01 | 0.80 | 1.06 | 2.82 | mV |
+| Settling error 10 us after a step, 52 pF | 0.28 | 0.62 | 0.24 | 0.30 | 1.18 | uV |
+| Buffer phase margin, worse end of the input range | 79.1 | 81.9 | 77.1 | 75.7 | 71.9 | deg |
+| First segment step in the whole circuit, P side | 79.3 | 74.4 | 74.1 | 83.6 | 84.2 | mV |
+| Major-carry DNL read by the sequencer at TCK 100 kHz (sort, no mismatch) | 0.22 | 0.18 | 0.18 | 0.28 | 0.28 | LSB |
+| Segment step read by the sequencer, P side (sort, no mismatch) | 79.25 | 73.83 | 74.05 | 83.61 | 83.33 | mV |
+| Leakage rise on the null step at TCK 100 kHz, P side (sort, no mismatch) | 0.008 | 0.61 | 0.006 | 0.006 | 0.87 | mV |
 
-![Test sequence at the test pin, tt, sample 1 (CI run of commit 5531936, extracted array, other blocks schematic)](plots/test_sequence.png)
+![Test sequence at the test pin, tt, sample 1 (CI run of commit 42de59f, extracted array, other blocks schematic)](plots/test_sequence.png)
 
-The table comes from the linearity, settle, buffer_ac and whole testbenches of the CI run of commit 5531936 (extracted array with the bottom-plate wiring, other blocks schematic). The steps are about 1.5 % larger than before the fourth protection bank, which took 32 fF off each top plate. The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection leaks into the top plate, about 0.16 nA at 125 C, so every phase rises by up to 2.6 mV, which the null step removes.
+The table comes from the linearity, settle, buffer_ac, whole and sort testbenches of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). The steps are about 1.5 % larger than before the fourth protection bank, which took 32 fF off each top plate. The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection and the open feed leak into the top plate, about 0.18 nA together at ff_hot, so every phase rises by up to 2.8 mV, which the null step removes. The sort rows come from the die without mismatch and without the pad leakage, so their null step holds the leakage of the protection and the open feed alone. The open feed adds 8 to 12 fF to each top plate at sort (model bench), and the steps are about 0.45 % smaller than without it.
 
 ### Noise at the test pin
 
@@ -318,7 +323,7 @@ The output noise is integrated from 1 kHz, below which the difference of two rea
 | Carry DNL noise, instantaneous readings | 0.77 | 0.95 | 1.31 | 0.66 | 0.85 | LSB rms |
 | Carry DNL noise, readings averaged over 10 us | 0.13 | 0.21 | 0.30 | 0.10 | 0.19 | LSB rms |
 
-Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_hot (0.39 LSB in the CI run of commit 5531936), so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
+Each weight is the difference of two readings less the null step's difference, so a segment's carry DNL takes its own step, the six LSB steps and five times the null step. With a reading noise of v rms, the carry DNL therefore has a noise of 8 v / LSB rms. The last two rows use the LSB of each corner, the segment step over 64 (1.23 mV at tt, 1.14 mV at the slow corners and 1.29 mV at the fast ones). The noiseless carry DNL leaves 0.11 LSB to the limit at ff_hot (0.39 LSB in the CI run of commit 42de59f), so average every reading over at least the last 10 us of its phase at 50 kHz, and repeat the sequence N times and average the weights, which divides the noise by the square root of N. At ss_cold, 9 sequences bring the noise to 0.10 LSB rms.
 
 The kT/C noise that RST freezes on the top plate does not reach the weights, because V0 and V1 follow the same reset and the sequencer never resets between them. The null step has its own reset, whose kT/C cancels in its own difference.
 
@@ -330,28 +335,28 @@ The sort testbench runs scpa_ctrl in Icarus through d_cosim on the whole die at 
 
 ## Results by corner
 
-The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures in place come from the CI run of commit 5531936, in which .ci/run ran `signoff run` on both configurations on a clean clone. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on those netlists. To write the tables again after a run, give doc/rows.py its spec folders:
+The tables below are written by doc/rows.py from the spec/table.md and spec/values.csv that signoff leaves after a run, and each names its runs and the commit of the tree. The figures in place come from the CI run of commit 42de59f, in which .ci/run ran `signoff run` on both configurations on a clean clone. In the Netlist column signoff writes schematic whenever any block of the run comes from its schematic. In every testbench that contains the capacitor array, the array is the extraction of its drawn layout, because signoff/scpa.toml gives its layout, and every other block is its schematic netlist. The word layout marks the extracted array alone (signoff/cap_array.toml), and configured marks the logic benches, which run the sequencer's RTL and gate-level netlist. The rows envelope_inl and model_agreement come from the real-number model, with its parameters measured on those netlists. To write the tables again after a run, give doc/rows.py its spec folders:
 
     python3 doc/rows.py build/signoff/scpa/spec build/signoff/cap_array/spec
 
 <!-- rows: begin, written by doc/rows.py -->
 
-Rows of signoff/scpa.toml, with the tree at commit ed64af3. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/scpa.toml, with the tree at commit 42de59f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/scpa.toml`
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Peak output power into 50 ohm through the lumped network | at least 7 | 10.03 | 8.009 | 8.225 | 10.55 | 10.39 | dBm | schematic | met on the schematic |
-| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.71 | 26.21 | 29.19 | 27.5 | 24.56 | % | schematic | met on the schematic |
+| Peak output power into 50 ohm through the lumped network | at least 7 | 10.03 | 8.009 | 8.224 | 10.55 | 10.39 | dBm | schematic | met on the schematic |
+| System efficiency at peak code, drivers and receiver counted | at least 20 | 29.71 | 26.21 | 29.19 | 27.51 | 24.56 | % | schematic | met on the schematic |
 | DC power at peak code | at most 40 | 33.91 |  |  |  |  | mW | schematic | met on the schematic |
-| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2556 to 0.3298 | 0.2157 to 0.2882 | 0.2154 to 0.2739 | 0.3055 to 0.3835 | 0.3071 to 0.3843 | LSB | schematic | met on the schematic |
+| Major-carry DNL from the weights read at the test pin, no trim | at most 0.5 | 0.2486 to 0.3405 | 0.2101 to 0.2968 | 0.2064 to 0.2846 | 0.3003 to 0.3938 | 0.3023 to 0.3942 | LSB | schematic | met on the schematic |
 | Test-pin settling error 10 us after each step, 50 pF load | at most 50 | 0.279 | 0.623 | 0.24 | 0.302 | 1.18 | uV | schematic | met on the schematic |
 | Test buffer phase margin in unity gain, 50 pF load | at least 55 | 79.13 | 81.85 | 77.13 | 75.72 | 71.86 | deg | schematic | met on the schematic |
-| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.422 to 1.587 | 4.292 to 4.429 | 3.463 to 3.63 | 0.8519 to 1.096 | 2.832 to 3.155 | LSB | schematic | missed on the schematic |
-| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.1136 | 0.2439 | 0.2001 | 0.0641 | 0.0949 | dB | schematic | met on the schematic |
-| Second harmonic at peak code (stretch) | at most -40 | -52.76 | -39.21 | -45.65 | -46.27 | -45.68 | dBc | schematic | missed on the schematic (stretch) |
-| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.39 | 12.33 | 13.85 | 14.59 | 12.73 | % | schematic | missed on the schematic (stretch) |
+| Envelope INL, endpoint fit, on the model with the mismatch run's weights | at most 2 | 1.409 to 1.537 | 4.236 to 4.539 | 3.402 to 3.653 | 0.908 to 1.032 | 2.973 to 3.117 | LSB | schematic | missed on the schematic |
+| Model against transistors, output power at codes 1023, 512, 256, 128 and 64 | at most 0.3 | 0.1136 | 0.2438 | 0.2001 | 0.064 | 0.0948 | dB | schematic | met on the schematic |
+| Second harmonic at peak code (stretch) | at most -40 | -52.7 | -39.11 | -45.03 | -46.4 | -45.85 | dBc | schematic | missed on the schematic (stretch) |
+| System efficiency at code 512 (6 dB back-off) (stretch) | at least 15 | 15.39 | 12.33 | 13.85 | 14.6 | 12.73 | % | schematic | missed on the schematic (stretch) |
 | Whole circuit with its logic at the typical corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0813 |  |  |  |  | dB | schematic | met on the schematic |
 | Whole circuit with its logic at every corner, power step from code 1023 to 64 against 24.07 dB | at most 0.5 | 0.0813 | 0.1927 | 0.1031 | 0.027 | 0.0932 | dB | schematic | met on the schematic |
 | Supply ramp to a carrier clock of 45 to 55 % duty at the slices | at most 1000 | 72.09 | 78.15 | 94.43 | 66.02 | 52 | ns | schematic | met on the schematic |
@@ -360,22 +365,22 @@ Rows of signoff/scpa.toml, with the tree at commit ed64af3. A cell with mismatch
 | Routing violations of the control logic after the stock flow | at most 0 | 0 |  |  |  |  |  | configured | met |
 | Worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 9.379 |  |  |  |  | ns | configured | met |
 | Worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.3313 |  |  |  |  | ns | configured | met |
-| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 922.2 to 923 | 2000 to 2006 | 801.1 to 801.9 | 1058 to 1059 | 2767 to 2822 | uV | schematic | met on the schematic |
-| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 925.3 to 926.2 | 2008 to 2012 | 803.6 to 804.3 | 1063 to 1064 | 2787 to 2829 | uV | schematic | met on the schematic |
+| Leakage rise on the null step of the P side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 921.8 to 922.6 | 1999 to 2006 | 800.8 to 801.6 | 1058 to 1059 | 2759 to 2823 | uV | schematic | met on the schematic |
+| Leakage rise on the null step of the N side, protection and 100 pA of pad leakage (project) | at least 500, at most 5000 | 925.2 to 925.8 | 2005 to 2011 | 803.5 to 804.1 | 1062 to 1063 | 2769 to 2821 | uV | schematic | met on the schematic |
 | Major-carry DNL from the weights that the sequencer reads on the whole die at TCK 100 kHz (project) | at most 0.5 | 0.2239 | 0.1812 | 0.1831 | 0.2752 | 0.2764 | LSB | schematic | met on the schematic |
-| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.4893 | 0.4677 | 0.5241 | 0.5227 | 0.4437 | V | schematic | met on the schematic |
-| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.648 | 2.386 | 2.393 | 2.881 | 2.859 | V | schematic | met on the schematic |
+| Lowest voltage of SUB_P and SUB_N in a burst, SUB switch drain junction off (project) | at least -0.3 | 0.4893 | 0.4558 | 0.4901 | 0.5214 | 0.4453 | V | schematic | met on the schematic |
+| Highest voltage of SUB_P and SUB_N in a burst, within the thick-oxide switch rating (project) | at most 5 | 2.648 | 2.389 | 2.403 | 2.883 | 2.86 | V | schematic | met on the schematic |
 | Most that a test tap node goes beyond either rail in a burst (project) | at most 0.1 | 0 | 0 | 0 | 0 | 0 | V | schematic | met on the schematic |
-| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.2042 | 0.8561 | 0.7671 | 0.2711 | 0.1618 | LSB | schematic | missed on the schematic |
-| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.116 | -1.39 | 0.018 | 0.285 | -0.407 | deg | schematic | met on the schematic (stretch) |
+| Worst magnitude DNL of the output phasor at the carries 63, 127 and 511 in transmit (project) | at most 0.5 | 0.212 | 0.8549 | 0.7854 | 0.2787 | 0.1581 | LSB | schematic | missed on the schematic |
+| Phase of one segment against the sub-array at 915 MHz, code 63 to 64 (project, stretch) | at least -2, at most 2 | 0.116 | -1.393 | 0.017 | 0.281 | -0.407 | deg | schematic | met on the schematic (stretch) |
 | First segment step of the P side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.26 | 74.43 | 74.06 | 83.61 | 84.2 | mV | schematic | met on the schematic |
 | First segment step of the N side at the test pin in the whole circuit (project) | at least 60, at most 95 | 79.6 | 74.71 | 74.31 | 84.02 | 84.62 | mV | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1925 |  |  | 0.2453 | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2222 |  |  |  |  | V | schematic | met on the schematic |
-| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1822 | 0.2585 |  | V | schematic | met on the schematic |
-| Largest peak-to-peak bounce of VDD or VSS at the core in a burst, four bond wires each, decoupling on (project) | at most 200 | 138.8 | 80.1 | 93.01 | 233.2 | 176.4 | mV | schematic | missed on the schematic |
+| Largest forward bias on any protection bank at peak code, 125 C (project) | at most 0.29 |  | 0.1674 |  |  | 0.2521 | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, 25 C (project) | at most 0.46 | 0.2274 |  |  |  |  | V | schematic | met on the schematic |
+| Largest forward bias on any protection bank at peak code, -40 C (project) | at most 0.56 |  |  | 0.1348 | 0.2689 |  | V | schematic | met on the schematic |
+| Largest peak-to-peak bounce of VDD or VSS at the core in a burst, four bond wires each, decoupling on (project) | at most 200 | 138.5 | 93.19 | 95.2 | 232.9 | 176.9 | mV | schematic | missed on the schematic |
 
-Rows of signoff/cap_array.toml, with the tree at commit ed64af3. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
+Rows of signoff/cap_array.toml, with the tree at commit 42de59f. A cell with mismatch samples gives the least and greatest of them. A blank cell is a corner that the row or the run leaves out. The runs were:
 
 - `signoff run signoff/cap_array.toml`
 
@@ -393,7 +398,7 @@ The array is 237.2 by 180.8 um (42888 um^2), drawn by layout/cap_array.tcl in Ma
 
 ## Plots
 
-`make plots` draws the layout plot with doc/plots/layout_plot.py and the others with doc/plots/make_plots.py, from the waveforms and weights of the last `signoff run signoff/scpa.toml`. To draw them from another run, pass its spec folder with --run in PLOTS, or single bench folders with --tx and --linearity. The plots committed with this page were drawn from the CI run of commit edeb3a4 as below, where CLONE is the clean clone that .ci/run used:
+`make plots` draws the layout plot with doc/plots/layout_plot.py and the others with doc/plots/make_plots.py, from the waveforms and weights of the last `signoff run signoff/scpa.toml`. To draw them from another run, pass its spec folder with --run in PLOTS, or single bench folders with --tx and --linearity. The plots committed with this page were drawn from the CI run of commit 42de59f as below, where CLONE is the clean clone that .ci/run used:
 
     make plots PLOTS="--run CLONE/build/signoff/scpa/spec"
 

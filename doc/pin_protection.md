@@ -37,20 +37,22 @@ The DC level settles through 100 kohm and the DC block, with a time constant of 
 
 ## Swing in transmit
 
-The tx testbench starts each burst from code zero, holds code 1023 for 100 ns and then code 512 for 50 ns. It reads the extremes over the whole burst, which include its start, and over the last 40 ns of code 1023. The top plates' DC level has not settled in that time, so their steady extremes are the extremes of that window less the offset of its mean from the operating point. The bias network is linear and passes no DC at steady state, so the offset is exact, and it divides evenly over the four banks of each stack. The table comes from the tx testbench of the CI run of commit 5531936 (extracted array, other blocks schematic), with vddio at 3.3 V at tt and 3.0 V at every other corner.
+The tx testbench starts each burst from code zero, holds code 1023 for 100 ns and then code 512 for 50 ns. It reads the extremes over the whole burst, which include its start, and over the last 40 ns of code 1023. The top plates' DC level has not settled in that time, so their steady extremes are the extremes of that window less the offset of its mean from the operating point. The bias network is linear and passes no DC at steady state, so the offset is exact, and it divides evenly over the four banks of each stack. The table comes from the tx testbench of the CI run of commit 42de59f (extracted array, other blocks schematic), with vddio at 3.3 V at tt and 3.0 V at every other corner. The drain of each feed switch sits on its well at VDD, so its rise above VDD is that junction's forward bias, and at steady state it stays within the figures of the burst's start.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| DC level of the top plates (operating point) | 1.41 | 1.27 | 1.36 | 1.53 | 1.52 | V |
-| Highest top-plate voltage in a burst | 3.89 | 3.35 | 3.48 | 4.08 | 4.00 | V |
-| Lowest top-plate voltage in a burst | -0.91 | -0.67 | -0.54 | -1.07 | -1.00 | V |
-| Highest top-plate voltage at steady state | 3.64 | 3.10 | 3.22 | 3.89 | 3.81 | V |
-| Lowest top-plate voltage at steady state | -0.84 | -0.53 | -0.47 | -0.92 | -0.86 | V |
-| Largest forward bias on a bank in a burst | 0.226 | 0.167 | 0.134 | 0.270 | 0.251 | V |
-| Largest forward bias on a bank at steady state | 0.209 | 0.132 | 0.119 | 0.230 | 0.215 | V |
+| DC level of the top plates (operating point) | 1.40 | 1.27 | 1.35 | 1.52 | 1.51 | V |
+| Highest top-plate voltage in a burst | 3.89 | 3.34 | 3.48 | 4.07 | 3.99 | V |
+| Lowest top-plate voltage in a burst | -0.91 | -0.67 | -0.54 | -1.07 | -1.01 | V |
+| Highest top-plate voltage at steady state | 3.63 | 3.09 | 3.22 | 3.88 | 3.80 | V |
+| Lowest top-plate voltage at steady state | -0.84 | -0.53 | -0.48 | -0.92 | -0.87 | V |
+| Largest forward bias on a bank in a burst | 0.227 | 0.167 | 0.135 | 0.269 | 0.252 | V |
+| Largest forward bias on a bank at steady state | 0.210 | 0.133 | 0.120 | 0.231 | 0.216 | V |
 | Limit of that bias (1 uA in one bank) | 0.46 | 0.29 | 0.56 | 0.56 | 0.29 | V |
+| Feed switch drain above VDD, start of the burst | 0.037 | 0.035 | 0.038 | 0.026 | 0.031 | V |
+| Feed switch drain below VDD, start of the burst | 0.055 | 0.059 | 0.052 | 0.043 | 0.051 | V |
 
-The largest bias falls at the start of a burst, where the envelope overshoots and its first edges lift the top plates' DC level. At ff_hot it leaves 39 mV a bank below the limit, and at steady state 75 mV.
+The largest bias falls at the start of a burst, where the envelope overshoots and its first edges lift the top plates' DC level. At ff_hot it leaves 38 mV a bank below the limit, and at steady state 74 mV.
 
 Two scratch copies of the tx testbench that held code 1023 for 500 ns, at ss_hot and ff_cold on the circuits of commit 5531936, gave the same steady extremes of the top plates within 1 mV and the same largest bias within 0.1 mV, although the offset they removed had fallen from 57 to 49 mV. In those runs SUB went on falling after the first 100 ns, to a lowest value of 0.42 V at ss_hot and 0.51 V at ff_cold over the last 40 ns of code 1023 (0.52 and 0.55 V in tx), and to 0.36 V at ss_hot just after the step to code 512. Its limit is -0.3 V.
 
@@ -73,7 +75,7 @@ The 32 fF saved on each pin is about 1.5 % of the 2 pF that the series coils res
 | Leakage into the top plate at its DC level, 125 C, vddio 3.0 to 3.6 V | 0.11 to 0.15 | nA |
 | Leakage into the top plate at its DC level, 25 C | under 1 | pA |
 
-The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort the linearity and settle testbenches carry the protection and add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner. The null step removes the rise that this leakage causes in each phase.
+The leakage flows into the top plate, because the reverse current of the p+ to nwell banks grows fastest with temperature. At wafer sort every sort testbench carries the protection and the open feed on the die, and linearity and settle add the 100 pA that the datasheet allows for the rest of the pad, in the same direction, so the top plates see at least the larger of the two at every corner. The null step removes the rise that this leakage causes in each phase.
 
 ## Model caveats
 

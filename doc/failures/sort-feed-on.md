@@ -6,4 +6,4 @@ No testbench showed it, because linearity, settle, testpin_noise and buffer_ac l
 
 Fix: top_feed places a thick-oxide PMOS (pfet_g5v0d10v5, W 4 um, L 0.5 um) at the VDD end of each feed resistor, with its gate on TEST. It is on in transmit and open at sort. Thick oxide keeps its leakage at sort under 20 pA at ff and 125 C, where a 1.8 V PMOS of the same width leaks about 0.1 uA and would lift a floating top plate by about 1 V in a phase. Every analog block on the die is now in spice/scpa_die.spice with its pads, and every testbench of the core instantiates it, with only the sequencer, the probe card, the tester, the package and the board around it. The sort testbench, with the row sort_carry_dnl, runs the sequencer on that die and reads every weight.
 
-With the switch, the sort testbench read a segment step of 79.25 mV and a major-carry DNL of 0.224 LSB at tt, and 83.33 mV and 0.276 LSB at ff_hot with a null step of 0.87 mV (`signoff sim signoff/scpa.toml sort` on commit ed64af3).
+With the switch, the CI run of commit 42de59f read a segment step of 79.25 mV and a major-carry DNL of 0.22 LSB at tt in the sort testbench, and at most 0.28 LSB at any corner, with a null step of 0.87 mV at ff_hot. The linearity testbench, on the same die with six mismatch samples a corner, gave at most 0.39 LSB. Output power, efficiency, DC power and the protection's bias in transmit moved by less than 0.01 dB, 0.1 point, 0.1 mW and 2 mV from the CI run of commit 5531936, because the switch adds at most 5.5 kohm to the 200 kohm feed.
