@@ -302,7 +302,7 @@ The model turns the same weights into the envelope INL, endpoint fit, which the 
 
 ![Test sequence at the test pin, tt, sample 1 (CI run of commit 42de59f, extracted array, other blocks schematic)](plots/test_sequence.png)
 
-The table comes from the linearity, settle, buffer_ac, whole and sort testbenches of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). The steps are about 1.5 % larger than before the fourth protection bank, which took 32 fF off each top plate. The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. buffer_ac takes the buffer's loop gain on the die with its feedback wire whole, from an AC probe into the top plate, which gives the amplifier's gain, and one into the test pad, which gives the share of the output that returns to the input through the input pair and the select tap. On the buffer alone with an ideal 200 kohm source, the loop broken at INN read within 0.3 deg of this method at tt, and the margin read 86.8 deg at ss_cold (CI run of commit 5531936) against 77.1 deg on the die. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection and the open feed leak into the top plate, about 0.18 nA together at ff_hot, so every phase rises by up to 2.8 mV, which the null step removes. The sort rows come from the die without mismatch and without the pad leakage, so their null step holds the leakage of the protection and the open feed alone. The open feed adds 8 to 12 fF to each top plate at sort (model bench), and the steps are about 0.45 % smaller than without it.
+The table comes from the linearity, settle, buffer_ac, whole and sort testbenches of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). The steps are about 1.5 % larger than before the fourth protection bank, which took 32 fF off each top plate. The plot shows TESTOUT in the linearity testbench at tt, drawn by `make plots` from the same run. The whole-circuit step comes from the sequencer at TCK 100 kHz. buffer_ac takes the buffer's loop gain on the die with its feedback wire whole, from an AC probe into the top plate, which gives the amplifier's gain, and one into the test pad, which gives the share of the output that returns to the input through the input pair and the select tap. On the buffer alone with an ideal 200 kohm source, the loop broken at INN read within 0.3 deg of this method at tt (both on a copy of that deck that the project does not keep), and the margin read 86.8 deg at ss_cold (CI run of commit 5531936) against 77.1 deg on the die. The DNL and settling figures were taken with the protection on each top plate and another 100 pA of pad leakage pushed into it. The protection and the open feed leak into the top plate, about 0.18 nA together at ff_hot, so every phase rises by up to 2.8 mV, which the null step removes. The sort rows come from the die without mismatch and without the pad leakage, so their null step holds the leakage of the protection and the open feed alone. The open feed adds 8 to 12 fF to each top plate at sort (model bench), and the steps are about 0.45 % smaller than without it.
 
 ### Noise at the test pin
 
