@@ -2,7 +2,7 @@ SCPA whole circuit with its sequencer, from supply start-up through test steps t
 .param vdd=1.8
 .include ../spice/scpa_die.spice
 .include pins.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include sequencer.spice
 
 * supply start-up and pad ring at the board end of the bond wires, buffer bias on the die
 VDD vdd_board 0 pwl(0 0 10n 0 110n {vdd})
@@ -30,55 +30,13 @@ VTCKN tck_n 0 pulse(0 {vdd} 105u 10n 10n 4.99u 10u 4)
 VFULL code_full 0 pwl(0 0 150u 0 150.0002u {vdd} 150.05u {vdd} 150.0502u 0)
 VSEG1 code_seg1 0 pwl(0 0 150u 0 150.0002u {vdd})
 
-* sequencer in Icarus
-* The tester inputs switch at mid-supply with no unknown band between. An edge read as 0, X, 1 is two rising
-* edges in Verilog, so a time point inside a TCK ramp would step the sequencer twice.
-ATESTER [reset_source mode_source tck_source] [reset_n test_mode tck] tester_in
-.model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-ABASEBAND [code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
-+ code_full code_full code_full code_full code_seg1 code_full code_full code_full code_full code_full code_full]
-+ [msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7 msb_code6 msb_code5
-+ msb_code4 msb_code3 msb_code2 msb_code1 msb_code0 lsb_code5 lsb_code4 lsb_code3 lsb_code2 lsb_code1 lsb_code0] tester_in
-ACTRL [tck reset_n test_mode msb_code14 msb_code13 msb_code12 msb_code11 msb_code10 msb_code9 msb_code8 msb_code7
-+ msb_code6 msb_code5 msb_code4 msb_code3 msb_code2 msb_code1 msb_code0 lsb_code5 lsb_code4 lsb_code3 lsb_code2
-+ lsb_code1 lsb_code0]
-+ [en_msb14 en_msb13 en_msb12 en_msb11 en_msb10 en_msb9 en_msb8 en_msb7 en_msb6 en_msb5 en_msb4 en_msb3 en_msb2
-+ en_msb1 en_msb0 en_lsb5 en_lsb4 en_lsb3 en_lsb2 en_lsb1 en_lsb0 en_test en_rst en_sel_p en_sel_n
-+ step_side step_weight4 step_weight3 step_weight2 step_weight1 step_weight0 step_phase1 step_phase0 done] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scpa_ctrl.vvp"]
-
-* sequencer outputs into the standard cells that drive the core pins, on the die's rails
-ACELLIN [en_msb0 en_msb1 en_msb2 en_msb3 en_msb4 en_msb5 en_msb6 en_msb7 en_msb8 en_msb9 en_msb10 en_msb11 en_msb12
-+ en_msb13 en_msb14 en_lsb0 en_lsb1 en_lsb2 en_lsb3 en_lsb4 en_lsb5 en_test en_rst en_sel_p en_sel_n]
-+ [cell_msb0 cell_msb1 cell_msb2 cell_msb3 cell_msb4 cell_msb5 cell_msb6 cell_msb7 cell_msb8 cell_msb9 cell_msb10
-+ cell_msb11 cell_msb12 cell_msb13 cell_msb14 cell_lsb0 cell_lsb1 cell_lsb2 cell_lsb3 cell_lsb4 cell_lsb5
-+ cell_test cell_rst cell_sel_p cell_sel_n] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-XBM0 cell_msb0 vss vss vdd vdd msb0 sky130_fd_sc_hd__buf_2
-XBM1 cell_msb1 vss vss vdd vdd msb1 sky130_fd_sc_hd__buf_2
-XBM2 cell_msb2 vss vss vdd vdd msb2 sky130_fd_sc_hd__buf_2
-XBM3 cell_msb3 vss vss vdd vdd msb3 sky130_fd_sc_hd__buf_2
-XBM4 cell_msb4 vss vss vdd vdd msb4 sky130_fd_sc_hd__buf_2
-XBM5 cell_msb5 vss vss vdd vdd msb5 sky130_fd_sc_hd__buf_2
-XBM6 cell_msb6 vss vss vdd vdd msb6 sky130_fd_sc_hd__buf_2
-XBM7 cell_msb7 vss vss vdd vdd msb7 sky130_fd_sc_hd__buf_2
-XBM8 cell_msb8 vss vss vdd vdd msb8 sky130_fd_sc_hd__buf_2
-XBM9 cell_msb9 vss vss vdd vdd msb9 sky130_fd_sc_hd__buf_2
-XBM10 cell_msb10 vss vss vdd vdd msb10 sky130_fd_sc_hd__buf_2
-XBM11 cell_msb11 vss vss vdd vdd msb11 sky130_fd_sc_hd__buf_2
-XBM12 cell_msb12 vss vss vdd vdd msb12 sky130_fd_sc_hd__buf_2
-XBM13 cell_msb13 vss vss vdd vdd msb13 sky130_fd_sc_hd__buf_2
-XBM14 cell_msb14 vss vss vdd vdd msb14 sky130_fd_sc_hd__buf_2
-XBL0 cell_lsb0 vss vss vdd vdd lsb0 sky130_fd_sc_hd__buf_2
-XBL1 cell_lsb1 vss vss vdd vdd lsb1 sky130_fd_sc_hd__buf_2
-XBL2 cell_lsb2 vss vss vdd vdd lsb2 sky130_fd_sc_hd__buf_2
-XBL3 cell_lsb3 vss vss vdd vdd lsb3 sky130_fd_sc_hd__buf_2
-XBL4 cell_lsb4 vss vss vdd vdd lsb4 sky130_fd_sc_hd__buf_2
-XBL5 cell_lsb5 vss vss vdd vdd lsb5 sky130_fd_sc_hd__buf_2
-XBTEST cell_test vss vss vdd vdd test sky130_fd_sc_hd__buf_2
-XBRST cell_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
-XBSELP cell_sel_p vss vss vdd vdd sel_p sky130_fd_sc_hd__buf_2
-XBSELN cell_sel_n vss vss vdd vdd sel_n sky130_fd_sc_hd__buf_2
+* sequencer in Icarus and its output cells on the die's rails
+XSEQ reset_source mode_source tck_source
++ code_seg1 code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full code_full
++ code_full code_full code_full code_full code_full code_full
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
++ test rst sel_p sel_n vdd vss sequencer
 
 * die, package, network and test load
 * The nodes vdd, vss and vddio are the die's rails, and the board's ground is 0.

@@ -103,7 +103,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on 8 cores for .ci/run on a clean clone of commit 42de59f with an empty HOME, measured with `/usr/bin/time -v`. On the same machine and day, the tree before the die netlist (commit 4b22b5a) took 13 min 5 s and 87.0 CPU-minutes, so the die netlist and the sort testbench cost 16.3 CPU-minutes. The CPU time of the same run varies by a fifth from day to day, so compare commits only side by side. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on 8 cores for .ci/run on a clean clone of commit 42de59f with an empty HOME, measured with `/usr/bin/time -v`. On the same machine and day, the tree before the die netlist (commit 4b22b5a) took 13 min 5 s and 87.0 CPU-minutes, so the die netlist and the sort testbench cost 16.3 CPU-minutes, 1.19 times the CPU time and 1.12 times the wall time of the tree before. The CPU time of the same run varies by a fifth from day to day, so compare commits only side by side. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 
@@ -126,7 +126,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 | flow | flow/run_flow.sh | the test sequencer through the stock OpenROAD flow on sky130hd, routing violations and slack at the slow and fast corners |
 | model | benches/model/model.py | model parameters from the blocks, the model over all codes, and the transistors at codes 1023, 512, 256, 128 and 64: output power and phase of both, worst power error |
 
-Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. whole and sort run the sequencer itself with its output cells, and the other testbenches hold its outputs at logic levels through 1 kohm. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
+Every testbench of the core instantiates the die as built (spice/scpa_die.spice), with only the probe card, the tester, the package and the board around it. whole and sort run the sequencer itself with its output cells from one include (benches/sequencer.spice), and the other testbenches hold its outputs at logic levels through 1 kohm. The testbenches tx, whole, array_rf and the transistor run of the model bench take the package, the network and the load from one include (benches/pins.spice), and supply VDD and VDDIO at the board end of the bond wires. At sort the probe card feeds the pads directly and the top plates float. The scripts in benches/post turn the waveforms that the decks write into figures. Their tests are in tests/.
 
 The model bench is a command. It measures the capacitance matrix of the extracted array with an AC run at 915 MHz, the switches and output capacitance of each slice, the loads of testsw, top_pin and top_feed at their bias, and the network's MIMs, all at the corner, and reads the coils from spice/network.spice. It writes the model's parameters and its curve over all 1024 codes (model_parameters.txt, model_curve.csv) to its run folder.
 
