@@ -1,6 +1,7 @@
 SCPA top-plate pin window, load and ESD clamp
 .param vdd=1.8
-* DC level of the top plates in transmit, from the ratio of the feed and the reset taps
+* DC level of the top plates in transmit from the ratio of the feed and the reset taps; the taps' transmission
+* gates raise the level on the die to 0.765 to 0.835 VDD over the corners
 .param top_level={0.756*vdd}
 .include ../spice/top_pin.spice
 

@@ -146,10 +146,16 @@ run or test that now covers the case. A row whose run is not built yet names the
        VDD and VSS, and the network sits on the board behind the TOP wires. The transmit testbenches
        share one include of the pins, package and network.
      - tx, array_rf and the model bench's transistor run at every corner, and whole in transmit; tx prints
-       the bounce of VDD and VSS at the core under row supply_bounce (in signoff/pending, 236 mV at
+       the bounce of VDD and VSS at the core under row supply_bounce (in signoff/pending, 232.9 mV at
        ff_cold against 200 mV); supply_ac for the resonance
    * - U4
      - The top-plate feed stayed on at sort, so segment steps read 0.6 uV and the DNL 137 LSB.
      - blocker
      - A thick-oxide PMOS on TEST opens the feed at sort.
      - sort on the die netlist, row sort_carry_dnl
+   * - U5
+     - Documents held protection margin with fixed board capacitors, 0.756 VDD at every corner, bursts
+       right after power-up, and bounce taken with the array's substrate on board ground.
+     - minor
+     - Statements narrowed to the project's runs.
+     - scratch tx runs, datasheet

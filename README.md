@@ -79,13 +79,13 @@ Every figure below comes from .ci/run on a clean clone of commit 42de59f, which 
 | Supply bounce of VDD or VSS at the core (project) | at most 200 mV | 232.9 mV | ff_cold | missed |
 | Major-carry DNL of the drawn array, read at its top plates (signoff/cap_array.toml) | at most 0.5 LSB | 0.3781 LSB | ff_cold sample 6 | met |
 
-Every extreme corner takes the pad ring's supply at 3.0 V, its lowest value, because VDD and VDDIO are independent and that pairing leaves the protection of TOP_P and TOP_N the least room. The protection has four diode banks each way and the top plates sit at 0.756 VDD (doc/pin_protection.md). At tt each of the 30 segments sees 10.3 to 11.6 ohm of bottom-plate wiring, about 12 % of its 88 ohm switch and within 1.3 ohm of the others, and each LSB bit 6 % of its own switch or less (model bench at tt).
+Every extreme corner takes the pad ring's supply at 3.0 V, its lowest value, because VDD and VDDIO are independent and that pairing leaves the protection of TOP_P and TOP_N the least room. The protection has four diode banks each way, and the top plates sit at 0.765 VDD (ff_hot) to 0.835 VDD (ss_cold), above the 0.756 VDD of the resistors' ratio, because the reset taps' transmission gates are only weakly on near mid-rail (doc/pin_protection.md). The protection rows are met with the network's capacitors built from the kit's MIM device at the die's corner; with fixed board parts the margin at ff_hot falls from 38 to 4 mV (datasheet, Swing at the pins). At tt each of the 30 segments sees 10.3 to 11.6 ohm of bottom-plate wiring, about 12 % of its 88 ohm switch and within 1.3 ohm of the others, and each LSB bit 6 % of its own switch or less (model bench at tt).
 
 `signoff run signoff/scpa.toml` catches both of its planted faults and ends in SIGNOFF OPEN, because three binding rows and one row of the project's own miss and stay open in signoff/pending:
 
 - envelope_inl: the model's envelope with the run's weights, switches and bottom-plate wiring misses 2 LSB at ss_hot (4.54 LSB), ss_cold (3.65) and ff_hot (3.12), and meets it at tt (1.54) and ff_cold (1.03). The balance of the pull-up and the pull-down moves with temperature, and the wiring resistance in series with every switch adds to the bow (doc/failures/model-envelope-inl.md).
 - array_rf_carry: the transmit carry misses 0.5 LSB at ss_hot (0.85 LSB) and ss_cold (0.79), and meets it at tt, ff_cold and ff_hot (doc/failures/array-bottom-plate-shields.md).
-- supply_bounce: VDD and VSS at the core move together against the board's ground by up to 233 mV peak to peak at ff_cold at the start of a burst, while the core's own supply stays within 61 mV.
+- supply_bounce: VDD and VSS at the core move together against the board's ground by up to 233 mV peak to peak at ff_cold at the start of a burst, while the core's own supply stays within 61 mV. The testbenches put the extracted array's substrate on the board's ground instead of the die's VSS, which overstates the bounce (datasheet, Package and supply), and the row stays open until a run of the project's own with the substrate on VSS settles it.
 
 signoff/pending also lists the two stretch rows that miss and the model's DC power, which is not written yet. CI prints signoff/pending after the runs.
 
