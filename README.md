@@ -103,7 +103,7 @@ Run the tests (the measurement scripts' own tests, then `signoff run` on every c
 
     make test
 
-`make test` took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on 8 cores for .ci/run on a clean clone of commit 42de59f with an empty HOME, measured with `/usr/bin/time -v`. On the same machine and day, the tree before the die netlist (commit 4b22b5a) took 13 min 5 s and 87.0 CPU-minutes, 1.19 times the CPU time and 1.12 times the wall time. A later clean run of commit 61ebca8, whose simulations are the same and gave every figure the same, took 12 min 27 s and 86.8 CPU-minutes (86.0 user and 0.9 system), 1.00 and 0.95 times those of commit 4b22b5a, so the cost of the die netlist and the sort testbench lies within the scatter between runs. The CPU time of the same run varies by a fifth from day to day, so compare commits only side by side. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
+`make test` took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on 8 cores for .ci/run on a clean clone of commit 42de59f with an empty HOME, measured with `/usr/bin/time -v`. On the same machine and day, the tree before the die netlist (commit 4b22b5a) took 13 min 5 s and 87.0 CPU-minutes, 1.19 times the CPU time and 1.12 times the wall time. A later clean run of commit 61ebca8, whose simulations are the same and gave every figure the same, took 12 min 27 s and 86.8 CPU-minutes (86.0 user and 0.9 system), 1.00 and 0.95 times those of commit 4b22b5a, so the cost of the die netlist and the sort testbench lies within the scatter between runs. A clean run of commit 9e85414, which changes documents only, took 15 min 33 s and 108.3 CPU-minutes (107.4 user and 0.9 system) on the same machine later that day, and doc/rows.py writes the same Results by corner from it. The CPU time of the same run varies by a fifth from day to day, so compare commits only side by side. doc/ci_time.md gives the time of each testbench. While you design, `signoff sim signoff/scpa.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/scpa.toml slice_delay --corner tt` prints the delay match of the slices. `make layout` draws the array into build/gds, `make trim` sizes its bridge trim again from a fresh extraction, `make wiring` computes the bottom-plate wiring resistance again from the drawing into spice/array_wiring.spice, and `make crossed` runs the crossed corners. `make model-curves` runs the model bench at the five corners and redraws doc/model_curves.md and its plots (needs matplotlib), `make model-typical` writes model/scpa_typical.txt from its tt run, and `make model-inl-check` extracts the array of the working copy and checks the model's envelope INL on it against 2 LSB. `make plots` redraws the datasheet plots from the last run and needs matplotlib.
 
 ## Benches
 

@@ -2,7 +2,7 @@
 
 CI runs `make test` on a clean clone, and with it `signoff run` on signoff/scpa.toml and signoff/cap_array.toml. The whole check must stay under 110 CPU-minutes (user plus system) on the CI machine and must finish within 120 minutes of wall time on a machine of 2 cores, which may run at half the speed of the development machine.
 
-.ci/run on a clean clone of commit 42de59f, with an empty HOME and measured with `/usr/bin/time -v`, took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on the 8 cores of the development machine. On the same machine and the same day, a clean clone of commit 4b22b5a, the tree before the die netlist, took 13 min 5 s and 87.0 CPU-minutes (86.2 user and 0.8 system). A later clean run of commit 61ebca8, with the same simulations and every figure the same, took 12 min 27 s and 86.8 CPU-minutes (86.0 user and 0.9 system), so the 16.3 CPU-minutes (19 %) between the first two runs lie within the scatter between runs. Earlier clean runs of the same simulations took 108 to 130 CPU-minutes on the same kind of machine, so compare two commits only in runs side by side. At half the speed on 2 cores, 103 CPU-minutes would take about 103 minutes of wall time, within the 120 minutes with little margin.
+.ci/run on a clean clone of commit 42de59f, with an empty HOME and measured with `/usr/bin/time -v`, took 14 min 41 s of wall time and 103.3 CPU-minutes (102.3 user and 1.0 system) on the 8 cores of the development machine. On the same machine and the same day, a clean clone of commit 4b22b5a, the tree before the die netlist, took 13 min 5 s and 87.0 CPU-minutes (86.2 user and 0.8 system). A later clean run of commit 61ebca8, with the same simulations and every figure the same, took 12 min 27 s and 86.8 CPU-minutes (86.0 user and 0.9 system), so the 16.3 CPU-minutes (19 %) between the first two runs lie within the scatter between runs. A clean run of commit 9e85414, which changes documents only, took 15 min 33 s and 108.3 CPU-minutes (107.4 user and 0.9 system) later that day, 1.25 times the run of commit 61ebca8, and doc/rows.py writes the same Results by corner from it. Earlier clean runs of the same simulations took 108 to 130 CPU-minutes on the same kind of machine, so compare two commits only in runs side by side. At half the speed on 2 cores, 103 CPU-minutes would take about 103 minutes of wall time, within the 120 minutes with little margin.
 
 Almost all of that time goes into the long transients of signoff/scpa.toml. Each of them runs at the five corners, and linearity runs six mismatch samples at each, so one CPU-minute a run of linearity costs 30 CPU-minutes in CI.
 
