@@ -74,7 +74,7 @@ Connect the outputs msb, lsb, test, rst, sel_p and sel_n of scpa_ctrl to the cor
 
 Each of TOP_P and TOP_N is protected by four diode banks in series to VSS and four to VDDIO, which adds 0.112 pF at 0.9 V. No junction of the core touches a top plate, so the pin may swing by up to four diode drops beyond either rail before the protection conducts. A bank counts as conducting once it passes 1 uA, which it does at 0.29 V at 125 C. VDD and VDDIO are independent, so the window must hold at every pairing of the two, and it is narrowest with VDDIO at 3.0 V and VDD at 1.98 V. The transmit testbenches keep the top plates inside this window at every corner with the network's capacitors on the die's MIM corner; with fixed board parts the margin at ff_hot falls to 4 mV (Swing at the pins). doc/pin_protection.md gives the window at each temperature and the ESD trade-off of the fourth bank.
 
-The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. top_feed, on the die at each pad, feeds each top plate from VDD through 200 kohm of the same poly as the reset taps, behind the network's 20 pF DC block. A thick-oxide PMOS at the VDD end of each feed resistor is on while TEST is low and opens the feed at sort. The two resistors alone would set the top plates at 0.756 VDD over the resistor corners and temperature. The transmission gate of each reset tap sits in series with its 200 kohm and is only weakly on near mid-rail, so the feed from VDD raises the level above that ratio, most at the slow, cold corner: 0.780 VDD at tt, 0.765 VDD (1.51 V) at ff_hot, the middle of the protection's window at 125 C and VDDIO 3.0 V, and 0.835 VDD at ss_cold (operating point of the tx testbench, CI run of commit 61ebca8). By the resistor values alone, the reset taps would pull VCM up to 0.512 VDD in transmit. The level settles with a time constant of about 2.2 us, and a burst's first edges lift it by up to 0.1 V, which then decays.
+The top plates swing beyond both rails, so you must give them a DC level that leaves room on both sides. The network must hold that level between 0 and VDD, because the test taps and the select switches sit on the top plates. top_feed, on the die at each pad, feeds each top plate from VDD through 200 kohm of the same poly as the reset taps, behind the network's 20 pF DC block. A thick-oxide PMOS at the VDD end of each feed resistor is on while TEST is low and opens the feed at sort. The two resistors alone would set the top plates at 0.756 VDD over the resistor corners and temperature. The transmission gate of each reset tap sits in series with its 200 kohm and is only weakly on near mid-rail, so the feed from VDD raises the level above that ratio, most at the slow, cold corner: 0.780 VDD at tt, 0.765 VDD (1.51 V) at ff_hot, the middle of the protection's window at 125 C and VDDIO 3.0 V, and 0.835 VDD at ss_cold (operating point of the tx testbench, CI run of commit 61ebca8, extracted array, other blocks schematic). By the resistor values alone, the reset taps would pull VCM up to 0.512 VDD in transmit. The level settles with a time constant of about 2.2 us, and a burst's first edges lift it by up to 0.1 V, which then decays.
 
 The test buffer draws about 145 uA while TEST is high (schematic). While TEST is low it is off, draws nothing from VDD and sinks the IBIAS current to VSS.
 
@@ -84,7 +84,7 @@ The test buffer draws about 145 uA while TEST is high (schematic). While TEST is
 
 Hold TEST low, RST high and SEL_P and SEL_N low. The sequencer does this while test_mode is low. The code is c = 64 m + l, where m is the number of segments on (MSB0 to MSB(m-1) high) and l is the binary code on LSB0 to LSB5. Both halves take the same code, the N half on the opposite carrier phase. Drive the carrier differentially, 0.4 V peak on each pin from a 50 ohm differential source. The receiver is self-biased and reaches a clean clock at the slices within 94 ns of the supply ramp at every corner.
 
-Start every burst from code zero with the carrier running. After power-up, wait at least 11 us, five of the 2.2 us time constants with which the top plates' DC level settles (Operating conditions), before the first burst. An earlier burst swings the top plates about a level still near ground and drives the protection to VSS into conduction: at tt, with VDD and VDDIO ramped in 10 ns and code 1023 from 30 ns, the top plates' mean from 100 to 145 ns is 0.12 to 0.14 V, they reach -2.37 V, and a bank to VSS takes 0.59 V of forward bias against the 0.46 V at which it passes 1 uA (scratch copy of the tx testbench on the circuits of commit beef071). The figures below are taken from such a burst in the tx testbench, which steps to code 1023 at 5 ns and to code 512 at 105 ns, with the package, the decoupling and the bottom-plate wiring in. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD at the board end of its bond wires. The specification holds DC power at peak code to 40 mW at the typical corner only.
+Start every burst from code zero with the carrier running. After power-up, wait at least 11 us, five of the 2.2 us time constants with which the top plates' DC level settles (Operating conditions), before the first burst. An earlier burst swings the top plates about a level still near ground and drives the protection to VSS into conduction: at tt, with VDD and VDDIO ramped in 10 ns and code 1023 from 30 ns, the top plates' mean from 100 to 145 ns is 0.12 to 0.14 V, they reach -2.37 V, and a bank to VSS takes 0.59 V of forward bias against the 0.46 V at which it passes 1 uA (scratch copy of the tx testbench on the circuits of commit beef071, extracted array, other blocks schematic). The figures below are taken from such a burst in the tx testbench, which steps to code 1023 at 5 ns and to code 512 at 105 ns, with the package, the decoupling and the bottom-plate wiring in. The DC power counts the receiver, the driver slices, the switches and the DC feed of the top plates, all from VDD at the board end of its bond wires. The specification holds DC power at peak code to 40 mW at the typical corner only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -181,7 +181,7 @@ The tx testbench prints the bounce of VDD and VSS at the core against the board'
 | Lowest VDD against VSS at the core | 1.764 | 1.592 | 1.590 | 1.933 | 1.932 | V |
 | VDDIO bounce on the die over the burst | 134.9 | 95.3 | 91.0 | 223.8 | 169.4 | mV pp |
 
-The table comes from the tx testbench of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). VDD and VSS move mostly together. The figures were taken with the extracted array's substrate node on the simulator's ground, which in the transmit testbenches is the board's ground beyond the bond wires, while the package model puts the die's substrate on VSS. The bottom plates' coupling to the substrate then returns to the board without passing through the VSS wires, which overstates the bounce: a scratch copy of the tx testbench at tt with that node on VSS gave 35 mV peak to peak against 138 mV, with 0.05 dB less output power and the top plates' extremes within 0.03 V (circuits of commit beef071). The row stays open until a run of the project's own with the substrate on VSS settles it (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at every corner. The bounce of each rail is largest at ff_cold. When the package and the decoupling were first added (tx on the circuits of commit b9acd46, before the wiring resistance and the fourth protection bank), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot against ideal supplies at the core's pins, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm.
+The table comes from the tx testbench of the CI run of commit 42de59f (extracted array with the bottom-plate wiring, other blocks schematic). VDD and VSS move mostly together. The figures were taken with the extracted array's substrate node on the simulator's ground, which in the transmit testbenches is the board's ground beyond the bond wires, while the package model puts the die's substrate on VSS. The bottom plates' coupling to the substrate then returns to the board without passing through the VSS wires, which overstates the bounce: a scratch copy of the tx testbench at tt with that node on VSS gave 35 mV peak to peak against 138 mV, with 0.05 dB less output power and the top plates' extremes within 0.03 V (circuits of commit beef071, extracted array, other blocks schematic). The row stays open until a run of the project's own with the substrate on VSS settles it (doc/failures/package-common-mode.md). The core's own supply stays within 3 % of VDD at every corner. The bounce of each rail is largest at ff_cold. When the package and the decoupling were first added (tx on the circuits of commit b9acd46, before the wiring resistance and the fourth protection bank), the output power at code 1023 rose by 0.05 to 0.06 dB and the system efficiency by 0.3 point at tt, ss_hot and ff_hot against ideal supplies at the core's pins, because 1 nH of coil at Q 15 (0.38 ohm of loss) gave way to a wire of 0.1 ohm.
 
 The model takes each bond wire of a top plate into the series coil ahead of it, which is exact, because nothing shunts the node between them. It knows nothing of the supply bounce. With the package, the decoupling and the wiring in the transistor run of the model bench, the model's output power follows the transistors within 0.244 dB at every corner (row model_agreement, CI run of commit 42de59f).
 
@@ -206,7 +206,7 @@ The top plates swing beyond both rails around their DC level. The tx testbench h
 
 The figures come from the tx testbench of the CI run of commit 42de59f (extracted array, other blocks schematic). SUB restores its DC level with a time constant of up to 160 ns, so it goes on falling in a longer burst: a scratch run that held code 1023 for 500 ns at ss_hot reached 0.42 V at steady state and 0.36 V just after the step to code 512.
 
-The table holds with the network's capacitors on the die's MIM corner (Network). With fixed parts of the Network's values (20, 2.42 and 1.60 pF) and the rest as in tx, the array's lower capacitance at ff_hot detunes the network. The top plates then reach -1.14 V and 4.14 V at the start of a burst, and the largest forward bias on a bank rises from 0.252 to 0.286 V, 4 mV under the 0.29 V at which a bank passes 1 uA, so fixed board parts leave the protection at ff_hot almost no margin before it conducts. Output power and system efficiency still meet their rows there (10.46 dBm, 23.5 %). These figures come from a scratch copy of the tx testbench at ff_hot on the circuits of commit beef071. The other corners were not run with fixed parts.
+The table holds with the network's capacitors on the die's MIM corner (Network). With fixed parts of the Network's values (20, 2.42 and 1.60 pF) and the rest as in tx, the array's lower capacitance at ff_hot detunes the network. The top plates then reach -1.14 V and 4.14 V at the start of a burst, and the largest forward bias on a bank rises from 0.252 to 0.286 V, 4 mV under the 0.29 V at which a bank passes 1 uA, so fixed board parts leave the protection at ff_hot almost no margin before it conducts. Output power and system efficiency still meet their rows there (10.46 dBm, 23.5 %). These figures come from a scratch copy of the tx testbench at ff_hot on the circuits of commit beef071, extracted array, other blocks schematic. The other corners were not run with fixed parts.
 
 ### Transmit carry
 

@@ -31,8 +31,6 @@ The rows protection_off_hot, protection_off_typical and protection_off_cold hold
 
 The network (spice/network.spice) blocks DC at each top plate with 20 pF, and top_feed (spice/top_feed.spice), on the die, feeds each top plate from VDD through 200 kohm of res_high_po, the same device as the core's reset taps. With the reset taps to VCM, the resistors alone would set the top plates at 0.756 VDD, and because both are the same device that ratio holds over the resistor corners and temperature. The transmission gate of each reset tap sits in series with its 200 kohm and is only weakly on near mid-rail, so the feed from VDD raises the level above the ratio, most at the slow, cold corner: 0.765 VDD (1.51 V) at ff_hot, the middle of the window above, 0.780 VDD at tt and 0.835 VDD at ss_cold (the operating points in the table under Swing in transmit). The DC level stays below VDD, as the test taps and select switches require. By the resistor values alone, the reset taps would pull VCM up to 0.512 VDD in transmit.
 
-The network's DC blocks and its other capacitors are the kit's MIM device in the testbenches, so they follow the die's capacitor corner. A board's fixed parts do not, and Swing in transmit gives what that changes at ff_hot.
-
 A thick-oxide PMOS (pfet_g5v0d10v5, W 4 um, L 0.5 um) sits at the VDD end of each feed resistor with its gate on TEST. In transmit it is on and adds 3.7 kohm at tt, 5.5 kohm at ss and 125 C and 3.4 kohm at ff and 125 C. At sort TEST opens it, because the top plates float there and must hold each weight's step for a whole phase. Off, with its drain at mid-rail, it leaks 0.9 pA at tt and 20 pA at ff and 125 C into the top plate, which adds to the protection's leakage and which the null step removes. A 1.8 V PMOS of the same width would leak about 0.1 uA there. These figures come from DC runs of one switch in a deck that the project does not keep. The swing table below gives the extremes of the switch's drain in a burst.
 
 The DC level settles through 100 kohm and the DC block, with a time constant of about 2.2 us, which sets the wait after power-up that the datasheet gives under Code and carrier. A burst starts from code zero with every bottom plate at VSS, so its first edges lift the average of the top plates by up to 0.1 V, and that lift decays over the next few microseconds. The highest top-plate voltage therefore falls at the start of a burst, and the lowest at steady state.
@@ -54,7 +52,7 @@ The tx testbench starts each burst from code zero, holds code 1023 for 100 ns an
 | Feed switch drain above VDD, start of the burst | 0.037 | 0.035 | 0.038 | 0.026 | 0.031 | V |
 | Feed switch drain below VDD, start of the burst | 0.055 | 0.059 | 0.052 | 0.043 | 0.051 | V |
 
-The largest bias falls at the start of a burst, where the envelope overshoots and its first edges lift the top plates' DC level. At ff_hot it leaves 38 mV a bank below the limit, and at steady state 74 mV. That margin holds with the network's capacitors on the die's MIM corner. With fixed parts of the datasheet's values (20, 2.42 and 1.60 pF), the array's lower capacitance at ff_hot detunes the network, and the largest bias at the start of a burst rises to 0.286 V, 4 mV below the limit, with the top plates at -1.14 V and 4.14 V (scratch copy of the tx testbench at ff_hot on the circuits of commit beef071; the other corners were not run with fixed parts).
+The largest bias falls at the start of a burst, where the envelope overshoots and its first edges lift the top plates' DC level. At ff_hot it leaves 38 mV a bank below the limit, and at steady state 74 mV. That margin holds because the testbenches build the network's capacitors from the kit's MIM device, which follows the die's capacitor corner. With fixed board parts it falls to 4 mV (datasheet, Swing at the pins).
 
 Two scratch copies of the tx testbench that held code 1023 for 500 ns, at ss_hot and ff_cold on the circuits of commit 5531936, gave the same steady extremes of the top plates within 1 mV and the same largest bias within 0.1 mV, although the offset they removed had fallen from 57 to 49 mV. In those runs SUB went on falling after the first 100 ns, to a lowest value of 0.42 V at ss_hot and 0.51 V at ff_cold over the last 40 ns of code 1023 (0.52 and 0.55 V in tx), and to 0.36 V at ss_hot just after the step to code 512. Its limit is -0.3 V.
 

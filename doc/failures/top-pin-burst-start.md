@@ -6,4 +6,4 @@ Most of the undershoot came from how that testbench started the burst. It applie
 
 Fix: the tx testbench starts every burst from code zero with the carrier running and steps to code 1023 at 5 ns, and the datasheet asks for that start. The extremes of SUB, the taps, the top plates and the protection are taken over the whole burst, its start included. At ss_hot SUB then stays between 0.58 and 2.40 V, and no protection bank is forward biased by more than 0.11 V (`signoff sim signoff/scpa.toml tx --corner ss_hot`, schematic netlists with the extracted array). A lower quality factor was not needed.
 
-The datasheet asked for a start from code zero but gave no wait after power-up. The top plates' DC level settles with a time constant of about 2.2 us, so a burst soon after power-up swings them about a level still near ground. A scratch copy of the tx testbench at tt with VDD and VDDIO ramped in 10 ns and code 1023 from 30 ns held the top plates' mean at 0.12 to 0.14 V from 100 to 145 ns, took them to -2.37 V, and forward biased a bank to VSS by 0.59 V against the 0.46 V at which it passes 1 uA (circuits of commit beef071). The datasheet now asks for at least 11 us, five time constants, between power-up and the first burst.
+The datasheet asked for a start from code zero but gave no wait after power-up. The top plates' DC level settles with a time constant of about 2.2 us, so a burst soon after power-up swings them about a level still near ground. A scratch copy of the tx testbench at tt with VDD and VDDIO ramped in 10 ns and code 1023 from 30 ns held the top plates' mean at 0.12 to 0.14 V from 100 to 145 ns, took them to -2.37 V, and forward biased a bank to VSS by 0.59 V against the 0.46 V at which it passes 1 uA (circuits of commit beef071, extracted array, other blocks schematic). The datasheet now asks for at least 11 us, five time constants, between power-up and the first burst.

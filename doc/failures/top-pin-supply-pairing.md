@@ -6,4 +6,4 @@ Fix: four banks in each stack and a lower DC level. On the row's 0.29 V a bank t
 
 The tx testbench also held code 1023 for 45 ns only, while SUB restores its DC level through its reset switch with a time constant of up to 160 ns. A scratch run that held code 1023 for 500 ns showed SUB still falling after 45 ns, from 0.58 V at the start to 0.42 V at 500 ns at ss_hot, and the top plates' DC level settling over microseconds. tx now holds code 1023 for 100 ns, reads the extremes at the burst's start and over its last 40 ns, and takes the top plates' steady extremes from the operating point, because their bias network is linear. doc/pin_protection.md gives the window and the figures.
 
-Two statements built on this fix held under fewer conditions than the documents gave. First, 0.756 VDD is the ratio of the resistors alone. The transmission gate of each reset tap sits in series with its 200 kohm and is only weakly on near mid-rail, so the operating point of the tx testbench puts the top plates at 0.765 VDD at ff_hot, 0.780 VDD at tt and 0.835 VDD at ss_cold (CI run of commit 61ebca8). At ff_hot that is still the middle of the window. Second, the tx testbench builds the network's capacitors from the kit's MIM device, which follows the die's capacitor corner. A scratch copy at ff_hot with fixed parts of the datasheet's values (20, 2.42 and 1.60 pF) raised the largest forward bias at the start of a burst from 0.252 to 0.286 V, 4 mV under the 0.29 V limit, with 10.46 dBm and 23.5 % system efficiency (circuits of commit beef071). The datasheet, doc/pin_protection.md and the README now state both conditions.
+Two statements built on this fix held under fewer conditions than the documents gave. First, 0.756 VDD is the ratio of the resistors alone. The transmission gate of each reset tap sits in series with its 200 kohm and is only weakly on near mid-rail, so the operating point of the tx testbench puts the top plates at 0.765 VDD at ff_hot, 0.780 VDD at tt and 0.835 VDD at ss_cold (CI run of commit 61ebca8, extracted array, other blocks schematic). At ff_hot that is still the middle of the window. Second, the tx testbench builds the network's capacitors from the kit's MIM device, which follows the die's capacitor corner. A scratch copy at ff_hot with fixed parts of the datasheet's values (20, 2.42 and 1.60 pF) raised the largest forward bias at the start of a burst from 0.252 to 0.286 V, 4 mV under the 0.29 V limit, with 10.46 dBm and 23.5 % system efficiency (circuits of commit beef071, extracted array, other blocks schematic). The datasheet, doc/pin_protection.md and the README now state both conditions.
